@@ -1,0 +1,37 @@
+"""Run one plain ngspice deck at a corner, outside signoff.
+
+The deck includes header.spice and cells.spice from its run folder; other files
+(parents, channel) are found on the project root through sourcepath."""
+
+import argparse
+import pathlib
+import sys
+
+from yelma.spice import CELLS, ROOT, Environment, SimulationError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--rundir")
+    parser.add_argument("--cells", default=",".join(CELLS),
+                        help="leaf blocks to put in cells.spice, comma-separated")
+    args = parser.parse_args(argv)
+    deck = pathlib.Path(args.deck).resolve()
+    rundir = args.rundir or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}"
+    env = Environment(args.corner, rundir, [c for c in args.cells.split(',') if c])
+    try:
+        log = env.run(deck.name, deck.read_text())
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for line in log.splitlines():
+        if " = " in line and not line.startswith(("Note", "Warning")):
+            print(line.strip())
+    print(f"log: {env.rundir / (deck.stem + '.log')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
