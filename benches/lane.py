@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Transistor lane: PRBS7 from the bench driver through the channel to the demux outputs."""
+
+import argparse
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from circuits import lane_top  # noqa: E402
+from yelma import measure, netlist, pi_code, prbs, rawfile, spice  # noqa: E402
+
+# lane settings
+PI_CODE = 0
+TRIM_CODE = 0
+PRBS_SEED = 0x7F
+SYMBOLS = 200
+RESET_RELEASE = 3e-9
+SETTLE = 12e-9
+ALIGN_WINDOW = 16
+MIN_COMPARED = 127
+STEP = 2e-12
+MAX_STEP = 10e-12
+
+UI = prbs.UI
+CLOCK_PERIOD = 4 * UI
+
+# symbol order of one CLKHALF frame, oldest first: (slice, half)
+FRAME = [(1, "O"), (2, "O"), (3, "O"), (0, "O"), (1, "E"), (2, "E"), (3, "E"), (0, "E")]
+ZERO_THRESHOLD = 3
+DOMAINS = ["VDDA", "VDDADC", "VDDCK", "VDDD"]
+
+
+def trim_bits(code):
+    value = code & 0x3F
+    return [(value >> bit) & 1 for bit in range(6)]
+
+
+def driver_sources(bits, vdd):
+    times, values = prbs.pwl_edges(bits)
+    lines = ["* bench driver, 800 mVppd into 100 ohm from 50 ohm a side"]
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        lines.append(f"vtx{side} tx{side}_open 0 pwl")
+        lines.append(prbs.pwl_text(times, values, scale=0.4 * sign))
+        lines.append(f"rtx{side} tx{side}_open TX{side.upper()} 50")
+    return lines
+
+
+def clock_sources():
+    lines = ["* 640 MHz quadrature clocks, CML levels, 60 ps edges, 50 ohm a side"]
+    width = CLOCK_PERIOD / 2 - 100e-12
+    for name, delay, low, high in (("ckip", 0.0, 0.7, 1.1), ("ckin", 0.0, 1.1, 0.7),
+                                   ("ckqp", UI, 0.7, 1.1), ("ckqn", UI, 1.1, 0.7)):
+        lines.append(f"v{name} {name}_open 0 pulse({low} {high} {delay * 1e12:.3f}p 100p 100p "
+                     f"{width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.3f}p)")
+        lines.append(f"r{name} {name}_open {name.upper()} 50")
+    return lines
+
+
+def lane_instance(code, trim):
+    weights, sign_i, sign_q = pi_code.weights(code)
+    level = {0: "0", 1: "VDD"}
+    trims = [level[b] for _ in range(4 * 7) for b in trim_bits(trim)]
+    nets = (["RXP", "RXN", "CKIP", "CKIN", "CKQP", "CKQN", "RSTB"] + [level[w] for w in weights]
+            + [level[sign_i], level[sign_q], "0", "0", "VDD"] + trims + lane_top.output_ports()
+            + ["CLKHALF", "CLKWORD", "VDDA", "VDDADC", "VDDCK", "VDDD", "0"])
+    expected = lane_top.ports()
+    if len(nets) != len(expected):
+        raise RuntimeError(f"lane instance has {len(nets)} nets for {len(expected)} ports")
+    return ["xlane"] + lane_top.wrap(nets + ["lane_top"])
+
+
+def saved_vectors():
+    vectors = ["v(clkhalf)"] + [f"v({q.lower()})" for q in lane_top.output_ports()]
+    vectors += [f"v(xlane.h{k}{s})" for k in range(4) for s in "pn"]
+    vectors += [f"v(xlane.ck{k})" for k in range(4)] + [f"v(xlane.clkd2_{k})" for k in range(4)]
+    vectors += ["v(xlane.rstd)"]
+    vectors += ["v(xlane.ctp)", "v(xlane.ctn)", "v(rxp)", "v(rxn)"]
+    vectors += [f"i(vm{d.lower()})" for d in DOMAINS]
+    return vectors
+
+
+def build_deck(env, bits, stop, code, trim, includes, channel):
+    lines = ["* YELMA lane, PRBS7 through the channel", f".include {env.header}", f".include {env.netlist}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [".include circuits/lane_top.sp", f".include {channel}", ""]
+    lines += ["* supply and domain ammeters", f"vsupply VDD 0 {env.vdd}"]
+    lines += [f"vm{d.lower()} VDD {d} 0" for d in DOMAINS]
+    lines += [""] + driver_sources(bits, env.vdd)
+    lines += ["xchannel TXP TXN RXP RXN channel", ""] + clock_sources()
+    lines += ["* reset, released once the clocks run",
+              f"vrst rst_open 0 pwl(0 0 {RESET_RELEASE * 1e12:.1f}p 0 {RESET_RELEASE * 1e12 + 100:.1f}p {env.vdd})",
+              "rrst rst_open RSTB 200", ""]
+    lines += lane_instance(code, trim)
+    lines += ["", ".options method=gear reltol=1e-3", ".save " + " ".join(saved_vectors()),
+              f".tran {STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p",
+              ".control", "set filetype=binary", "run", "write lane.raw", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decode(waves, vdd, edges):
+    """Codes and zero-threshold decisions of every symbol captured at the CLKHALF edges."""
+    time = waves["time"]
+    codes, decisions, invalid = [], [], 0
+    for edge in edges:
+        for slice_index, half in FRAME:
+            names = [f"v(q{slice_index}{half.lower()}{j})" for j in range(7)]
+            levels = [measure.sample(time, waves[name], [edge])[0] for name in names]
+            bits, valid = measure.logic_levels(levels, vdd)
+            codes.append(int(bits.sum()))
+            if not valid[ZERO_THRESHOLD]:
+                invalid += 1
+                decisions.append(-1)
+            else:
+                decisions.append(int(bits[ZERO_THRESHOLD]))
+    return np.array(codes), np.array(decisions), invalid
+
+
+def capture_window(waves, vdd, edges):
+    """Transition-free window of the 56 outputs around the CLKHALF edges, folded over the frame."""
+    time = waves["time"]
+    frame = 2 * CLOCK_PERIOD
+    phases = []
+    for name in lane_top.output_ports():
+        for rising in (True, False):
+            times = measure.crossings(time, waves[f"v({name.lower()})"], vdd / 2, rising)
+            times = times[(times > edges[0] - frame) & (times < edges[-1] + frame)]
+            phases.extend(((times - edges[0]) % frame).tolist())
+    return measure.transition_window(np.array(phases), frame)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--code", type=int, default=PI_CODE)
+    parser.add_argument("--trim", type=int, default=TRIM_CODE)
+    parser.add_argument("--symbols", type=int, default=SYMBOLS)
+    parser.add_argument("--standin", default="", help="blocks to run as behavioural stand-ins, comma-separated")
+    parser.add_argument("--rundir")
+    parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
+    args = parser.parse_args(argv)
+
+    standins = [name for name in args.standin.split(",") if name]
+    for name in standins:
+        if name not in spice.CELLS + ["adc_flash"]:
+            parser.error(f"no block {name}")
+    transistor_cells = [c for c in spice.CELLS if c not in standins]
+    env = spice.Environment(args.corner, args.rundir or ROOT / "build" / "runs" / f"lane-{args.corner}",
+                            cells=transistor_cells)
+    if env.under_signoff and standins:
+        parser.error("stand-ins are for development runs only")
+    includes = [ROOT / "benches" / "standin" / f"{name}.sp" for name in standins]
+    if "adc_flash" not in standins:
+        includes.append(ROOT / "circuits" / "adc_flash.sp")
+
+    bits = np.tile(prbs.prbs7(prbs.PERIOD, PRBS_SEED), args.symbols // prbs.PERIOD + 2)[:args.symbols]
+    stop = args.symbols * UI
+    deck = build_deck(env, bits, stop, args.code, args.trim, includes, args.channel)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = env.run("lane.sp", deck)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+    waves = rawfile.read(env.rundir / "lane.raw")
+    edges = measure.crossings(waves["time"], waves["v(clkhalf)"], env.vdd / 2, rising=True)
+    edges = edges[(edges > RESET_RELEASE + SETTLE) & (edges < stop - 0.25 * CLOCK_PERIOD)]
+    if len(edges) < 2:
+        raise measure.MeasurementError(f"only {len(edges)} CLKHALF edges after the settling time")
+    codes, decisions, invalid = decode(waves, env.vdd, edges)
+
+    pattern = prbs.prbs7(prbs.PERIOD, PRBS_SEED)
+    shift, align_mismatches = measure.align(decisions, pattern, ALIGN_WINDOW)
+    errors, compared = measure.count_errors(decisions, pattern, shift, ALIGN_WINDOW)
+    current = sum(waves[f"i(vm{d.lower()})"] for d in DOMAINS)
+    energy = measure.energy_pj_per_bit(waves["time"], current, env.vdd, edges[0], edges[-1], UI)
+    domain_mw = {d: env.vdd * 1e3 * np.mean(waves[f"i(vm{d.lower()})"][waves["time"] > edges[0]])
+                 for d in DOMAINS}
+    window, setup, hold = capture_window(waves, env.vdd, edges)
+
+    text = (ROOT / "circuits" / "lane_top.sp").read_text() + "\n" + env.netlist.read_text()
+    for path in includes:
+        text += "\n" + path.read_text()
+    devices = netlist.count(text, "lane_top")
+    timepoints = _rusage(log, "Transient timepoints")
+
+    print(f"corner: {env.corner}, interpolator code {args.code}, every comparator trim code {args.trim}, "
+          f"PRBS7 seed 0x{PRBS_SEED:02x}, {len(edges)} frames from {edges[0] * 1e9:.2f} ns")
+    if standins:
+        print("stand-ins: " + ", ".join(standins))
+    print(f"latency: sent symbol index = received index + {shift}, "
+          f"{align_mismatches} mismatches in the {ALIGN_WINDOW}-symbol alignment window")
+    print("code histogram: " + " ".join(f"{c}:{int(np.sum(codes == c))}" for c in range(8)))
+    print("domain power (mW): " + ", ".join(f"{d} {p:.2f}" for d, p in domain_mw.items()))
+    print(f"errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"invalid_levels = {invalid}")
+    print(f"energy_pj_per_bit = {energy:.3f}")
+    print(f"power_mw = {energy * 2.56:.2f}")
+    print(f"capture_window_ps = {window * 1e12:.1f}")
+    print(f"capture_setup_ps = {setup * 1e12:.1f}")
+    print(f"capture_hold_ps = {hold * 1e12:.1f}")
+    print(f"mos_devices = {devices['mos']}")
+    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"cpu_seconds_per_bit = {cpu / args.symbols:.2f}")
+    print(f"mean_step_ps = {stop / timepoints * 1e12:.2f}")
+    print(f"max_step_ps = {MAX_STEP * 1e12:.1f}")
+    if compared < MIN_COMPARED:
+        print(f"only {compared} bits compared", file=sys.stderr)
+    return 0
+
+
+def _rusage(log, key):
+    for line in log.splitlines():
+        if line.strip().startswith(key):
+            return float(line.split("=")[1])
+    raise measure.MeasurementError(f"ngspice log has no '{key}'")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+import pytest
+
+from yelma import netlist
+
+TEXT = """* counts
+.subckt inner a b vdd vss
+xm1 a b vss vss sg13_lv_nmos w=1u l=0.13u ; reason
+xm2 a b vdd vdd sg13_lv_pmos w=2u
++ l=0.13u m=2
+xr1 a b vss rppd w=1u l=2u
+cw1 a vss 1f
+.ends
+.subckt outer a b vdd vss
+x1 a b vdd vss inner
+x2 b a vdd vss inner
+xc1 a b cap_cmim w=5u l=5u
+.ends
+"""
+
+
+def test_flattened_count():
+    counts = netlist.count(TEXT, "outer")
+    assert counts["mos"] == 6
+    assert counts["resistor"] == 2
+    assert counts["capacitor"] == 1
+    assert counts["other"] == 2
+
+
+def test_unknown_subcircuit_fails():
+    with pytest.raises(KeyError):
+        netlist.count(TEXT + ".subckt bad a\nx1 a missing\n.ends\n", "bad")
+    with pytest.raises(KeyError):
+        netlist.count(TEXT, "absent")

@@ -1,0 +1,48 @@
+"""PRBS7 (x^7 + x^6 + 1) and the bench driver's piecewise-linear waveform."""
+
+import numpy as np
+
+PERIOD = 127
+UI = 390.625e-12
+
+
+def prbs7(count, seed=0x7F):
+    """Bits of the Fibonacci register, b[n] = b[n-6] ^ b[n-7], first bits = the seed's."""
+    if not 0 < seed < 128:
+        raise ValueError("PRBS7 seed must be a nonzero 7-bit value")
+    state = [(seed >> (6 - i)) & 1 for i in range(7)]
+    bits = []
+    for n in range(count):
+        if n < 7:
+            bits.append(state[n])
+        else:
+            bits.append(bits[n - 6] ^ bits[n - 7])
+    return np.array(bits, dtype=np.int8)
+
+
+def pwl_edges(bits, ui=UI, rise=100e-12, low=-1.0, high=1.0, start=0.0):
+    """Time and level points of an NRZ waveform with linear edges centred on the bit boundaries.
+
+    A 100 ps linear ramp is 60 ps from 20 to 80 %. The waveform starts from the middle level, so
+    an operating point taken at time 0 charges AC-coupling capacitors to the pattern's mean."""
+    levels = np.where(np.asarray(bits) > 0, high, low)
+    times = [start, start + rise / 2]
+    values = [(low + high) / 2, levels[0]]
+    for index in range(1, len(levels)):
+        if levels[index] == levels[index - 1]:
+            continue
+        boundary = start + index * ui
+        times += [boundary - rise / 2, boundary + rise / 2]
+        values += [levels[index - 1], levels[index]]
+    end = start + len(levels) * ui
+    times.append(end)
+    values.append(levels[-1])
+    return np.array(times), np.array(values)
+
+
+def pwl_text(times, values, scale=1.0, offset=0.0):
+    pairs = [f"{t * 1e12:.3f}p {offset + scale * v:.6f}" for t, v in zip(times, values)]
+    lines = []
+    for index in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[index:index + 6]))
+    return "\n".join(lines)
