@@ -1,0 +1,159 @@
+Phase interpolator
+==================
+
+Each ``pi`` turns the bench's two 640 MHz CML clocks into near-sines and adds them in
+a four-quadrant CML mixer, with weights set by a 32-unit current DAC. A higher code
+delays the output by one 128th of a period (12.2 ps). The lane has two of them on one
+code. The Q instance gets its inputs rotated by 90 degrees and so runs a quarter period
+behind the I instance.
+
+Input shaping
+-------------
+
+Every channel (I and Q) has two CML stages, and each stage makes one pole. The first
+stage is a pair that the 0.4 V clock swing switches fully. It pushes a square current
+of 100 uA into 2.2 kohm loads with 63 fF across them, so its output is that square
+seen through one RC pole. The second stage is a pair with 150 uA a side and 1.1 kohm of
+rppd between the sources. It stays linear over the first stage's swing, and its 1.3 kohm
+loads, 74 fF across and the mixer gates form the second pole. Both poles are about
+330 ps at typical and stay above 250 ps at the fast corner, where rppd and cap_cmim are
+both 10 % low.
+
+We first looked at a passive two-section RC ladder, which costs no current. Its two
+poles split apart unless the second section is much lighter than the first, and the
+mixer gates alone are a large part of that second section. Two buffered stages give two
+separate poles and also keep the clock pins to a gate load.
+
+Mixer and DAC
+-------------
+
+Each channel has a straight pair and a crossed pair (40 um devices) on shared 570 ohm
+loads. SI and SQ steer the channel's tail current to one of the two through a triode
+switch, so a sign of 1 passes the channel straight and 0 inverts it. The code map in
+``yelma/pi_code.py`` only changes a sign on the step into a code where that channel
+carries no units, so no current ever moves between polarities.
+
+A DAC unit is a 20 uA mirror source with two steering switches, one driven by its W bit
+and the other by a local inverter. W = 1 sends the unit to the Q tail and W = 0 to the
+I tail. One code step switches exactly one unit, with a register edge at the pin.
+
+The weight of a channel is the gm of its pair, and gm does not grow in proportion to the
+tail current. For sines and weights in exact proportion to the units, the steps would
+run from 0.65 of nominal at the quadrant edges to 1.27 in the middle. Our pairs reach
+strong inversion at full current, where gm grows more slowly than the current, and this
+lifts the edge steps and flattens the middle. Narrow pairs overdo it and give the first
+unit into a channel too much weight (see below). At 40 um we get 0.91 to 1.31.
+
+Every pair also carries a 5 uA bleed from the mirror, directly at its source node. The
+straight and crossed pairs of a channel carry the same bleed, so the two contributions
+cancel at the output, and an idle pair's source stays near its working voltage.
+
+Bias and enable
+---------------
+
+IBIAS feeds a diode-connected NMOS of ten 0.5 um / 0.5 um fingers at 5 uA each. Every
+current in the block mirrors from it: 4 fingers for a DAC unit, 20 for a first-stage
+tail, 30 for each second-stage tail and 1 for a bleed. EN = 1 connects the mirror line
+to the diode. EN = 0 opens that switch and grounds the mirror line, which leaves 30 nA
+of supply current. In the lane EN is tied high, because the logic's clock comes from
+the interpolators.
+
+Ports
+-----
+
+=========  ======  =================================================================
+Port       Dir     Level and timing
+=========  ======  =================================================================
+IP, IN     in      I clock, 640 MHz, 0.7 to 1.1 V a side, 60 ps edges, 50 ohm source
+QP, QN     in      Q clock, lags IP by 390.6 ps, same levels
+W0..W31    in      thermometer weights, CMOS, from a register (1 = unit on the Q pair)
+SI, SQ     in      quadrant signs, CMOS, registered with the weights (1 = straight)
+OUTP, OUTN out     near-sine at 640 MHz, common mode 1.0 V, 570 ohm a side
+IBIAS      in      50 uA sourced into the diode, pin at 0.41 to 0.50 V over corners
+EN         in      CMOS, 1 enables
+VDD, VSS   supply  1.2 V
+=========  ======  =================================================================
+
+At typical the differential output peaks at 168 to 215 mV depending on the code, and
+the output rising edge follows the IP rising edge by 535 ps at code 0. The block has 199
+MOS devices (160 of them in the DAC), 12 rppd resistors and 4 cap_cmim capacitors.
+
+Results
+-------
+
+All figures are from the schematic with the clock buffer represented by 20 fF on each
+output. The register edges are 40 ps ramps through 1 kohm with 30 fF of wire.
+
+=======================================  =======  =======  =======
+Figure                                   typical  fast     slow
+=======================================  =======  =======  =======
+first pole (``pi_shaping_tau1_ps``)      326      271      386
+second pole (``pi_shaping_tau2_ps``)     338      292      388
+``pi_reversals``                         0        0        0
+``pi_step_min_ratio``                    0.914    0.939    0.864
+``pi_step_max_ratio``                    1.308    1.278    1.318
+``pi_glitch_edges``                      0        0        0
+supply current, uA (``pi_supply_ua``)    1431     1516     1367
+output common mode, V                    1.00     1.07     0.93
+=======================================  =======  =======  =======
+
+The largest steps are the first unit into an empty channel (codes 0 to 1, 32 to 33 and
+so on) and the last unit out of one. The smallest are in the middle of each quadrant.
+At typical the block draws 1.72 mW against a budget of 2.5 mW.
+
+The benches are run from the project root::
+
+    .venv/bin/python benches/blocks/pi_sweep.py --corner typical
+    .venv/bin/python -m yelma.run_deck benches/blocks/pi_glitch.sp --corner typical --cells pi --rundir build/runs/pi/pi_glitch
+    .venv/bin/python -m yelma.run_deck benches/blocks/pi_shaping.sp --corner typical --cells pi --rundir build/runs/pi/pi_shaping
+
+``pi_sweep.py`` steps through all 128 codes and back to 0 in one transient, two cycles
+a code, and measures each code on its second cycle. It takes about 3 CPU minutes. The
+code edge comes a quarter period after the expected output crossing, so the next
+crossing is 1.2 ns away. ``pi_glitch.sp`` runs two interpolators on the same clocks, one
+toggling between codes 31 and 32 and the other between 127 and 0. The code changes
+every cycle at a phase that walks across the output period in 16 steps, and every cycle
+of the output must hold exactly two zero crossings.
+
+Design notes
+------------
+
+Steering against a fixed reference
+    The first DAC unit drove one switch from W and held the other at a 0.55 V
+    reference, which saves the inverter (64 devices an interpolator). At typical the
+    I-side units sat with only 67 mV across their current sources, while the
+    reference also has to stay a threshold below the Q tail (about 0.4 V) to keep the
+    Q-side units from leaking into the I pair. Both conditions can't be met at 1.2 V
+    with a mixer pair and a sign switch stacked above, so every unit now has its own
+    inverter.
+
+IBIAS pin too low
+    Mirror fingers of 2.5 um / 0.5 um put the IBIAS pin at 0.34 V, below the 0.45 to
+    0.6 V that the bias block expects. Fingers of 0.5 um / 0.5 um at 5 uA give 0.46 V
+    at typical (0.50 V slow, 0.41 V fast) and still leave the DAC sources 0.29 V at the
+    slow corner.
+
+First unit into an empty channel
+    Without the bleed, a pair that carried no current let its source node float up,
+    and the first unit (20 uA) took about 1 ns to pull it back. The first output
+    crossing after codes 0 to 1 or 32 to 33 came 15 to 18 ps early. With the 5 uA
+    bleed the worst first-cycle error over all codes is 2 ps, and it is gone by the
+    second cycle.
+
+Narrow mixer pairs
+    With 20 um pairs the first unit into a channel was worth 1.45 to 1.6 steps,
+    because a single unit runs its pair near weak inversion, where gm per unit current
+    is highest. Doubling the pairs to 40 um brought the worst step to 1.31.
+
+Poles too fast
+    The first sizing gave 284 ps for both poles at typical, which would be 230 ps at
+    the fast corner. The wider mixer pairs added enough gate load to move the second
+    pole to 338 ps, and the first-stage capacitor went from 6 um to 6.5 um square for
+    326 ps.
+
+Sweep run time
+    The first sweep used pulse clocks and a 4 ps step limit and took 12.8 CPU minutes.
+    Each pulse corner is a breakpoint, and with four clocks these set most of the time
+    steps. The bench now drives the clocks with smooth tanh edges of the same 60 ps
+    (20 to 80 %) and limits the step to 20 ps. That takes 3 CPU minutes, and the step
+    ratios agree with the 4 ps run to within 0.01.
