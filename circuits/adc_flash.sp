@@ -1,0 +1,35 @@
+* adc_flash: one ladder and seven comparators of a slice
+
+.subckt adc_flash INP INN CLK SHORT VCMREF IBIAS T0_0 T0_1 T0_2 T0_3 T0_4 T0_5 T1_0 T1_1 T1_2 T1_3
++ T1_4 T1_5 T2_0 T2_1 T2_2 T2_3 T2_4 T2_5 T3_0 T3_1 T3_2 T3_3 T3_4 T3_5 T4_0 T4_1 T4_2 T4_3 T4_4
++ T4_5 T5_0 T5_1 T5_2 T5_3 T5_4 T5_5 T6_0 T6_1 T6_2 T6_3 T6_4 T6_5 D0 D1 D2 D3 D4 D5 D6 VDD VSS
+
+xladder SHORT TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 VCMREF IBIAS VDD VSS adc_ladder
+
+* comparator j compares against TAPj - TAP(6-j)
+xcomp0 INP INN TAP0 TAP6 CLK T0_0 T0_1 T0_2 T0_3 T0_4 T0_5 D0 outn0 VDD VSS strongarm
+xcomp1 INP INN TAP1 TAP5 CLK T1_0 T1_1 T1_2 T1_3 T1_4 T1_5 D1 outn1 VDD VSS strongarm
+xcomp2 INP INN TAP2 TAP4 CLK T2_0 T2_1 T2_2 T2_3 T2_4 T2_5 D2 outn2 VDD VSS strongarm
+xcomp3 INP INN TAP3 TAP3 CLK T3_0 T3_1 T3_2 T3_3 T3_4 T3_5 D3 outn3 VDD VSS strongarm
+xcomp4 INP INN TAP4 TAP2 CLK T4_0 T4_1 T4_2 T4_3 T4_4 T4_5 D4 outn4 VDD VSS strongarm
+xcomp5 INP INN TAP5 TAP1 CLK T5_0 T5_1 T5_2 T5_3 T5_4 T5_5 D5 outn5 VDD VSS strongarm
+xcomp6 INP INN TAP6 TAP0 CLK T6_0 T6_1 T6_2 T6_3 T6_4 T6_5 D6 outn6 VDD VSS strongarm
+
+* kickback cancellation
+* The clock edge couples charge onto the hold nodes that the seven input pairs take back while
+* they turn on, so the held common mode stays near the taps and the outer thresholds stay put.
+xc_kickp INP CLK cap_cmim w=2.65u l=2.65u ; about 11 fF, set at typical for the outer thresholds
+xc_kickn INN CLK cap_cmim w=2.65u l=2.65u ; matches xc_kickp
+
+* estimated wire loads
+cw_inp INP VSS 10f ; estimated wire load, input route along the seven comparators
+cw_inn INN VSS 10f ; estimated wire load, input route along the seven comparators
+cw_tap0 TAP0 VSS 3f ; estimated wire load, tap route
+cw_tap1 TAP1 VSS 3f ; estimated wire load, tap route
+cw_tap2 TAP2 VSS 3f ; estimated wire load, tap route
+cw_tap3 TAP3 VSS 3f ; estimated wire load, tap route
+cw_tap4 TAP4 VSS 3f ; estimated wire load, tap route
+cw_tap5 TAP5 VSS 3f ; estimated wire load, tap route
+cw_tap6 TAP6 VSS 3f ; estimated wire load, tap route
+
+.ends adc_flash
