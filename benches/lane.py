@@ -18,9 +18,9 @@ from yelma import measure, netlist, pi_code, prbs, rawfile, spice  # noqa: E402
 PI_CODE = 0
 TRIM_CODE = 0
 PRBS_SEED = 0x7F
-SYMBOLS = 200
-RESET_RELEASE = 3e-9
-SETTLE = 12e-9
+SYMBOLS = 176
+RESET_RELEASE = 6e-9
+SETTLE = 4e-9
 ALIGN_WINDOW = 16
 MIN_COMPARED = 127
 STEP = 2e-12
@@ -40,25 +40,34 @@ def trim_bits(code):
     return [(value >> bit) & 1 for bit in range(6)]
 
 
-def driver_sources(bits, vdd):
-    times, values = prbs.pwl_edges(bits)
-    lines = ["* bench driver, 800 mVppd into 100 ohm from 50 ohm a side"]
+def driver_sources(bits):
+    lines = ["* bench driver, 800 mVppd into 100 ohm from 50 ohm a side, 60 ps tanh edges"]
     for side, sign in (("p", 1.0), ("n", -1.0)):
-        lines.append(f"vtx{side} tx{side}_open 0 pwl")
-        lines.append(prbs.pwl_text(times, values, scale=0.4 * sign))
+        expression = prbs.smooth_nrz_expression(bits, 0.4 * sign)
+        lines.append(f"btx{side} tx{side}_open 0 v=")
+        lines += ["+ " + chunk for chunk in _chunks(expression)]
         lines.append(f"rtx{side} tx{side}_open TX{side.upper()} 50")
     return lines
 
 
 def clock_sources():
     lines = ["* 640 MHz quadrature clocks, CML levels, 60 ps edges, 50 ohm a side"]
-    width = CLOCK_PERIOD / 2 - 100e-12
     for name, delay, low, high in (("ckip", 0.0, 0.7, 1.1), ("ckin", 0.0, 1.1, 0.7),
                                    ("ckqp", UI, 0.7, 1.1), ("ckqn", UI, 1.1, 0.7)):
-        lines.append(f"v{name} {name}_open 0 pulse({low} {high} {delay * 1e12:.3f}p 100p 100p "
-                     f"{width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.3f}p)")
+        lines.append(f"b{name} {name}_open 0 v={prbs.clock_expression(1 / CLOCK_PERIOD, low, high, delay)}")
         lines.append(f"r{name} {name}_open {name.upper()} 50")
     return lines
+
+
+def _chunks(expression, width=100):
+    words, line, out = expression.split(" "), "", []
+    for word in words:
+        if len(line) + len(word) > width and line:
+            out.append(line)
+            line = ""
+        line += word + " "
+    out.append(line)
+    return out
 
 
 def lane_instance(code, trim):
@@ -90,7 +99,7 @@ def build_deck(env, bits, stop, code, trim, includes, channel):
     lines += [".include circuits/lane_top.sp", f".include {channel}", ""]
     lines += ["* supply and domain ammeters", f"vsupply VDD 0 {env.vdd}"]
     lines += [f"vm{d.lower()} VDD {d} 0" for d in DOMAINS]
-    lines += [""] + driver_sources(bits, env.vdd)
+    lines += [""] + driver_sources(bits)
     lines += ["xchannel TXP TXN RXP RXN channel", ""] + clock_sources()
     lines += ["* reset, released once the clocks run",
               f"vrst rst_open 0 pwl(0 0 {RESET_RELEASE * 1e12:.1f}p 0 {RESET_RELEASE * 1e12 + 100:.1f}p {env.vdd})",

@@ -5,7 +5,7 @@
 
 * input coupling, biased from the replica
 xcin IN gate cap_cmim w=8u l=8u ; about 100 fF, large against the 5 fF gate so little swing is lost
-xrbias TRIP gate VSS rppd w=0.5u l=36u ; about 20 kohm, high-pass corner near 80 MHz
+xrbias TRIP gate VSS rppd w=0.5u l=9u ; about 5 kohm, high-pass near 320 MHz so the bias settles in three periods after start-up
 xn1 stage1 gate VSS VSS sg13_lv_nmos w=1u l=0.13u ; same as the replica so the trip points agree
 xp1 stage1 gate VDD VDD sg13_lv_pmos w=2u l=0.13u ; 2:1 balances rise and fall
 

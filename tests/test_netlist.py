@@ -20,7 +20,7 @@ xc1 a b cap_cmim w=5u l=5u
 
 def test_flattened_count():
     counts = netlist.count(TEXT, "outer")
-    assert counts["mos"] == 6
+    assert counts["mos"] == 4
     assert counts["resistor"] == 2
     assert counts["capacitor"] == 1
     assert counts["other"] == 2

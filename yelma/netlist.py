@@ -36,7 +36,9 @@ def subcircuits(text):
 
 
 def count(text, top):
-    """Counter of kit device kinds (and 'other' primitives) inside subcircuit top, flattened."""
+    """Counter of kit device instances (and 'other' primitives) inside subcircuit top, flattened.
+
+    An instance with m=N counts once, as the simulator evaluates it once."""
     table = subcircuits(text)
     if top.lower() not in table:
         raise KeyError(f"no subcircuit {top}")
@@ -51,7 +53,7 @@ def count(text, top):
             if words[0][0] in "xX":
                 model = words[-1].lower()
                 if model in KINDS:
-                    total[KINDS[model]] += _multiplier(line)
+                    total[KINDS[model]] += 1
                 elif model in table:
                     total.update(walk(model))
                 else:
@@ -62,8 +64,3 @@ def count(text, top):
         return total
 
     return walk(top.lower())
-
-
-def _multiplier(line):
-    found = re.search(r"\bm\s*=\s*(\d+)", line)
-    return int(found.group(1)) if found else 1

@@ -46,3 +46,45 @@ def pwl_text(times, values, scale=1.0, offset=0.0):
     for index in range(0, len(pairs), 6):
         lines.append("+ " + " ".join(pairs[index:index + 6]))
     return "\n".join(lines)
+
+
+# Smooth bench waveforms. Corners of PWL and PULSE sources are simulator breakpoints, and a few
+# of them every UI cost the lane run more time steps than all its devices, so the bench drives
+# tanh edges instead. A tanh edge rises from 20 to 80 % in 2*atanh(0.6)*tau.
+EDGE_2080 = 60e-12
+TAU = EDGE_2080 / (2 * np.arctanh(0.6))
+
+
+def nrz_steps(bits, ui=UI, low=-1.0, high=1.0, lead=0.5):
+    """(time, step) of every level change, starting from the middle level before the first bit."""
+    levels = np.where(np.asarray(bits) > 0, high, low)
+    steps = [(lead * ui, levels[0] - (low + high) / 2)]
+    for index in range(1, len(levels)):
+        change = levels[index] - levels[index - 1]
+        if change:
+            steps.append((index * ui, change))
+    return (low + high) / 2, steps
+
+
+def smooth_nrz(time, bits, ui=UI, low=-1.0, high=1.0):
+    start, steps = nrz_steps(bits, ui, low, high)
+    value = np.full_like(np.asarray(time, dtype=float), start)
+    for at, change in steps:
+        value += change * 0.5 * (1 + np.tanh((time - at) / TAU))
+    return value
+
+
+def smooth_nrz_expression(bits, scale, ui=UI):
+    """The same waveform, times scale, as a B-source expression of time."""
+    start, steps = nrz_steps(bits, ui)
+    terms = [f"{start * scale:g}"]
+    for at, change in steps:
+        terms.append(f"{0.5 * change * scale:+g}*(1+tanh((time-{at:.6e})/{TAU:.6e}))")
+    return " ".join(terms)
+
+
+def clock_expression(frequency, low, high, delay=0.0, edge=EDGE_2080):
+    """A square clock with tanh edges: middle + half swing * tanh(k sin(wt))."""
+    sharpness = 2 * np.arctanh(0.6) / (2 * np.pi * frequency * edge)
+    middle, half = (high + low) / 2, (high - low) / 2
+    return f"{middle:g}+({half:g})*tanh({sharpness:.6g}*sin({2 * np.pi * frequency:.9e}*(time-{delay:.6e})))"
