@@ -18,13 +18,13 @@ from yelma import measure, netlist, pi_code, prbs, rawfile, spice  # noqa: E402
 PI_CODE = 0
 TRIM_CODE = 0
 PRBS_SEED = 0x7F
-SYMBOLS = 176
+SYMBOLS = 184
 RESET_RELEASE = 6e-9
-SETTLE = 4e-9
+SKIPPED_FRAMES = 1
 ALIGN_WINDOW = 16
 MIN_COMPARED = 127
 STEP = 2e-12
-MAX_STEP = 10e-12
+MAX_STEP = 15e-12
 
 UI = prbs.UI
 CLOCK_PERIOD = 4 * UI
@@ -87,7 +87,7 @@ def saved_vectors():
     vectors = ["v(clkhalf)"] + [f"v({q.lower()})" for q in lane_top.output_ports()]
     vectors += [f"v(xlane.h{k}{s})" for k in range(4) for s in "pn"]
     vectors += [f"v(xlane.ck{k})" for k in range(4)] + [f"v(xlane.clkd2_{k})" for k in range(4)]
-    vectors += ["v(xlane.rstd)"]
+    vectors += ["v(xlane.rstd)"] + [f"v(xlane.ckc{k})" for k in range(4)]
     vectors += ["v(xlane.ctp)", "v(xlane.ctn)", "v(rxp)", "v(rxn)"]
     vectors += [f"i(vm{d.lower()})" for d in DOMAINS]
     return vectors
@@ -129,6 +129,21 @@ def decode(waves, vdd, edges):
     return np.array(codes), np.array(decisions), invalid
 
 
+def held_values(waves, vdd, start, stop):
+    """Differential hold-node voltage of every slice at its comparator clock's rising edge, in time order."""
+    time = waves["time"]
+    instants, values = [], []
+    for k in range(4):
+        edges = measure.crossings(time, waves[f"v(xlane.ckc{k})"], vdd / 2, rising=True)
+        edges = edges[(edges > start) & (edges < stop)]
+        difference = waves[f"v(xlane.h{k}p)"] - waves[f"v(xlane.h{k}n)"]
+        instants.append(edges)
+        values.append(measure.sample(time, difference, edges))
+    instants, values = np.concatenate(instants), np.concatenate(values)
+    order = np.argsort(instants)
+    return instants[order], values[order]
+
+
 def capture_window(waves, vdd, edges):
     """Transition-free window of the 56 outputs around the CLKHALF edges, folded over the frame."""
     time = waves["time"]
@@ -151,6 +166,7 @@ def main(argv=None):
     parser.add_argument("--standin", default="", help="blocks to run as behavioural stand-ins, comma-separated")
     parser.add_argument("--rundir")
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
+    parser.add_argument("--reuse", action="store_true", help="analyse the run folder's last simulation again")
     args = parser.parse_args(argv)
 
     standins = [name for name in args.standin.split(",") if name]
@@ -170,14 +186,21 @@ def main(argv=None):
     stop = args.symbols * UI
     deck = build_deck(env, bits, stop, args.code, args.trim, includes, args.channel)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = env.run("lane.sp", deck)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if args.reuse:
+        if env.under_signoff:
+            parser.error("a sign-off run always simulates")
+        log = (env.rundir / "lane.log").read_text()
+        cpu = _rusage(log, "Total analysis time")
+    else:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = env.run("lane.sp", deck)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     waves = rawfile.read(env.rundir / "lane.raw")
     edges = measure.crossings(waves["time"], waves["v(clkhalf)"], env.vdd / 2, rising=True)
-    edges = edges[(edges > RESET_RELEASE + SETTLE) & (edges < stop - 0.25 * CLOCK_PERIOD)]
+    # the first frame after reset still holds the odd latches' power-up state
+    edges = edges[(edges > RESET_RELEASE) & (edges < stop - 0.25 * CLOCK_PERIOD)][SKIPPED_FRAMES:]
     if len(edges) < 2:
         raise measure.MeasurementError(f"only {len(edges)} CLKHALF edges after the settling time")
     codes, decisions, invalid = decode(waves, env.vdd, edges)
@@ -190,6 +213,9 @@ def main(argv=None):
     domain_mw = {d: env.vdd * 1e3 * np.mean(waves[f"i(vm{d.lower()})"][waves["time"] > edges[0]])
                  for d in DOMAINS}
     window, setup, hold = capture_window(waves, env.vdd, edges)
+    _, held = held_values(waves, env.vdd, edges[0] - 2 * CLOCK_PERIOD, edges[-1])
+    held_shift, _ = measure.align((held > 0).astype(int), pattern, ALIGN_WINDOW)
+    eye_mv = 1e3 * measure.inner_eye(held, pattern, held_shift, ALIGN_WINDOW)
 
     text = (ROOT / "circuits" / "lane_top.sp").read_text() + "\n" + env.netlist.read_text()
     for path in includes:
@@ -210,6 +236,8 @@ def main(argv=None):
     print(f"invalid_levels = {invalid}")
     print(f"energy_pj_per_bit = {energy:.3f}")
     print(f"power_mw = {energy * 2.56:.2f}")
+    print(f"hold_eye_mv = {eye_mv:.1f}")
+    print(f"hold_eye_lsb = {eye_mv / 50:.2f}")
     print(f"capture_window_ps = {window * 1e12:.1f}")
     print(f"capture_setup_ps = {setup * 1e12:.1f}")
     print(f"capture_hold_ps = {hold * 1e12:.1f}")

@@ -16,14 +16,21 @@ xn3 stage3 stage2 VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives the three taps belo
 xp3 stage3 stage2 VDD VDD sg13_lv_pmos w=2u l=0.13u ; 2:1 balances rise and fall
 
 * slice clock
-xn4 CK stage3 VSS VSS sg13_lv_nmos w=2u l=0.13u ; 50 ps edges into 30 fF
-xp4 CK stage3 VDD VDD sg13_lv_pmos w=4u l=0.13u ; 2:1 balances rise and fall
+xn4 CK stage3 VSS VSS sg13_lv_nmos w=3u l=0.13u ; about 55 ps edges into 50 fF
+xp4 CK stage3 VDD VDD sg13_lv_pmos w=6u l=0.13u ; 2:1 balances rise and fall
 
 * comparator clock
-xn5 delay stage3 VSS VSS sg13_lv_nmos w=1u l=0.13u ; with xn6 sets the 80 ps lag behind CK
-xp5 delay stage3 VDD VDD sg13_lv_pmos w=2u l=0.13u ; 2:1 balances rise and fall
-xn6 CKC delay VSS VSS sg13_lv_nmos w=3u l=0.13u ; 70 to 80 ps edges into 86 fF
-xp6 CKC delay VDD VDD sg13_lv_pmos w=6u l=0.13u ; 2:1 balances rise and fall
+* CKC must rise only after the hold switches of th_quad are off, about 185 ps after CKk falls
+* at typical and 253 ps at slow, so the path runs through two long-channel inverters. Their
+* delay scales with the corner like the switch's own turn-off.
+xn5 delay1 stage3 VSS VSS sg13_lv_nmos w=0.5u l=0.25u ; long channel for about 45 ps a stage
+xp5 delay1 stage3 VDD VDD sg13_lv_pmos w=1u l=0.25u ; 2:1 balances rise and fall
+xn8 delay2 delay1 VSS VSS sg13_lv_nmos w=0.5u l=0.25u ; as xn5
+xp8 delay2 delay1 VDD VDD sg13_lv_pmos w=1u l=0.25u ; as xp5
+xn9 delay3 delay2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; fans up to the driver
+xp9 delay3 delay2 VDD VDD sg13_lv_pmos w=3u l=0.13u ; 2:1 balances rise and fall
+xn6 CKC delay3 VSS VSS sg13_lv_nmos w=5u l=0.13u ; seven comparator clocks and wire, about 160 fF
+xp6 CKC delay3 VDD VDD sg13_lv_pmos w=10u l=0.13u ; 2:1 balances rise and fall
 
 * divider clock tap
 xn7 TAP stage3 VSS VSS sg13_lv_nmos w=1u l=0.13u ; sharp edges into three flops and an inverter

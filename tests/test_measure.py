@@ -91,3 +91,22 @@ def test_transition_window_needs_transitions():
 def test_sampling_outside_run_fails():
     with pytest.raises(measure.MeasurementError):
         measure.sample([0, 1e-9], [0, 1], [2e-9])
+
+
+def test_inner_eye_known_levels_and_sign():
+    sent = np.tile(pattern(), 2)[3:203]
+    values = np.where(sent == 1, 0.1, -0.08)
+    weak_one = 16 + int(np.nonzero(sent[16:] == 1)[0][5])
+    weak_zero = 16 + int(np.nonzero(sent[16:] == 0)[0][7])
+    values[weak_one], values[weak_zero] = 0.02, -0.05
+    values[2] = -0.5 if sent[2] else 0.5
+    shift, _ = measure.align((values > 0).astype(int), pattern(), 16)
+    assert shift == 3
+    # the wrong sample at index 2 lies before the counted symbols
+    assert measure.inner_eye(values, pattern(), shift, 16) == pytest.approx(0.07)
+    assert measure.inner_eye(-values, pattern(), shift, 16) == pytest.approx(-0.18)
+
+
+def test_inner_eye_needs_samples():
+    with pytest.raises(measure.MeasurementError):
+        measure.inner_eye([0.1, -0.1], pattern(), 0, 5)

@@ -92,3 +92,16 @@ def transition_window(phases, frame):
     before = frame - phases.max()
     after = phases.min()
     return before + after, before, after
+
+
+def inner_eye(values, pattern, shift, start):
+    """Lowest value sent as a one less the highest sent as a zero, from start on; negative when closed."""
+    values = np.asarray(values, dtype=float)
+    index = np.arange(start, len(values))
+    if index.size == 0:
+        raise MeasurementError("no samples to form an eye")
+    sent = np.asarray(pattern)[(index + shift) % len(pattern)]
+    ones, zeros = values[start:][sent == 1], values[start:][sent == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasurementError("an eye needs both ones and zeros")
+    return float(ones.min() - zeros.max())

@@ -29,15 +29,15 @@ rrstb srstb rstb 1k
 
 xdut iopin ion qop qon rstb ck0 ck1 ck2 ck3 ckc0 ckc1 ckc2 ckc3 clkhalf clkword rstd vdd vss clk_buffer
 
-* loads: slice driver, demux clock and wire on CKk, seven comparators and wire on CKCk
-cck0 ck0 0 30f
-cck1 ck1 0 30f
-cck2 ck2 0 30f
-cck3 ck3 0 30f
-cckc0 ckc0 0 86f
-cckc1 ckc1 0 86f
-cckc2 ckc2 0 86f
-cckc3 ckc3 0 86f
+* loads: th_quad clock pin (11 fF), demux clock and wire on CKk, one flash (130 fF) and wire on CKCk
+cck0 ck0 0 50f
+cck1 ck1 0 50f
+cck2 ck2 0 50f
+cck3 ck3 0 50f
+cckc0 ckc0 0 160f
+cckc1 ckc1 0 160f
+cckc2 ckc2 0 160f
+cckc3 ckc3 0 160f
 
 * logic clock roots and four demux resets, estimated
 cclkhalf clkhalf 0 20f

@@ -1,0 +1,57 @@
+Lane bring-up
+=============
+
+The lane was first closed with every block as a behavioural stand-in (``benches/standin/``,
+B-sources, ideal switches and XSPICE flops), then each block was swapped for its transistors
+and the typical lane was run again after each swap. The order was bias, clock buffer,
+interpolators, the front end (pad, termination and CTLE), the flash ADCs (comparators, ladders
+and their parent) and last the track-and-hold and the demux. Stand-ins stay out of
+``circuits/`` and out of the sign-off deck. ``benches/lane.py --standin BLOCKS`` still runs
+them for development.
+
+The failures below were met on the way, with their cause and fix.
+
+Stand-in flops one nanosecond late
+----------------------------------
+
+The first closed stand-in lane gave errors on every symbol, although every slice decided
+correctly on its own. The frame order that the bench reads was wrong. XSPICE's ``d_dff`` has
+``rise_delay`` and ``fall_delay`` defaults of 1 ns on top of ``clk_delay``, so the stand-in
+reset synchroniser released RSTD a nanosecond after the CK0 edge and the demux dividers started
+in another order. Every XSPICE model now sets all its delays.
+
+AC-coupling capacitors charged to the first bit
+-----------------------------------------------
+
+The operating point is taken with the driver at its value at time 0. With the first bit at
+full swing, the 100 nF AC-coupling capacitors charged to it, and the lane input carried a
+100 mV offset for the whole run (the time constant is microseconds). The driver now starts
+from its middle level and steps to the first bit half a UI later, so the capacitors hold the
+pattern's mean.
+
+Breakpoints of the bench sources
+--------------------------------
+
+PULSE and PWL corners are simulator breakpoints, and the bench had about eight of them every
+UI. Each forces small steps after it, which cost more than the devices. The driver and clocks
+are now tanh-edged B-sources with the same 60 ps edges (20 to 80 %). With them the time step of
+the transistor lane stays at its maximum with no rejected points.
+
+Reset released before the clocks settled
+----------------------------------------
+
+The first whole transistor lane decided every symbol correctly, but in the frame order
+[s2, s3, s0, s1] instead of [s1, s2, s3, s0]. The clock buffer's input bias (100 fF into
+20 kohm) settles with a 2 ns time constant after start-up, and at 4 ns the four phases were
+still up to 160 ps off their final spacing. RSTD then arrived only 71 ps before the CK1 edge,
+inside the demux's recovery window, and slice 1 missed its first edge. The bias resistor is now
+5 kohm (the phases settle within three periods), and the bench releases reset at 6 ns.
+
+Comparators clocked before the hold switches opened
+---------------------------------------------------
+
+The clock buffer raised CKCk 80 ps after CKk fell, while the bootstrapped switches of th_quad
+open only about 185 ps after CKk falls at typical (253 ps at slow). The comparators then fired
+on a node that was still tracking, so the sampling instant was set by the comparator clock,
+and their kickback went into the CTLE. The comparator clock path now runs through two
+long-channel inverters and rises about 237 ps after CKk falls at typical.
