@@ -20,7 +20,7 @@ UI = prbs.UI
 
 
 def hold_traces(waves, vdd, start):
-    """Differential hold voltage of every slice around each of its sampling edges."""
+    """Differential hold voltage of every slice around each falling edge of its clock."""
     time = waves["time"]
     offsets = np.linspace(-1.5 * UI, 0.5 * UI, 161)
     traces, held = [], []
@@ -50,11 +50,12 @@ def main(argv=None):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for trace in traces:
         axes.plot(offsets / UI, trace * 1e3, color="tab:blue", alpha=0.25, linewidth=0.8)
-    axes.plot(np.full(held.size, 0.5), held * 1e3, "o", color="tab:red", markersize=3, label="held value")
+    axes.plot(np.full(held.size, 0.5), held * 1e3, "o", color="tab:red", markersize=3, label="0.5 UI after the edge")
     axes.axvline(0, color="black", linewidth=0.8)
     for threshold in (-150, -100, -50, 0, 50, 100, 150):
-        axes.axhline(threshold, color="grey", linewidth=0.5, linestyle=":")
-    axes.set_xlabel("time from the slice's sampling edge (UI)")
+        axes.axhline(threshold, color="grey", linewidth=0.5, linestyle=":",
+                     label="nominal thresholds" if threshold == 0 else None)
+    axes.set_xlabel("time from the falling edge of the slice clock CKk (UI)")
     axes.set_ylabel("hold node, differential (mV)")
     axes.set_title(f"Hold-node eye, transistor lane at {args.corner} ({len(held)} samples, schematic)",
                    fontsize=10)

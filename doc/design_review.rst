@@ -100,8 +100,14 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - A transmission gate at a 0.6 to 0.75 V hold node reaches only about 1.3 GHz at slow.
      - serious
      - Bootstrapped NMOS switches.
-     - ``th_bandwidth.sp``: worst track bandwidth over +-200 mV (see the table in
-       ``doc/notes/th_quad.rst``).
+     - ``th_bandwidth.sp`` prints the worst track bandwidth over +-200 mV at common modes of
+       0.6, 0.675 and 0.75 V. At the slice pins it is 8.09 GHz at typical and 5.93 GHz at slow.
+       From the CTLE's 250 ohm output it is 1.73 GHz at typical and 1.56 GHz at slow, and
+       1.15 GHz with two slices tracking at once: the switch is no longer the limit, but the
+       3 GHz target of the plan is missed, because the source resistance against the hold
+       capacitor, the comparator load and the input bus allows only about 3 GHz with an ideal
+       switch. This stays open with the CTLE's output stage
+       (the design note on the track-and-hold gives the table).
    * - R12
      - A Mueller-Muller detector after the FFE walks the phase about 0.3 UI late together
        with the pre-cursor tap.

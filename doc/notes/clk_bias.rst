@@ -7,15 +7,18 @@ Clock buffer
 Each of the four interpolator outputs has its own chain, so CK0 comes from IOP, CK1 from
 QOP, CK2 from ION and CK3 from QON, and the four chains are identical. The input is
 AC-coupled through a 100 fF cap_cmim onto an inverter whose gate is biased through
-20 kohm of rppd from a replica inverter of the same size. The replica has its input tied
+5 kohm of rppd from a replica inverter of the same size. The replica has its input tied
 to its output, so it sits at the trip point (0.617 V at typical) and the input inverter
 switches at the zero crossing of the incoming near-sine whatever its common mode. One
 replica serves all four inputs. The two sides of each pair feed it opposite currents,
 and its decoupling capacitor sees little. Two more inverters limit the signal, and the last of
 them drives three taps:
 
-* the slice clock CKk (a 2u/4u inverter into 30 fF),
-* the comparator clock CKCk, two inverters that invert CKk and delay it by about 80 ps,
+* the slice clock CKk (a 3u/6u inverter into 50 fF),
+* the comparator clock CKCk, four inverters that invert CKk and delay it by about 230 ps at
+  typical, so that the comparators fire only after the hold switches of th_quad are off.
+  Two of them have 0.25 um channels, so the delay scales with the corner like the
+  switches' own turn-off,
 * a divider clock tap, which only phase 0 uses.
 
 The unused taps on phases 1 to 3 carry a cap_cmim that matches the flop clock inputs on
@@ -41,7 +44,7 @@ reach the logic together. For example, if RSTD is released by the CK0 edge at ti
 CLKHALF and CLKWORD both rise at t + 2343.75 ps plus the flop delay. After that CLKHALF
 rises every 3125 ps and CLKWORD every 6250 ps.
 
-RSTD arrives about 190 ps after the CK0 rising edge, roughly halfway to the CK1 rising
+RSTD arrives about 186 ps after the CK0 rising edge, roughly halfway to the CK1 rising
 edge at 390.6 ps. This gives the demux of slice 0 hold margin and the demux of slice 1
 recovery margin, and the four demux dividers start in a fixed order. The slice 1 to 3
 dividers start on their first clock edges after RSTD, and the slice 0 divider on the next
@@ -57,11 +60,11 @@ IOP ION QOP QON      in    near-sines at 640 MHz, any common mode from 0.8 to 1.
                            200 to 600 mVpp a side, Q lags I by 90 degrees, about
                            18 fF each
 RSTB                 in    CMOS, active low, asynchronous
-CK0 CK1 CK2 CK3      out   CMOS, 50.5 % high, 52 ps rise and 49 ps fall (20 to 80 %)
-                           into 30 fF, CK0 rises 275 ps after IOP crosses ION
-CKC0 .. CKC3         out   CMOS, CKCk is the inverse of CKk delayed by 78 to 80 ps,
-                           80 ps rise and 70 ps fall into 86 fF
-RSTD                 out   CMOS, falls 207 ps after RSTB falls, rises 189 ps after a
+CK0 CK1 CK2 CK3      out   CMOS, 50.5 % high, 58 ps rise and 54 ps fall (20 to 80 %)
+                           into 50 fF, CK0 rises 216 ps after IOP crosses ION
+CKC0 .. CKC3         out   CMOS, CKCk is the inverse of CKk delayed by 226 to 238 ps,
+                           89 ps rise and 75 ps fall into 160 fF
+RSTD                 out   CMOS, falls 206 ps after RSTB falls, rises 186 ps after a
                            CK0 rising edge, drives about 30 fF
 CLKHALF CLKWORD      out   CMOS, 320 MHz and 160 MHz, see above, 20 fF each
 VDD VSS              --    1.2 V
@@ -72,26 +75,29 @@ Results
 
 The figures come from the schematic on ``benches/blocks/clk_buffer.sp``, with the
 interpolator outputs modelled as sines of 400 mVpp a side at 0.9 V through 300 ohm and
-20 fF, and the loads in the table above. Edges are taken at VDD/2.
+20 fF, and the loads in the table above (a th_quad clock pin, a demux clock and wire on CKk;
+one flash and wire on CKCk). Edges are taken at VDD/2. The figures were taken again after
+the comparator clock path and the bias resistor changed during the lane bring-up
+(``python -m yelma.run_deck benches/blocks/clk_buffer.sp --corner C``).
 
 ===========================================  ========  ========  ========
 Figure                                       Typical   Slow      Fast
 ===========================================  ========  ========  ========
-CK0..CK3 duty cycle (%)                      50.46     50.40     50.28
-CKC0..CKC3 duty cycle (%)                    49.42     49.33     49.74
-shortest phase spacing (ps)                  390.54    390.40    390.62
-longest phase spacing (ps)                   390.70    390.86    390.63
-CK2 falling after CK0 rising (ps)            7.2       6.2       4.5
-CKCk rising after CKk falling (ps)           79.6      112.0     58.3
-CKCk falling after CKk rising (ps)           77.8      107.9     58.6
-CK0 rising after the input crossing (ps)     275       385       191
-RSTD rising after CK0 rising (ps)            188.8     262.8     141.2
-CLKHALF rising beyond 1.5 CK0 periods (ps)   231.9     319.7     171.8
+CK0..CK3 duty cycle (%)                      50.49     50.37     50.30
+CKC0..CKC3 duty cycle (%)                    48.79     48.68     49.28
+shortest phase spacing (ps)                  390.53    390.38    390.62
+longest phase spacing (ps)                   390.72    390.86    390.63
+CK2 falling after CK0 rising (ps)            7.6       5.5       4.7
+CKCk rising after CKk falling (ps)           237.5     329.0     181.5
+CKCk falling after CKk rising (ps)           226.2     313.9     174.9
+CK0 rising after the input crossing (ps)     216       344       117
+RSTD rising after CK0 rising (ps)            185.9     258.6     139.2
+CLKHALF rising beyond 1.5 CK0 periods (ps)   232.2     319.0     171.8
 CLKWORD rising after CLKHALF rising (ps)     -0.9      -1.1      -0.8
-supply current (uA)                          781       714       907
+supply current (uA)                          1224      1125      1385
 ===========================================  ========  ========  ========
 
-At typical the supply current is 760 uA while RSTB is low and the dividers stand still,
+At typical the supply current is 1202 uA while RSTB is low and the dividers stand still,
 so the dividers and RSTD add about 22 uA. The smallest and largest inputs (200 mVpp at
 0.8 V and 600 mVpp at 1.0 V) change the duty cycle by less than 0.12 % and the spacings
 by less than 0.1 ps at typical. Consecutive CLKHALF periods differ by 8 to 13 ps,
@@ -150,17 +156,14 @@ from static inverters, and the skew is under 1.1 ps at every corner.
 Open points
 -----------
 
-The comparator clock delay scales with gate delay, so it spans 58 to 112 ps over the
-corners and leaves the 60 to 100 ps window at slow (112 ps) and, barely, at fast (58 ps).
-Because the final clock drivers and switches in th_quad scale the same way, the margin to
-the hold switch should track, but that has to be checked on the lane.
+The comparator clock now lags CKk by 181 ps at fast and 329 ps at slow. The hold switches
+of th_quad open about 185 ps after CKk falls at typical and 253 ps at slow, so the margin is
+about 50 ps at typical and 75 ps at slow. At fast it is thin, and it has to be taken from
+the lane. The fast lane run decided every symbol, which shows only that it is not negative.
 
-The buffer is sized for 30 fF on each CKk and 86 fF on each CKCk. On the current netlists
-a th_quad clock pin takes 58 to 60 fF and a strongarm CLK pin 16 fF (charge for a 0 to
-1.2 V step at typical), so the real loads are nearer 80 fF and 142 fF. With those loads on
-the same testbench at typical, the CK edges are 98 to 108 ps, the CKC edges 105 to 122 ps,
-CKCk follows CKk by 59 to 63 ps and the supply current is 1111 uA. The drivers should be
-resized once those loads settle.
+From the input crossing to CK0 the buffer takes 117 ps at fast and 344 ps at slow. Together
+with the interpolators this moves the sampling instant by more than a third of a UI over the
+corners at a fixed interpolator code, and the phase loop has to absorb it.
 
 The bias currents spread from -20 % at slow to +27 % at fast, which the consumers must
 tolerate.

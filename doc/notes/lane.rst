@@ -55,3 +55,30 @@ open only about 185 ps after CKk falls at typical (253 ps at slow). The comparat
 on a node that was still tracking, so the sampling instant was set by the comparator clock,
 and their kickback went into the CTLE. The comparator clock path now runs through two
 long-channel inverters and rises about 237 ps after CKk falls at typical.
+
+Sampling phase over the corners
+-------------------------------
+
+This is a finding, not a failure. At a fixed interpolator code the sampling instant moves
+with the corner, because the delay from the bench clock through the interpolators, the clock
+buffer and the hold switch scales with the gate delay (the buffer alone takes 117 ps at fast
+and 344 ps at slow from its input crossing to CK0). With code 0 and every trim code 0, the
+184-symbol runs of ``benches/lane.py --corner C`` gave:
+
+=======  ======  =============  ==============  ===============  =================
+Corner   errors  bits compared  held eye (mV)   held eye (LSB)   energy (pJ/bit)
+=======  ======  =============  ==============  ===============  =================
+typical  0       136            173.5           3.47             6.17
+slow     0       136            104.1           2.08             4.96
+fast     0       136            45.3            0.91             7.79
+=======  ======  =============  ==============  ===============  =================
+
+The held eye is the lowest held value of a sent one less the highest held value of a sent
+zero, at the rising comparator clock, with the LSB taken as 50 mV. At fast,
+code 0 samples near a crossing. Short runs of 80 symbols at fast
+(``benches/lane.py --corner fast --symbols 80 --code N``) gave a held eye of 143.3, 143.7,
+54.5, 36.4 and 151.0 mV at codes 120, 112, 0, 8 and 16, with no errors. Codes 16 and 112
+lie one UI apart, so they sit in neighbouring eyes, and the eye at fast is centred some 12
+to 16 codes away from the typical centre. The lane bench keeps code 0 at every corner,
+because a code chosen on the counted symbols would be a fit. The Mueller-Muller loop of the
+logic will choose the code once it exists.

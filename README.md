@@ -37,7 +37,54 @@ the kit's models (no extracted layout yet, and no model). The lane figures come 
 `make lane` at the typical corner (tt, 1.2 V, 27 °C); the block figures from the block decks
 that `make blocks` runs.
 
-RESULTS_TABLE
+Lane runs: `make lane` (`benches/lane.py --corner typical`, 184 symbols, PRBS7 seed 0x7f,
+interpolator code 0, every comparator trim code 0, decision of the zero-threshold comparator)
+and the same script with `--corner slow` and `--corner fast`. All from the schematic.
+
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | lane |
+| PRBS7 bits compared | 136 | 136 | 136 | at least 127 | lane |
+| Energy, analog and clock (pJ/bit) | 6.17 | 4.96 | 7.79 | at most 12.5 at typical (stretch 8) | lane |
+| Supply power (mW): VDDA, VDDADC, VDDCK, VDDD | 6.18, 2.44, 6.72, 0.46 | 4.83, 2.04, 5.41, 0.43 | 7.91, 2.96, 8.66, 0.50 | | lane |
+| Held eye at the comparator clock (mV) | 173.5 | 104.1 | 45.3 | none for the raw eye | lane |
+| Capture window of the 56 demux bits around CLKHALF (ps) | 1946 | 1939 | 1948 | | lane |
+| MOS devices in the lane | 2866 | | | | lane |
+| CPU seconds for the run, and a simulated bit | 821, 4.46 | 823, 4.47 | 908, 4.94 | budget 900 s a corner | lane |
+| Mean and largest time step (ps) | 14.9, 15 | 14.9, 15 | 13.1, 15 | | lane |
+
+The CPU times were taken with the three corners running side by side on one machine. At
+fast, code 0 samples near a crossing; the eye is centred some 12 to 16 codes away, where
+80-symbol runs gave a held eye of 143 to 151 mV (design note on the lane bring-up). The phase
+loop that will choose the code is not built yet.
+
+Block figures, from the block decks at the typical corner (`make blocks`), schematic:
+
+| Figure | Value | Target or limit | Deck |
+|---|---|---|---|
+| Channel SDD21 at 1.28 GHz, 100 ohm ports, 200 fF each end | -15.07 dB | -15 dB +- 0.5 dB | `channel_sdd21.sp` |
+| Differential return loss at the pad, worst to 1.28 GHz | 21.2 dB | at least 12 dB (locked `input` bench not built) | `frontend_ac.sp` |
+| CTLE DC gain, peaking, pole | -6.92 dB, 9.82 dB, 2.61 GHz | DC gain -5.5 to -8 dB | `frontend_ac.sp` |
+| Residue at the CTLE outputs in TRIM, PRBS7 at the pads | 2.7 uV | | `frontend_trim.sp` |
+| Track bandwidth over +-200 mV, from the pins / from the 250 ohm CTLE output | 8.09 / 1.73 GHz | 3 GHz from the source (missed, open) | `th_bandwidth.sp` |
+| Comparator trim step, range (two's complement, higher code raises the threshold) | 1.75 mV, -56 to +54 mV | | `adc_trim.sp` |
+| Ladder tap-to-tap residue in SHORT | 3.9 uV | | `adc_ladder.sp` |
+| Demux 56-bit common window | 1866 ps | | `demux_window.sp` |
+| Interpolator shaping poles | 326 and 338 ps | at least 250 ps | `pi_shaping.sp` |
+| Interpolator steps over 128 codes (share of 12.2 ps), reversals | 0.914 to 1.308, 0 | 0.3 to 1.7, 0 (locked `pi` bench not built) | `pi_sweep.py` |
+| Interpolator edges gained or lost across 31/32 and 127/0 | 0 | 0 | `pi_glitch.sp` |
+| Clock phase spacings, comparator clock lag after CKk falls | 390.5 to 390.7 ps, 237 ps | | `clk_buffer.sp` |
+| CTLE output offset sigma, 50 mismatch seeds | 1.27 mV | at most 3 mV | `frontend_dc.sp` |
+
+The design notes under `doc/notes/` give each block's figures at the three corners, and
+`doc/design_review.rst` traces every finding of the design review to its repair and the run
+that covers it. `doc/plots/` holds the channel loss (`channel/plot_loss.py`) and the
+hold-node eye of the typical lane run (`benches/plot_eye.py`, from the schematic).
+
+Sign-off (`signoff run signoff/yelma.toml`, which runs the lane bench at typical, slow and
+fast) ends SIGNOFF OPEN: `prbs7_errors_typical`, `prbs7_errors` (on the schematic; the
+track-and-hold is not drawn yet), `prbs7_bits` and `energy` are met, and every other row
+stands on `signoff/pending`.
 
 ## Set-up and use
 
