@@ -93,7 +93,7 @@ def saved_vectors():
     return vectors
 
 
-def build_deck(env, bits, stop, code, trim, includes, channel):
+def build_deck(env, bits, stop, code, trim, includes, channel, max_step=MAX_STEP):
     lines = ["* YELMA lane, PRBS7 through the channel", f".include {env.header}", f".include {env.netlist}"]
     lines += [f".include {path}" for path in includes]
     lines += [".include circuits/lane_top.sp", f".include {channel}", ""]
@@ -106,7 +106,7 @@ def build_deck(env, bits, stop, code, trim, includes, channel):
               "rrst rst_open RSTB 200", ""]
     lines += lane_instance(code, trim)
     lines += ["", ".options method=gear reltol=1e-3", ".save " + " ".join(saved_vectors()),
-              f".tran {STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:.1f}p",
+              f".tran {STEP * 1e12:.1f}p {stop * 1e12:.1f}p 0 {max_step * 1e12:.1f}p",
               ".control", "set filetype=binary", "run", "write lane.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -165,6 +165,7 @@ def main(argv=None):
     parser.add_argument("--symbols", type=int, default=SYMBOLS)
     parser.add_argument("--standin", default="", help="blocks to run as behavioural stand-ins, comma-separated")
     parser.add_argument("--rundir")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step (ps)")
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
     parser.add_argument("--reuse", action="store_true", help="analyse the run folder's last simulation again")
     args = parser.parse_args(argv)
@@ -184,7 +185,7 @@ def main(argv=None):
 
     bits = np.tile(prbs.prbs7(prbs.PERIOD, PRBS_SEED), args.symbols // prbs.PERIOD + 2)[:args.symbols]
     stop = args.symbols * UI
-    deck = build_deck(env, bits, stop, args.code, args.trim, includes, args.channel)
+    deck = build_deck(env, bits, stop, args.code, args.trim, includes, args.channel, args.max_step * 1e-12)
 
     if args.reuse:
         if env.under_signoff:
@@ -216,6 +217,7 @@ def main(argv=None):
     _, held = held_values(waves, env.vdd, edges[0] - 2 * CLOCK_PERIOD, edges[-1])
     held_shift, _ = measure.align((held > 0).astype(int), pattern, ALIGN_WINDOW)
     eye_mv = 1e3 * measure.inner_eye(held, pattern, held_shift, ALIGN_WINDOW)
+    np.savetxt(env.rundir / "held.txt", held, fmt="%.6f", header="held differential voltage (V), one symbol a row")
 
     text = (ROOT / "circuits" / "lane_top.sp").read_text() + "\n" + env.netlist.read_text()
     for path in includes:
@@ -245,7 +247,7 @@ def main(argv=None):
     print(f"cpu_seconds = {cpu:.1f}")
     print(f"cpu_seconds_per_bit = {cpu / args.symbols:.2f}")
     print(f"mean_step_ps = {stop / timepoints * 1e12:.2f}")
-    print(f"max_step_ps = {MAX_STEP * 1e12:.1f}")
+    print(f"max_step_ps = {args.max_step:.1f}")
     if compared < MIN_COMPARED:
         print(f"only {compared} bits compared", file=sys.stderr)
     return 0

@@ -1,16 +1,30 @@
 * YELMA demux: 1:2 demux of one slice, odd half retimed onto the even edge
 
-* static latch, open while G=1, Q inverted
-* The keeper pull-down runs through a long device held on, which limits it to about 9 uA
-* and lets the pass gate win. A keeper NMOS made long instead would load Q with 4 fF.
-.subckt demux_latch D G GB Q VDD VSS wtn=0.3u wtp=0.3u wn=0.3u wp=0.6u
+* static latch, open while G=1, Q inverted, for the two latches that sample D
+* D comes from a comparator that may still be resolving a small input when the latch
+* closes, so the sampling latch must regenerate a mid level to a rail. The keeper pull-down
+* runs through a long device held on, which limits it to about 9 uA and lets the pass gate
+* win. A keeper NMOS made long instead would load Q with 4 fF.
+.subckt demux_latch_static D G GB Q VDD VSS wtn=0.3u wtp=0.3u wn=0.3u wp=0.6u
 xm1 D G S VSS sg13_lv_nmos w={wtn} l=0.13u ; pass gate, 117 uA at 0.3u against the 9 uA keeper
 xm2 D GB S VDD sg13_lv_pmos w={wtp} l=0.13u ; pass gate, writes the high level
-xm3 Q S VSS VSS sg13_lv_nmos w={wn} l=0.13u ; output, 0.3u inside, 1u on a port
+xm3 Q S VSS VSS sg13_lv_nmos w={wn} l=0.13u ; output, 0.3u inside
 xm4 Q S VDD VDD sg13_lv_pmos w={wp} l=0.13u ; output, twice the NMOS for equal edges
 xm5 S Q KN VSS sg13_lv_nmos w=0.15u l=0.13u ; keeper, minimum
 xm6 KN VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ; keeper limit, about 9 uA
 xm7 S Q VDD VDD sg13_lv_pmos w=0.15u l=0.6u ; keeper, 9 uA against the 117 uA pass gate
+.ends
+
+* dynamic latch, open while G=1, Q inverted, for every latch behind a sampling latch
+* Its input is a full rail from the latch ahead. It holds its node S on the gate of its
+* output inverter for at most one CLKD2 period (3.1 ns), because data refreshes every latch
+* once a period, so no keeper is needed. In that time leakage and D's coupling move S by
+* at most 11 mV (demux_hold.sp, fast at 100 C), and a keeper would cost three devices.
+.subckt demux_latch D G GB Q VDD VSS wtn=0.3u wtp=0.3u wn=0.3u wp=0.6u
+xm1 D G S VSS sg13_lv_nmos w={wtn} l=0.13u ; pass gate, writes the low level
+xm2 D GB S VDD sg13_lv_pmos w={wtp} l=0.13u ; pass gate, writes the high level
+xm3 Q S VSS VSS sg13_lv_nmos w={wn} l=0.13u ; output, 0.3u inside, 1u on a port
+xm4 Q S VDD VDD sg13_lv_pmos w={wp} l=0.13u ; output, twice the NMOS for equal edges
 .ends
 
 * divide-by-2 with asynchronous reset
@@ -73,11 +87,11 @@ xm37 CLKD2B QBB VDD VDD sg13_lv_pmos w=4u l=0.13u ; about 40 fF of gates and wir
 .subckt demux_bit D CLKD2 CLKD2B QE QO VDD VSS
 
 * even capture on CLKD2 rising
-xeven1 D CLKD2B CLKD2 E1 VDD VSS demux_latch wn=0.6u wp=1.2u
+xeven1 D CLKD2B CLKD2 E1 VDD VSS demux_latch_static wn=0.6u wp=1.2u
 xeven2 E1 CLKD2 CLKD2B QE VDD VSS demux_latch wtn=0.4u wtp=0.8u wn=1u wp=2u
 
 * odd capture on CLKD2 falling
-xodd1 D CLKD2 CLKD2B O1 VDD VSS demux_latch
+xodd1 D CLKD2 CLKD2B O1 VDD VSS demux_latch_static
 xodd2 O1 CLKD2B CLKD2 O2 VDD VSS demux_latch
 
 * odd retiming onto CLKD2 rising

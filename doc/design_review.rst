@@ -27,7 +27,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - serious
      - Each demux retimes its odd half onto the even edge, so the 56 bits change at four
        instants one UI apart. CLKHALF captures inside the common window.
-     - ``demux_window.sp`` (56-bit window 1866 ps) and the lane run, which prints the window
+     - ``demux_window.sp`` (56-bit window 1864 ps) and the lane run, which prints the window
        that its own 56 outputs leave around CLKHALF (``capture_window_ps``). The flow's slack
        rows are not built yet.
    * - R2

@@ -13,16 +13,24 @@ for about 1.85 ns of every 3125 ps, which is where CLKHALF captures them.
 Latch
 -----
 
-Every storage element is the same static latch (``demux_latch``, 7 devices): a
-transmission gate, an output inverter, and a keeper inverter fed back from the
-output. The keeper pull-down runs through a long device whose gate is tied to VDD,
-which limits it to about 9 uA against the 117 uA of a 0.3 um pass gate. Writes are
-therefore ratioed but fast, and the stored level is held for as long as the clock
-stops. We chose this over TSPC or C2MOS because the odd half must hold its value for
-up to 3.1 ns, and we didn't want to rely on a floating node at 100 °C or on the fast
-corner's leakage. A flop is two latches (14 devices).
+The two latches of a bit that sample D (the even master and the odd master) are static
+(``demux_latch_static``, 7 devices): a transmission gate, an output inverter, and a keeper
+inverter fed back from the output. The keeper pull-down runs through a long device whose
+gate is tied to VDD, which limits it to about 9 uA against the 117 uA of a 0.3 um pass gate,
+so writes are ratioed but fast. D comes from a comparator that may still be resolving a
+small input when the latch closes, and the keeper regenerates such a mid level to a rail.
 
-A bit has five latches and one inverter (37 devices). The inverter sits between the
+The three latches behind them take full rails and are dynamic (``demux_latch``, 4
+devices): a transmission gate and an output inverter. A closed latch keeps its level on the
+inverter's gate for at most one CLKD2 period (3125 ps), since every latch is written again
+once a period while the lane runs. ``benches/blocks/demux_hold.sp`` closes one latch on
+each level, swings D to the other rail and reports the drift of the stored node, at 100 C
+at every process corner. After one period it is 11.2 mV low and 7.7 mV high at fast,
+1.8 mV and 1.0 mV at typical, and 0.15 and 0.08 mV at slow; after ten periods it is still
+under 76 mV. The divider keeps static storage, because it must hold its reset state while
+the clock stands still.
+
+A bit has five latches and one inverter (28 devices). The inverter sits between the
 odd flop and the retiming latch rather than at the output, so QE and QO see the same
 final latch and the same load. The two output latches have wider pass gates and a
 1 um / 2 um output inverter for the 15 fF load.
@@ -100,22 +108,25 @@ edge and asserts it once with CLK high and once with CLK low.
 Results
 -------
 
-All figures are from the schematic, one run per corner, with
+All figures are from the schematic with static sampling latches and dynamic latches
+behind them, one run per corner, with
 ``.venv/bin/python -m yelma.run_deck benches/blocks/DECK.sp --corner CORNER --cells demux``.
 
 ======================================== ======= ======= ======= ==============
 Figure                                   typical slow    fast    deck
 ======================================== ======= ======= ======= ==============
-stable window, all 56 outputs (ps)       1866    1828    1886    demux_window
-CLKHALF margin to window start (ps)      412     266     508     demux_window
-CLKHALF margin to window end (ps)        1452    1562    1376    demux_window
-outputs settled after CKk rise (ps)      369     515     273     demux_window
-outputs start to change after CKk (ps)   280     390     204     demux_window
+stable window, all 56 outputs (ps)       1864    1830    1888    demux_window
+CLKHALF margin to window start (ps)      428     286     520     demux_window
+CLKHALF margin to window end (ps)        1436    1542    1366    demux_window
+outputs settled after CKk rise (ps)      353     495     261     demux_window
+outputs start to change after CKk (ps)   264     370     194     demux_window
 CLK rise to CLKD2 rise (ps)              199     275     148     demux_window
 capture errors in 728 bits               0       0       0       demux_window
-supply current per demux (uA)            133     123     143     demux_window
-D may arrive later than nominal (ps)     629     667     593     demux_setup
-D may change earlier than nominal (ps)   916     878     943     demux_setup
+supply current per demux (uA)            126     117     135     demux_window
+D may arrive later than nominal (ps)     626     667     599     demux_setup
+D may change earlier than nominal (ps)   919     872     949     demux_setup
+stored node drift in one period, 100 C   1.8     0.15    11.2    demux_hold
+(mV, worse of the two levels)
 ======================================== ======= ======= ======= ==============
 
 Nominal D timing is 250 ps after the CKk falling edge, and the shifts are found to
@@ -126,12 +137,25 @@ The window must be at least 1500 ps. The CLKHALF edge sits 781 ps after the slic
 update clock, so its early margin is that time less the output delay, and it is the
 figure to watch at the slow corner. The supply current is for random data at 640 MHz
 and excludes the charge that the comparators spend on the D lines. Four demuxes take
-0.64 mW at typical.
+0.60 mW at typical.
 
-The lane holds 1184 devices of demux (296 a slice).
+The lane holds 932 devices of demux (233 a slice).
 
 Failures on the way
 -------------------
+
+The first demux held every level in a static latch of 7 devices, with a keeper inverter
+whose pull-down ran through a 2 um long device (see below). That made 296 devices a slice,
+41 % of the devices of the whole lane, and the typical lane run took 911 CPU seconds in a
+sign-off run, over its budget of 900. All five latches of a bit were then made dynamic. On
+the block benches the window, the setup and hold margins and the reset window stayed
+within a few ps of the static design (``demux_reset.sp`` at slow still shows the 80 to
+170 ps recovery zone). In the slow lane, however, the capture window fell from 1939 to
+1631 ps: one output, Q0E2, fell over 450 ps and crossed VDD/2 only 276 ps before CLKHALF,
+where every other transition came at least 593 ps before it. Its comparator had resolved
+late, the even master had closed on a mid level, and a dynamic latch passes a mid level on
+without restoring it. The two latches that sample D are static again, and the three behind
+them stay dynamic, which still removes 252 devices from the lane.
 
 The first latch used a plain keeper inverter with 0.15 um / 0.6 um devices. In SG13G2
 that NMOS still carries 31 uA, a quarter of the pass gate, so every write fought the

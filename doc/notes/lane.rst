@@ -63,7 +63,8 @@ This is a finding, not a failure. At a fixed interpolator code the sampling inst
 with the corner, because the delay from the bench clock through the interpolators, the clock
 buffer and the hold switch scales with the gate delay (the buffer alone takes 117 ps at fast
 and 344 ps at slow from its input crossing to CK0). With code 0 and every trim code 0, the
-184-symbol runs of ``benches/lane.py --corner C`` gave:
+184-symbol runs of ``benches/lane.py --corner C`` gave, with the static demux that came
+before the change in the next section (the README has the figures of the present lane):
 
 =======  ======  =============  ==============  ===============  =================
 Corner   errors  bits compared  held eye (mV)   held eye (LSB)   energy (pJ/bit)
@@ -82,3 +83,30 @@ lie one UI apart, so they sit in neighbouring eyes, and the eye at fast is centr
 to 16 codes away from the typical centre. The lane bench keeps code 0 at every corner,
 because a code chosen on the counted symbols would be a fit. The Mueller-Muller loop of the
 logic will choose the code once it exists.
+
+CPU time over its budget
+------------------------
+
+The typical lane first took 779 to 875 CPU seconds on its own, and 911 s in a sign-off run
+with the three corners side by side, over the budget of 900 s. ngspice spent 85 % of the run
+evaluating devices (matrix load 693 of 812 s, ``rusage all``), with about 4.3 Newton
+iterations at each of 4837 time points, so the time goes with the device count and the
+number of points. A larger largest step did not help: at typical the same run took 1058 s
+with 10 ps, 821 s with 15 ps, 949 s with 20 ps and 1019 s with 25 ps
+(``benches/lane.py --max-step``), and the held eye moved by less than 2 mV. With 20 and
+25 ps the step control rejected 494 and 1126 time points (11 at 15 ps), and the total
+iterations hardly fell (19925 and 21786 against 21295). These runs shared the machine with
+more jobs than the 15 ps run, so the times compare only roughly, but no longer step was
+faster. The bench keeps 15 ps. The demux held 41 % of the devices in
+static latches; the latches behind the two sampling latches of each bit are now dynamic
+(design note on the demux), which removes 252 devices from the lane. With every data latch
+dynamic (420 devices fewer) the typical run, alone on the machine, took 766 s, with the
+matrix load down from 693 to 641 s.
+
+The linear solver took a further 96 s with Sparse 1.3. With ``.options klu`` it took 34 s,
+and at typical the held values of all 152 symbols came out the same to the microvolt. KLU was
+not kept. Its operating point at fast failed (a singular matrix at a ladder resistor's
+internal node, then "timestep too small" at the pad's ESD diode). With 1 Tohm from every
+node to ground (``rshunt``) that passed, but once the sampling latches were static again the
+transient stopped at its first step at typical and fast. Sparse 1.3 has solved every lane
+run.

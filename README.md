@@ -45,15 +45,18 @@ and the same script with `--corner slow` and `--corner fast`. All from the schem
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | lane |
 | PRBS7 bits compared | 136 | 136 | 136 | at least 127 | lane |
-| Energy, analog and clock (pJ/bit) | 6.17 | 4.96 | 7.79 | at most 12.5 at typical (stretch 8) | lane |
-| Supply power (mW): VDDA, VDDADC, VDDCK, VDDD | 6.18, 2.44, 6.72, 0.46 | 4.83, 2.04, 5.41, 0.43 | 7.91, 2.96, 8.66, 0.50 | | lane |
+| Energy, analog and clock (pJ/bit) | 6.17 | 4.96 | 7.78 | at most 12.5 at typical (stretch 8) | lane |
+| Supply power (mW): VDDA, VDDADC, VDDCK, VDDD | 6.18, 2.44, 6.72, 0.44 | 4.83, 2.04, 5.41, 0.42 | 7.91, 2.96, 8.66, 0.49 | | lane |
 | Held eye at the comparator clock (mV) | 173.5 | 104.1 | 45.3 | none for the raw eye | lane |
-| Capture window of the 56 demux bits around CLKHALF (ps) | 1946 | 1939 | 1948 | | lane |
-| MOS devices in the lane | 2866 | | | | lane |
-| CPU seconds for the run, and a simulated bit | 821, 4.46 | 823, 4.47 | 908, 4.94 | budget 900 s a corner | lane |
+| Capture window of the 56 demux bits around CLKHALF (ps) | 1951 | 1946 | 1952 | | lane |
+| MOS devices in the lane | 2614 | | | | lane |
+| CPU seconds for the run, and a simulated bit | 878, 4.77 | 842, 4.58 | 989, 5.37 | budget 900 s a corner | lane |
 | Mean and largest time step (ps) | 14.9, 15 | 14.9, 15 | 13.1, 15 | | lane |
 
-The CPU times were taken with the three corners running side by side on one machine. At
+The CPU times were taken with the three corners running side by side on one machine, as
+in a sign-off run, and they move by about 10 % from run to run with the machine's load. Fast
+runs over the budget of 900 CPU seconds a corner,
+and typical is close to it (design note on the lane bring-up). At
 fast, code 0 samples near a crossing; the eye is centred some 12 to 16 codes away, where
 80-symbol runs gave a held eye of 143 to 151 mV (design note on the lane bring-up). The phase
 loop that will choose the code is not built yet.
@@ -69,7 +72,7 @@ Block figures, from the block decks at the typical corner (`make blocks`), schem
 | Track bandwidth over +-200 mV, from the pins / from the 250 ohm CTLE output | 8.09 / 1.73 GHz | 3 GHz from the source (missed, open) | `th_bandwidth.sp` |
 | Comparator trim step, range (two's complement, higher code raises the threshold) | 1.75 mV, -56 to +54 mV | | `adc_trim.sp` |
 | Ladder tap-to-tap residue in SHORT | 3.9 uV | | `adc_ladder.sp` |
-| Demux 56-bit common window | 1866 ps | | `demux_window.sp` |
+| Demux 56-bit common window; drift of a closed dynamic latch over one period at 100 C | 1864 ps; 1.8 mV | | `demux_window.sp`, `demux_hold.sp` |
 | Interpolator shaping poles | 326 and 338 ps | at least 250 ps | `pi_shaping.sp` |
 | Interpolator steps over 128 codes (share of 12.2 ps), reversals | 0.914 to 1.308, 0 | 0.3 to 1.7, 0 (locked `pi` bench not built) | `pi_sweep.py` |
 | Interpolator edges gained or lost across 31/32 and 127/0 | 0 | 0 | `pi_glitch.sp` |
