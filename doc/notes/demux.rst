@@ -152,10 +152,12 @@ the block benches the window, the setup and hold margins and the reset window st
 within a few ps of the static design (``demux_reset.sp`` at slow still shows the 80 to
 170 ps recovery zone). In the slow lane, however, the capture window fell from 1939 to
 1631 ps: one output, Q0E2, fell over 450 ps and crossed VDD/2 only 276 ps before CLKHALF,
-where every other transition came at least 593 ps before it. Its comparator had resolved
-late, the even master had closed on a mid level, and a dynamic latch passes a mid level on
-without restoring it. The two latches that sample D are static again, and the three behind
-them stay dynamic, which still removes 252 devices from the lane.
+where every other transition came at least 593 ps before it. The comparator outputs were
+not saved in that run. The slow fall fits an even master that closed on a mid level from a
+comparator still resolving, which a dynamic latch passes on without restoring. The two
+latches that sample D are static again and the three behind them stay dynamic, which still
+removes 252 devices from the lane, and the slow lane's window came back to 1946 ps
+(``benches/lane.py --corner slow``).
 
 The first latch used a plain keeper inverter with 0.15 um / 0.6 um devices. In SG13G2
 that NMOS still carries 31 uA, a quarter of the pass gate, so every write fought the
