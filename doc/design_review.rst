@@ -125,7 +125,9 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - CI overran its budget.
      - minor
      - Parallel slow-corner jobs, short fault benches, a 180 CPU minute budget.
-     - The CI time of each run is recorded in the README.
+     - The README records the time of the last whole ``.ci/run``: 15 min 35 s and 41 CPU
+       minutes, with the three lane corners as parallel jobs. The fault benches are not built
+       yet.
    * - R15
      - The comparator trim was judged at typical only.
      - minor

@@ -54,9 +54,11 @@ and the same script with `--corner slow` and `--corner fast`. All from the schem
 | Mean and largest time step (ps) | 14.9, 15 | 14.9, 15 | 13.1, 15 | | lane |
 
 The CPU times were taken with the three corners running side by side on one machine, as
-in a sign-off run, and they move by about 10 % from run to run with the machine's load. Fast
-runs over the budget of 900 CPU seconds a corner,
-and typical is close to it (design note on the lane bring-up). At
+in a sign-off run, and they move by more than 10 % from run to run with the machine's load.
+In the sign-off run of the last `.ci/run` (below) the same decks took 778, 767 and 877 CPU
+seconds at typical, slow and fast. So typical stays within the budget of 900 CPU seconds a
+corner, but with little margin, and fast has gone over it (design note on the lane bring-up).
+At
 fast, code 0 samples near a crossing; the eye is centred some 12 to 16 codes away, where
 80-symbol runs gave a held eye of 143 to 151 mV (design note on the lane bring-up). The phase
 loop that will choose the code is not built yet.
@@ -104,6 +106,9 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 |---|---|
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+The last whole `.ci/run`, on a clean clone with an empty HOME, took 15 min 35 s and 41 CPU
+minutes on the 8-core development machine and ended SIGNOFF OPEN.
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
