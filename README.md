@@ -57,9 +57,10 @@ The CPU times were taken with the three corners running side by side on one mach
 in a sign-off run, and they move by more than 10 % from run to run with the machine's load.
 In the sign-off run of the last `.ci/run` (below) the same decks took 778, 767 and 877 CPU
 seconds at typical, slow and fast. So typical stays within the budget of 900 CPU seconds a
-corner, but with little margin, and fast has gone over it (design note on the lane bring-up).
-At
-fast, code 0 samples near a crossing; the eye is centred some 12 to 16 codes away, where
+corner, though with little margin, and fast went over it in the runs of the table (design
+note on the lane bring-up).
+
+At fast, code 0 samples near a crossing; the eye is centred some 12 to 16 codes away, where
 80-symbol runs gave a held eye of 143 to 151 mV (design note on the lane bring-up). The phase
 loop that will choose the code is not built yet.
 
