@@ -23,6 +23,7 @@ RESET_RELEASE = 6e-9
 SKIPPED_FRAMES = 1
 ALIGN_WINDOW = 16
 MIN_COMPARED = 127
+NOMINAL_LSB = 50e-3  # ladder step by design (threshold j at (j - 3) x 50 mV); not measured here
 STEP = 2e-12
 MAX_STEP = 15e-12
 
@@ -239,7 +240,7 @@ def main(argv=None):
     print(f"energy_pj_per_bit = {energy:.3f}")
     print(f"power_mw = {energy * 2.56:.2f}")
     print(f"hold_eye_mv = {eye_mv:.1f}")
-    print(f"hold_eye_lsb = {eye_mv / 50:.2f}")
+    print(f"hold_eye_lsb = {eye_mv / (NOMINAL_LSB * 1e3):.2f}")
     print(f"capture_window_ps = {window * 1e12:.1f}")
     print(f"capture_setup_ps = {setup * 1e12:.1f}")
     print(f"capture_hold_ps = {hold * 1e12:.1f}")
