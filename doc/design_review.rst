@@ -125,8 +125,8 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - CI overran its budget.
      - minor
      - Parallel slow-corner jobs, short fault benches, a 180 CPU minute budget.
-     - The README records the time of the last whole ``.ci/run``: 15 min 35 s and 41 CPU
-       minutes, with the three lane corners as parallel jobs. The fault benches are not built
+     - The README records the time of the last whole ``.ci/run`` runs: 15 min 35 s and
+       12 min 27 s (41 and 33 CPU minutes), with the three lane corners as parallel jobs. The fault benches are not built
        yet.
    * - R15
      - The comparator trim was judged at typical only.

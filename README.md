@@ -55,8 +55,8 @@ and the same script with `--corner slow` and `--corner fast`. All from the schem
 
 The CPU times were taken with the three corners running side by side on one machine, as
 in a sign-off run, and they move by more than 10 % from run to run with the machine's load.
-In the sign-off run of the last `.ci/run` (below) the same decks took 778, 767 and 877 CPU
-seconds at typical, slow and fast. So typical stays within the budget of 900 CPU seconds a
+In the sign-off runs of the last two whole `.ci/run` (below) the same decks took 778, 767
+and 877 CPU seconds, and then 617, 615 and 697, at typical, slow and fast. So typical stays within the budget of 900 CPU seconds a
 corner, though with little margin, and fast went over it in the runs of the table (design
 note on the lane bring-up).
 
@@ -108,8 +108,9 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The last whole `.ci/run`, on a clean clone with an empty HOME, took 15 min 35 s and 41 CPU
-minutes on the 8-core development machine and ended SIGNOFF OPEN.
+The last two whole `.ci/run`, each on a clean clone with an empty HOME, took 15 min 35 s
+(41 CPU minutes) and 12 min 27 s (33 CPU minutes) on the 8-core development machine, and
+both ended SIGNOFF OPEN.
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
