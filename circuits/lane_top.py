@@ -69,7 +69,7 @@ def instance(name, cell, nets, circuits=CIRCUITS):
 
 
 def flash_nets(k):
-    nets = {"INP": f"H{k}P", "INN": f"H{k}N", "CLK": f"CKC{k}", "SHORT": "SHORT", "VCMREF": "VCMS",
+    nets = {"INP": f"H{k}P", "INN": f"H{k}N", "CLK": f"CKC{k}", "SHORT": "SHORT", "CMP": "CTP", "CMN": "CTN",
             "IBIAS": f"IBLAD{k}", "VDD": "VDDADC", "VSS": "VSS"}
     nets.update({f"T{j}_{b}": f"T{k}_{j}_{b}" for j in range(COMPARATORS) for b in range(TRIM_BITS)})
     nets.update({f"D{j}": f"D{k}_{j}" for j in range(COMPARATORS)})
