@@ -46,7 +46,7 @@ Parameter files
 The model reads one JSON file per corner, ``model/params/{typical,slow,fast}.json``, whose
 format is given in ``model/params_format.md``. The ``blocks`` bench will write them from the
 block simulations at each corner. Until then ``model/make_params.py`` writes first estimates
-(``make model-params``), and each file says so in its ``generator``, ``run``, ``source``
+(``make model-estimates``), and each file says so in its ``generator``, ``run``, ``source``
 (``estimate``) and ``notes`` keys. These estimates come from:
 
 - the pulse: the committed channel netlist's elements in closed form with 50 ohm ends, a CTLE
