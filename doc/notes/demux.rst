@@ -169,10 +169,13 @@ CLK rise to first CLKD2 rise (ps)        200     275     149     demux_window
 capture errors in 672 bits               0       0       0       demux_window
 frame order as in the table above        yes     yes     yes     demux_window
 supply current per demux (uA)            126     118     136     demux_window
-D may arrive later than nominal (ps)     @SL@    demux_setup
-D may change earlier than nominal (ps)   @SE@    demux_setup
+D may arrive later than nominal (ps)     468     509     440     demux_setup
+D may change earlier than nominal (ps)   1077    1034    1107    demux_setup
 releases with a wrong first CLKD2 pulse  0       0       0       demux_reset
 (seven offsets from -350 to +1100 ps)
+RSTB falling to every CLKD2 low (ps),    488     700     366     demux_reset
+CK0 low
+the same with CK0 high (ps)              498     708     380     demux_reset
 1 mV decision to the capture edge (ps)   588     363     740     th_decision
 stored node drift in one period, 100 C   1.8     0.15    11.2    demux_hold
 (mV, worse of the two levels)
@@ -194,6 +197,22 @@ The lane holds 984 devices of demux (246 a slice).
 
 Failures on the way
 -------------------
+
+The demux first captured on its own slice's clock. At slow the comparators' decisions
+landed 806 to 861 ps after CKk fell, against a capture edge about 917 ps after it, and a
+comparator clock that waits for the settled hold node pushes the decisions past 1000 ps.
+The D timing of 150 to 350 ps that this note gave then was stale. The demux of slice k now
+captures on CK(k+1), and a 1 mV decision lands 363 ps before the capture edge at slow.
+
+RSTD used to release the four dividers directly. At slow it rose 258.6 ps after CK0, 132 ps
+before the CK1 edge and inside the 80 to 170 ps recovery window of slice 1's divider, so
+slice 1 could start a period late and misorder every frame. The release flop and the chain
+above replace that, and ``demux_reset.sp`` finds the same first edges for releases anywhere
+from 350 ps before to 1100 ps after the launching CK0 edge.
+
+The first version of the chained reset deck read its assertion figures from a vector made
+before the transient, which the new plot did not hold, and printed errors instead of
+figures. It now makes the vector after ``linearize``.
 
 The first demux held every level in a static latch of 7 devices, with a keeper inverter
 whose pull-down ran through a 2 um long device (see below). That made 296 devices a slice,
