@@ -3,7 +3,7 @@
 import json
 import math
 import pathlib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -19,7 +19,7 @@ PARAMS_DIR = pathlib.Path(__file__).resolve().parent / "params"
 REQUIRED = ("generator", "run", "format", "corner", "source", "ui_ps", "launch_ps", "pulse",
             "sampling_ps", "jitter_ps", "hold_noise_mv", "comparator_noise_mv", "ctle_offset_mv",
             "short_residue_mv", "thresholds_mv", "offsets_mv", "trim_mv", "lsb_mv")
-OPTIONAL = ("notes",)
+OPTIONAL = ("memory_mv", "notes")
 
 
 class ParameterError(ValueError):
@@ -47,6 +47,7 @@ class Params:
     offsets_mv: np.ndarray
     trim_mv: np.ndarray
     lsb_mv: float
+    memory_mv: float = 0.0
     notes: str = ""
 
     def as_dict(self):
@@ -60,7 +61,8 @@ class Params:
             "hold_noise_mv": self.hold_noise_mv, "comparator_noise_mv": self.comparator_noise_mv,
             "ctle_offset_mv": self.ctle_offset_mv, "short_residue_mv": self.short_residue_mv.tolist(),
             "thresholds_mv": self.thresholds_mv.tolist(), "offsets_mv": self.offsets_mv.tolist(),
-            "trim_mv": self.trim_mv.tolist(), "lsb_mv": self.lsb_mv, "notes": self.notes,
+            "trim_mv": self.trim_mv.tolist(), "lsb_mv": self.lsb_mv,
+            "memory_mv": self.memory_mv, "notes": self.notes,
         }
 
 
@@ -146,6 +148,7 @@ def from_dict(data):
         thresholds_mv=_array(data["thresholds_mv"], "thresholds_mv", (SLICES, COMPARATORS)),
         offsets_mv=_array(data["offsets_mv"], "offsets_mv", (SLICES, COMPARATORS)),
         trim_mv=trim, lsb_mv=_number(data, "lsb_mv", 1.0, 500.0),
+        memory_mv=_number(data, "memory_mv", 0.0, 20.0) if "memory_mv" in data else 0.0,
         notes=str(data.get("notes", "")),
     )
 
@@ -170,3 +173,15 @@ def dump(params, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     items = [f" {json.dumps(key)}: {json.dumps(value)}" for key, value in params.as_dict().items()]
     path.write_text("{\n" + ",\n".join(items) + "\n}\n")
+
+
+def with_echoes(params, pre=0.0, post=0.0):
+    """The same lane with copies of its pulse one UI early and late added, for a stressed
+    channel: the pre-cursor grows by pre and the post-cursor by post times the main cursor."""
+    shift = int(round(params.ui_ps / params.pulse_step_ps))
+    pulse = np.concatenate([np.zeros(shift), params.pulse_mv, np.zeros(shift)])
+    stressed = pulse.copy()
+    stressed[:-shift] += pre * pulse[shift:]
+    stressed[shift:] += post * pulse[:-shift]
+    return replace(params, pulse_mv=stressed, pulse_start_ps=params.pulse_start_ps - shift * params.pulse_step_ps,
+                   notes=params.notes + f" Stressed: pre-cursor +{pre:g}, post-cursor +{post:g} of the main.")

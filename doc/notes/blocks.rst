@@ -7,8 +7,9 @@ command bench: every run builds its own decks from ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST`` (or, outside signoff, from the kit's corner sections and ``circuits/``),
 runs them one after another in its own run folder and reads their results. It shares no
 result with another bench. Every block runs with the real bias block and loaded by its real
-next stage, and every input comes from a bench source with a 50 ohm source resistance and
-real edges.
+next stage, and in the transient runs every input comes from a bench source with a 50 ohm
+source resistance and real edges. Only the lone comparator's noise run drives its inputs from
+ideal sources, since its input-referred noise must not carry a source's own.
 
 Runs
 ----
@@ -39,7 +40,7 @@ Run                    What it does
                        that the held values fall half way between the expected thresholds,
                        0.9 times two tap steps apart.
 ``thresholds_fine``    The same, at each coarse estimate 2 mV either side, then comparator 3
-                       at trim codes -32 and 31 at four levels each.
+                       at trim codes -32 and 31 at five levels 30 mV apart.
 ``noise``              ``.noise`` (Sparse, never KLU) of slice 0's hold node with slices 0 and 1
                        tracking at their operating point, and of stage 1 of the clock buffer's
                        phase 0 with the bench clocks held at the I crossing.
@@ -127,7 +128,8 @@ bench prints neither.
 Results
 -------
 
-Figures from ``benches/blocks.py --corner CORNER`` on the schematic (``make model-params``).
+Figures from ``benches/blocks.py --corner CORNER`` on the schematic (``make model-params``), the
+same as ``signoff sim signoff/yelma.toml blocks --corner CORNER`` prints.
 
 =================================================  ========  ========  ========
 Figure                                             Typical   Slow      Fast
@@ -144,21 +146,21 @@ th_quad delay from CKk falling to the sample (ps)  165       231       123
 Hold node's lag behind the pins in track (ps)      25.8      47.8      19.5
 Clock buffer delay, interpolator to CKk (ps)       292       505       135
 Slice spacing at code 0 (ps)                       390-392   388-400   390-392
-Thresholds t0 .. t6 (mV)                           -129.4,   -125.3,   -157.2,
-                                                   -86.5,    -75.7,    -106.4,
-                                                   -46.5,    -39.5,    -57.7,
-                                                   0.1,      0.0,      0.3,
-                                                   43.7,     37.0,     54.4,
-                                                   86.6,     72.8,     106.5,
-                                                   129.9     120.6     154.4
-LSB, (t6 - t0) / 6 (mV), limit 47.5 to 52.5        43.21     40.98     51.92
+Thresholds t0 .. t6 (mV)                           -121.5,   -112.6,   -146.7,
+                                                   -83.3,    -86.6,    -97.0,
+                                                   -42.2,    -37.0,    -52.0,
+                                                   0.1,      0.1,      0.3,
+                                                   39.9,     35.1,     49.6,
+                                                   82.8,     85.2,     98.2,
+                                                   121.4     105.8     144.4
+LSB, (t6 - t0) / 6 (mV), limit 47.5 to 52.5        40.47     36.39     48.52
 Ladder tap step (mV)                               25.13     21.46     29.51
-Threshold gain, LSB over two tap steps             0.860     0.955     0.880
-Trim at codes -32 and 31, comparator 3 (mV)        -59.8,    -53.0,    -60.7,
-                                                   44.9      45.8      59.9
+Threshold gain, LSB over two tap steps             0.805     0.848     0.822
+Trim at codes -32 and 31, comparator 3 (mV)        -59.5,    -52.7,    -69.8,
+                                                   57.4      50.8      46.5
 Hold noise, comparator noise (mV rms)              0.22,     0.23,     0.23,
-                                                   0.96      1.24      0.79
-noise_mv (mV rms)                                  0.99      1.26      0.82
+                                                   0.98      1.26      0.81
+noise_mv (mV rms)                                  1.01      1.28      0.84
 Clock noise at buffer stage 1 (mV rms), its slew   3.62,     3.66,     3.78,
 (mV/ps)                                            2.24      1.08      3.62
 rj_ps (ps rms)                                     1.61      3.39      1.04
@@ -174,26 +176,30 @@ interpolators, clock buffer                        491,      418,      581,
 The currents come from the run that uses each block in its lane configuration: pads,
 termination, bias and CTLE from the pulse run, th_quad, the interpolators and the clock buffer
 from the clock run (four slices clocked, one flash), and the flash from the threshold runs
-(one flash clocked at 640 MHz). A full run took 380 to 410 CPU seconds a corner on the
-development machine while other simulations shared it, over the 5 CPU minutes that the plan
-gives the bench. The clock run (about 110 s) and the two threshold runs (about 140 s) cost
-most.
+(one flash clocked at 640 MHz). The sign-off runs took 455, 426 and 508 CPU
+seconds at typical, slow and fast while other simulations shared the machine, over the 5 CPU
+minutes that the plan gives the bench. The clock run (about 110 s) and the two threshold runs
+(about 140 s) cost most.
 
-The repeatability of the thresholds was checked once at typical: a run with 4 mV steps
-around comparator 0 found its decision changing between -133.9 and -129.6 mV, against
--129.4 mV in the table. An earlier placement of the coarse levels, from a straight line
-through the CTLE's small-signal gain, gave -138.3 mV for the same threshold and an LSB of
-44.6 mV instead of 43.2 mV, so the outer thresholds depend on the history of the held input
-by several millivolts. The trim's ends lie within 15 mV brackets, so the trim step is good to
-about 0.25 mV. Linear interpolation between every 16th code departs from a full sweep of the
+The thresholds of this flash depend on the history of the held input. A run with 4 mV steps
+around comparator 0 at typical found its decision changing between -133.9 and -129.6 mV, and
+the same search after a 0.3 V step at the pads gave -129.4 mV, against -121.5 mV in the table
+after a 0.1 V step. At typical the LSB moved between 40.5 and 44.6 mV with the search. A large step moves
+the held common mode, and this ladder does not follow it. With the repaired flash of the
+thresholds work (ladder centred on the CTLE outputs, kick dummies on the comparator clock) in
+place of ours, a development run at typical gave 50.02 mV from the bench's own runs and
+50.78 mV from ``thresholds.sp``, so there the two methods agree within 0.8 mV. The trim's ends
+lie within 30 mV brackets, so the trim step is good to about 0.5 mV.
+
+Linear interpolation between every 16th code departs from a full sweep of the
 I interpolator alone (``pi_sweep.py``, typical) by at most 6.5 ps, half a code step.
 
 Design failures met
 -------------------
 
-*LSB below 47.5 mV at typical and slow.* The LSB is 43.2 mV at typical and 41.0 mV at slow,
-and 51.9 mV at fast. Two causes add up. The tap step follows the bias current, which still
-moves with the corner (21.5, 25.1 and 29.5 mV), and the thresholds move only 0.86 to 0.95
+*LSB below 47.5 mV at typical and slow.* The LSB is 40.5 mV at typical and 36.4 mV at slow,
+and 48.5 mV at fast. Two causes add up. The tap step follows the bias current, which still
+moves with the corner (21.5, 25.1 and 29.5 mV), and the thresholds move only 0.81 to 0.85
 times the tap differences. The fix belongs to the bias reference and to kick cancellation
 that tracks the corner, with the ladder centred on the held common mode. The row stays on the
 pending list until then.

@@ -82,6 +82,22 @@ Block figures, from the block decks at the typical corner (`make blocks`), schem
 | Clock phase spacings, comparator clock lag after CKk falls | 390.5 to 390.7 ps, 237 ps | | `clk_buffer.sp` |
 | CTLE output offset sigma, 50 mismatch seeds | 1.27 mV | at most 3 mV | `frontend_dc.sp` |
 
+The `blocks` bench (`benches/blocks.py`, a command bench of `signoff/yelma.toml`) measures the
+blocks at each corner with the real bias block and next stages and writes the model's
+parameter file; `make model-params` writes `model/params/<corner>.json` from it. Schematic,
+`signoff sim signoff/yelma.toml blocks --corner CORNER`:
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| `ladder_lsb_mv` | 40.47 | 36.39 | 48.52 | 47.5 to 52.5 (missed at typical and slow) |
+| `noise_mv`, hold and comparator noise (mV rms) | 1.01 | 1.28 | 0.84 | none, budget 2 |
+| `rj_ps`, clock random jitter (ps rms) | 1.61 | 3.39 | 1.04 | none, budget 1.5 |
+| Main cursor at the held node (mV) | 97.8 | 91.3 | 89.8 | |
+| CPU seconds a corner | 455 | 426 | 508 | budget 300 |
+
+The bench does not run the model with the logic yet, so `powerup_us` and `scan_margin_ui` are
+not printed (design note on the blocks bench).
+
 The design notes under `doc/notes/` give each block's figures at the three corners, and
 `doc/design_review.rst` traces every finding of the design review to its repair and the run
 that covers it. `doc/plots/` holds the channel loss (`channel/plot_loss.py`) and the

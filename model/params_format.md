@@ -26,7 +26,7 @@ through zero at 0 ps and every 1562.5 ps after, and the bench driver starts symb
 | `pulse.start_ps` | number | time of `pulse.mv[0]`, relative to the start of the symbol at the driver |
 | `pulse.step_ps` | number | grid step of `pulse.mv`, at most 5 ps |
 | `pulse.mv` | list | held-node response to one symbol: (response to a lone +1 in a run of -1) less (response to all -1), halved, for the bench driver's full swing (800 mVppd into 100 ohm); channel, pads, termination, CTLE and track-and-hold in cascade; it must be close to zero at both ends |
-| `sampling_ps` | 4 x 128 | instant at which slice k holds its sample at interpolator code c, from the I clock edge at 0 ps, within one 1562.5 ps period of it; slice k's instants lie near k UI after slice 0's |
+| `sampling_ps` | 4 x 128 | instant at which slice k holds its sample at interpolator code c, from the I clock edge at 0 ps (0 to 20 ns); slice k's instants lie near k UI after slice 0's |
 | `jitter_ps` | number | random jitter of every sampling instant, rms |
 | `hold_noise_mv` | number | noise of a held sample, rms, common to the seven comparators of the slice |
 | `comparator_noise_mv` | number | input-referred noise of one decision, rms |
@@ -36,6 +36,7 @@ through zero at 0 ps and every 1562.5 ps after, and the bench driver starts symb
 | `offsets_mv` | 4 x 7 | offset of comparator j of slice k (the lane's own comparators); it is what the comparator sees in SHORT, where every tap sits on the same voltage |
 | `trim_mv` | 64, or 4 x 7 x 64 | threshold shift at trim codes -32 .. 31, the same for every comparator or one row each; it must rise with the code |
 | `lsb_mv` | number | measured ladder LSB, (t6 - t0) / 6 of the mismatch-free thresholds |
+| `memory_mv` | number, optional | rise of a comparator's threshold after it decided 1, against after 0 (0 if missing) |
 | `notes` | string, optional | anything a reader needs, such as which figures are estimates |
 
 Comparator j of slice k outputs 1 when its input is above its effective threshold:
@@ -43,7 +44,11 @@ Comparator j of slice k outputs 1 when its input is above its effective threshol
     threshold = thresholds_mv[k][j] + offsets_mv[k][j] + trim_mv[code]     (ladder running)
     threshold = offsets_mv[k][j] + trim_mv[code]                           (SHORT)
 
-where `code` is the two's complement trim code, so a higher code raises the threshold.
+where `code` is the two's complement trim code, so a higher code raises the threshold, and
+`memory_mv` is added after a decision of 1 by the same comparator. A bench
+that measures the lane's own comparators fills the two tables from two measurements at trim
+code 0: `offsets_mv` is the threshold found with SHORT and TRIM asserted, and `thresholds_mv` is
+the threshold found with the ladder running less that offset.
 
 ## Example
 
