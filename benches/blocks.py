@@ -454,19 +454,26 @@ def run_thresholds(env, run, dc, aperture):
             "currents": domain_currents(waves, coarse["first_fall"], time[-1])}
 
 
+def threshold_deck_text(text, header, netlist):
+    """The thresholds deck with the corner's header and netlist, whether or not it names its own."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise MeasurementError(f"{THRESHOLD_DECK.name} has no title line")
+    own = {".include header.spice": f".include {header}", ".include cells.spice": f".include {netlist}",
+           ".include circuits/adc_flash.sp": f".include {FLASH}"}
+    found = [line.strip().lower() in own for line in lines]
+    lines = [own.get(line.strip().lower(), line) for line in lines]
+    names = {line.strip().lower() for line, hit in zip(text.splitlines(), found) if hit}
+    missing = [own[key] for key in (".include header.spice", ".include cells.spice") if key not in names]
+    return "\n".join(lines[:1] + missing + lines[1:]) + "\n"
+
+
 def run_threshold_deck(env, run):
     """The mismatch-free thresholds from the flash's own thresholds deck, where the project has one."""
     if not THRESHOLD_DECK.exists():
         return None
-    text = THRESHOLD_DECK.read_text()
-    includes = {".include header.spice": f".include {env.header}", ".include cells.spice": f".include {env.netlist}",
-                ".include circuits/adc_flash.sp": f".include {FLASH}"}
-    lines = text.splitlines()
-    for old, new in includes.items():
-        if old not in lines:
-            raise MeasurementError(f"{THRESHOLD_DECK.name} no longer has the line '{old}'")
-        lines[lines.index(old)] = new
-    log = run("thresholds_deck.sp", "\n".join(lines) + "\n")
+    text = threshold_deck_text(THRESHOLD_DECK.read_text(), env.header, env.netlist)
+    log = run("thresholds_deck.sp", text)
     names = [f"threshold{j}_mv" for j in range(7)] + ["lsb_mv"]
     found = block_figures.figures(log, names)
     thresholds = np.array([found[f"threshold{j}_mv"] for j in range(7)]) * 1e-3

@@ -168,3 +168,21 @@ def test_cells_refuse_an_unconnected_port_or_a_missing_block():
         cells.instance("xterm", "rx_term", {"INP": "P", "INN": "N", "VCM": "C", "VDD": "V", "VSS": "0"})
     with pytest.raises(MeasurementError):
         cells.instance("xpi", "pi", {})
+
+
+@pytest.mark.parametrize("own", [True, False])
+def test_threshold_deck_gets_the_corner_header_and_netlist(own):
+    head = [".include header.spice", ".include cells.spice"] if own else []
+    text = "\n".join(["* thresholds", *head, ".include circuits/adc_flash.sp", "vdd vdd 0 {vdd}", ".end"]) + "\n"
+    lines = blocks.threshold_deck_text(text, "/run/header.spice", "/run/cells.spice").splitlines()
+    assert lines[0] == "* thresholds"
+    assert lines.count(".include /run/header.spice") == 1
+    assert lines.count(".include /run/cells.spice") == 1
+    assert f".include {blocks.FLASH}" in lines
+    assert not any(line in (".include header.spice", ".include cells.spice") for line in lines)
+    assert lines[-2:] == ["vdd vdd 0 {vdd}", ".end"]
+
+
+def test_threshold_deck_without_a_title_is_refused():
+    with pytest.raises(MeasurementError):
+        blocks.threshold_deck_text(".include circuits/adc_flash.sp\n.end\n", "h", "n")
