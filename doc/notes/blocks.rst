@@ -86,7 +86,8 @@ Where the project has the flash's own thresholds deck (``benches/blocks/threshol
 bench runs it too, with the corner's header and netlist in place of its include lines, and its
 seven thresholds and LSB go to the parameter file and to ``ladder_lsb_mv``. The thresholds of
 the flash in place then print as ``ladder_lsb_in_place_mv``, and the trim and the integration
-time still come from the bench's own runs.
+time still come from the bench's own runs. In a development run at typical with the repaired
+flash, that deck added about 180 CPU seconds.
 
 Hold noise is the ``.noise`` output at slice 0's hold node, integrated from 1 MHz to 100 GHz.
 At the DC operating point the boost capacitor carries no charge, so the switch gate sits at
