@@ -279,7 +279,8 @@ is the distance between the two eye centres.
 Results
 -------
 
-All from the schematic, 208 symbols (PRBS7 seed 0x7f), 96 symbols a sweep job.
+All from the schematic, 208 symbols (PRBS7 seed 0x7f), 96 symbols a sweep job, on the flash
+and bias that came before the bandgap bias and the flash with kick dummies.
 
 - Typical: ``benches/lane.py --corner typical --rundir build/runs/lane/typical``, with the
   parameter file that the blocks bench measured in the same run (15 ps largest step,
@@ -288,6 +289,11 @@ All from the schematic, 208 symbols (PRBS7 seed 0x7f), 96 symbols a sweep job.
   model/params/slow.json``, the blocks bench's slow file as committed with its generator and
   run line (20 ps, reltol 2e-3). Inside the lane bench's own run the blocks bench stopped at
   slow ("the decisions do not rise from 0 to 1 exactly once over the levels"), twice.
+- Fast: ``benches/lane.py --corner fast --rundir build/runs/lane/fast``, with the parameter
+  file that the blocks bench measured in the same run (20 ps, reltol 2e-3). It gives 0 errors
+  in 143 bits, code 122 with taps -1, -1 and 0, an eye on codes of 2.89 LSB, an equalised held
+  eye of 2.53 LSB against the model's 2.10 (16.9 %), and 7.80 pJ/bit, in 1600 CPU seconds
+  (blocks 572, logic 63, lane 961).
 - Slow with estimates: the same at ``build/runs/lane/slow``, with the first-estimate file of
   ``model/make_params.py`` and every comparator offset set to 0, as in the mismatch-free
   schematic (15 ps, reltol 1e-3). Its sweep figures come from that folder analysed again

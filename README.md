@@ -38,25 +38,24 @@ runs the transistor lane with the codes that the logic finds on the model and re
 words through the logic (design note on the lane bring-up); the block figures from the block
 decks that `make blocks` runs.
 
-Lane runs, all from the schematic, PRBS7 seed 0x7f, 208 symbols. Typical is
-`benches/lane.py --corner typical`, with the model's parameter file measured in the same run
-by the blocks bench (15 ps largest step at reltol 1e-3). Slow is
-`benches/lane.py --corner slow --params model/params/slow.json`, the blocks bench's slow file
-as committed with its generator, because the blocks bench stopped at slow inside the lane
-bench's own run (20 ps at reltol 2e-3). Fast was not run with this bench before these figures
-were recorded.
+Lane runs, all from the schematic, PRBS7 seed 0x7f, 208 symbols, on the flash and bias that
+came before the bandgap bias and the flash with kick dummies. Typical and fast are
+`benches/lane.py --corner C`, with the model's parameter file measured in the same run by the
+blocks bench. Slow is `benches/lane.py --corner slow --params model/params/slow.json`, the
+blocks bench's slow file as committed with its generator, because the blocks bench stopped at
+slow inside the lane bench's own run. Typical ran at a 15 ps largest step and reltol 1e-3,
+slow and fast at 20 ps and 2e-3.
 
-| Figure | Typical | Slow | Limit | Row |
-|---|---|---|---|---|
-| PRBS7 bit errors, through the logic's datapath | 0 | 0 | 0 | `prbs7_errors_typical`, `prbs7_errors` |
-| PRBS7 bits compared, mismatches in the alignment window | 143, 0 | 143, 0 | at least 127 | `prbs7_bits` |
-| Interpolator code, taps pre, post, DFE (found on the model) | 7; -11, -2, 1 | 13; -13, -6, 5 | | |
-| Inner eye of the logic's equalised samples (LSB) | 2.03 | 2.52 | at least 2 at slow | `eye_height_slow` |
-| Equalised eye of the held values, transistors / model (LSB) | 3.20 / 3.31 | 2.72 / 3.20 | | |
-| Model against transistors: height (%) | 3.4 | 17.8 | at most 20 at slow | `model_height_agreement` |
-| Energy, analog and clock (pJ/bit) | 6.19 | 5.02 | at most 12.5 at typical (stretch 8) | `energy` |
-| MOS devices in the lane | 2662 | 2662 | | |
-| CPU seconds: blocks bench, logic, transistor lane, sweep | 413, 60, 1002, none | not run, 64, 822, 1998 | | |
+| Figure | Typical | Slow | Fast | Limit | Row |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, through the logic's datapath | 0 | 0 | 0 | 0 | `prbs7_errors_typical`, `prbs7_errors` |
+| PRBS7 bits compared, mismatches in the alignment window | 143, 0 | 143, 0 | 143, 0 | at least 127 | `prbs7_bits` |
+| Interpolator code, taps pre, post, DFE (found on the model) | 7; -11, -2, 1 | 13; -13, -6, 5 | 122; -1, -1, 0 | | |
+| Inner eye of the logic's equalised samples (LSB) | 2.03 | 2.52 | 2.89 | at least 2 at slow | `eye_height_slow` |
+| Equalised eye of the held values, transistors / model (LSB) | 3.20 / 3.31 | 2.72 / 3.20 | 2.53 / 2.10 | | |
+| Model against transistors: height (%) | 3.4 | 17.8 | 16.9 | at most 20 at slow | `model_height_agreement` |
+| Energy, analog and clock (pJ/bit) | 6.19 | 5.02 | 7.80 | at most 12.5 at typical (stretch 8) | `energy` |
+| CPU seconds: blocks bench, logic, transistor lane, sweep | 413, 60, 1002, none | not run, 64, 822, 1998 | 572, 63, 961, none | | |
 
 The slow run also swept the interpolator code in jobs of 96 symbols without the demuxes, and
 compared the transistors' equalised eye with the model's (`doc/plots/lane_sweep_slow.png`):
