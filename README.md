@@ -182,10 +182,11 @@ The design notes under `doc/notes/` give each block's figures at the three corne
 that covers it. `doc/plots/` holds the channel loss (`channel/plot_loss.py`) and the
 hold-node eye of the typical lane run (`benches/plot_eye.py`, from the schematic).
 
-Sign-off (`signoff run signoff/yelma.toml`, which runs the lane bench at typical, slow and
-fast) ends SIGNOFF OPEN: `prbs7_errors_typical`, `prbs7_errors` (on the schematic; the
-track-and-hold is not drawn yet), `prbs7_bits` and `energy` are met, and every other row
-stands on `signoff/pending`. The `input` and `pi` benches have since met `return_loss`,
+The last whole sign-off run (`signoff run signoff/yelma.toml`) ended SIGNOFF OPEN with
+`prbs7_errors_typical`, `prbs7_errors`, `prbs7_bits` and `energy` met by the earlier,
+fixed-code lane bench. The lane bench now runs the blocks bench first, which stops at this
+commit, so those rows stand on `signoff/pending` with the figures of the runs above; no
+sign-off run has been made with the present lane bench. The `input` and `pi` benches have since met `return_loss`,
 `pi_reversals`, `pi_step_min`, `pi_step_max` and `pi_glitch_edges` at all three corners on
 their own runs (table above), and those rows are off the list.
 
