@@ -294,6 +294,13 @@ and bias that came before the bandgap bias and the flash with kick dummies.
   in 143 bits, code 122 with taps -1, -1 and 0, an eye on codes of 2.89 LSB, an equalised held
   eye of 2.53 LSB against the model's 2.10 (16.9 %), and 7.80 pJ/bit, in 1600 CPU seconds
   (blocks 572, logic 63, lane 961).
+- Typical on the present flash and bandgap bias (2954 MOS devices): ``benches/lane.py --corner
+  typical --rundir build/runs/lane/typical-head --params model/params/typical.json``, because
+  the blocks bench stops at typical on this flash. The parameter file was measured on the
+  earlier flash (LSB 40.47 mV against about 50.8 mV now), so its trims and thresholds are
+  stale. It gives 0 errors in 143 bits, code 4 with taps -13, -5 and 4, an eye on codes of
+  1.30 LSB, an equalised held eye of 2.83 LSB against the model's 3.46 (22.5 %), and
+  6.19 pJ/bit, in 1053 CPU seconds.
 - Slow with estimates: the same at ``build/runs/lane/slow``, with the first-estimate file of
   ``model/make_params.py`` and every comparator offset set to 0, as in the mismatch-free
   schematic (15 ps, reltol 1e-3). Its sweep figures come from that folder analysed again
