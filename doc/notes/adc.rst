@@ -64,8 +64,10 @@ device has 6.2 mV, each pair 8.8 mV and both pairs together 12.5 mV. The compara
 measures the spread with the kit's mismatch (below).
 
 The comparator keeps a memory of its last decision. After OUTP=1 the threshold is a few mV
-higher than after OUTP=0. The drain-node resets, the SR latch load and, at code 0, the
-floating trim units set it. The thresholds below are all taken after an OUTP=0 decision.
+higher than after OUTP=0 (2.7 mV at typical and 4.1 mV at fast, against 2.0 and 2.2 mV with
+the earlier trim units). The drain-node resets and the SR latch load set most of it, and the
+floating trim nodes, which keep some charge from one decision to the next, are the likely
+cause of the increase. The thresholds below are all taken after an OUTP=0 decision.
 
 Kickback
 ~~~~~~~~
@@ -268,29 +270,37 @@ Outside sign-off, ``--seed`` picks the mismatch, which the bench takes from the 
 ``_mismatch`` model sections (every section but the diodes', which has none). Under sign-off it
 takes the sample's model sections from the header that sign-off writes.
 
-A sample costs about 610 CPU seconds, far above the 20 s a sample of the plan,
+A sample costs 600 to 900 CPU seconds, far above the 20 s a sample of the plan,
 mostly the 20 searching transients of the flash and the 10 of the run without mismatch. The Icarus bridge hangs on any port wider than 32 bits, so
 the bench's wrapper (``benches/comparator/trim_bench.sv``) gives each comparator's code its
 own port.
 
-One sample at typical, seed 1, outside sign-off
-(``python benches/comparator.py --corner typical --seed 1``), schematic:
+Sample 1 (seed 1) at each corner, outside sign-off
+(``python benches/comparator.py --corner C --seed 1``), schematic:
+
+=============================  ====================  ====================  ====================
+Figure                         Typical               Slow                  Fast
+=============================  ====================  ====================  ====================
+trim codes, comparators 0..6   2 2 -1 8 -1 -5 -1     3 2 0 10 -1 -8 0      1 1 -1 6 -1 -4 0
+offset_raw_mv                  27.3                  25.8                  30.5
+offset_trimmed_mv              3.4                   6.0                   4.3
+CPU seconds                    610                   606                   906
+=============================  ====================  ====================  ====================
+
+At typical, comparator by comparator:
 
 ==================  ======  ======  ======  ======  ======  ======  ======
 Comparator          0       1       2       3       4       5       6
 ==================  ======  ======  ======  ======  ======  ======  ======
-trim code           2       2       -1      8       -1      -5      -1
 mismatch-free (mV)  -145.2  -97.6   -49.8   -1.6    47.1    96.3    145.5
 raw (mV)            -152.6  -104.8  -48.7   -28.9   48.5    105.7   149.0
 trimmed (mV)        -141.9  -95.6   -52.5   -4.8    43.8    93.6    148.5
 ==================  ======  ======  ======  ======  ======  ======  ======
 
-``offset_raw_mv`` is 27.3 and ``offset_trimmed_mv`` 3.4 for this sample, and the run took
-610 CPU seconds on a loaded machine. The mismatch-free thresholds here have an LSB of
-48.5 mV against 50.8 mV in the thresholds deck, because this bench does not move the replica
-by its hold's pedestal. The offsets are taken against this bench's own mismatch-free run, so
-they do not depend on it. ``signoff sim signoff/yelma.toml comparator --corner typical
---samples 2`` gave sample 1 the same mismatch (the same fingerprint) and the same figures in
+The mismatch-free thresholds here have an LSB of 48.5 mV against 50.8 mV in the thresholds
+deck, because this bench does not move the replica by its hold's pedestal. The offsets are
+taken against this bench's own mismatch-free run, so they do not depend on it.
+``signoff sim signoff/yelma.toml comparator --corner typical --samples 2`` gave sample 1 the same mismatch (the same fingerprint) and the same figures in
 648 CPU seconds. Its sample 2 was stopped by hand to keep two simulations at a time, and the
 20 samples at three corners of the locked rows have not been run.
 
