@@ -300,8 +300,8 @@ trimmed (mV)        -141.9  -95.6   -52.5   -4.8    43.8    93.6    148.5
 The mismatch-free thresholds here have an LSB of 48.5 mV against 50.8 mV in the thresholds
 deck, because this bench does not move the replica by its hold's pedestal. The offsets are
 taken against this bench's own mismatch-free run, so they do not depend on it.
-``signoff sim signoff/yelma.toml comparator --corner typical --samples 2`` gave sample 1 the same mismatch (the same fingerprint) and the same figures in
-648 CPU seconds. Its sample 2 was stopped by hand to keep two simulations at a time, and the
+``signoff sim signoff/yelma.toml comparator --corner typical --samples 2`` gave sample 1
+the same mismatch (the same fingerprint) and the same figures in 648 CPU seconds. Its sample 2 was stopped by hand to keep two simulations at a time, and the
 20 samples at three corners of the locked rows have not been run.
 
 Design failures
