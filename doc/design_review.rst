@@ -64,9 +64,9 @@ and each names the deck that made it. The lane figures come from ``make lane``
        (``yelma/pi_code.py`` holds the map).
      - The locked ``pi`` bench (``benches/pi.py``, both interpolators on the bias block into
        the clock buffer, registered weights): no edge gained or lost across 31/32 and 127/0 at
-       typical, slow and fast, at the interpolator outputs or at CK0 to CK3.
-       ``tests/rtl/test_rtl_pi_encoder.py`` checks ``pi_encoder`` against the map for all 128
-       codes, one unit switching at every step both ways.
+       typical, slow and fast, at the interpolator outputs or at CK0 to CK3. ``pi_encoder``
+       registers the weights and signs, and ``tests/rtl/test_rtl_pi_encoder.py`` checks all
+       128 codes against the map and one unit switching at every step both ways.
    * - R6
      - Slowed edges alone leave interpolator steps between 0.53 and 3.35 of nominal.
      - serious
@@ -170,10 +170,11 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - serious
      - The coupling capacitors are 10 nF, and ``rx_term`` holds its centre tap from a stiff
        divider of about 46 ohm while PRECHARGE (``term_precharge``) is high, from reset until
-       the sequencer's common-mode wait ends.
+       the sequencer's common-mode wait ends. The trim runs inside the wait.
      - ``rx_powerup.sp``: the pads' common mode is within 5 mV of the centre tap 10.1, 10.9
-       and 8.5 us after power-up (typical, slow, fast). ``rx_sequencer`` holds the precharge on and waits ``WAIT_COMMON_MODE`` before the trim;
-       ``powerup_us`` is not built yet.
+       and 8.5 us after power-up (typical, slow, fast). ``rx_sequencer`` waits
+       ``WAIT_COMMON_MODE`` (1920 words, 12.0 us, by default). ``powerup_us`` from the
+       ``blocks`` bench is not built yet.
    * - N3
      - A dead input gives constant zeros, which satisfy the PRBS recurrences, so a
        self-aligning checker reports no errors and ``link_up`` rises.
@@ -294,3 +295,81 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - moderate
      - As N2.
      - As N2.
+   * - L4
+     - The bias followed VDD - VSG, so every current moved -20 % and +27 % at slow and fast,
+       and the ladder LSB with it.
+     - serious
+     - A bandgap on npn13G2 with its own start-up, every current a reference voltage over
+       rppd.
+     - Not in the lane yet. A first design holds its reference within -0.3 % and +0.8 % over
+       five corners and starts from supply ramps, but a blocks-bench deck could not find its
+       operating point at fast, so it is not part of the lane. ``ladder_lsb`` stays pending.
+   * - L5
+     - The trim spanned -48 to +46 mV at slow against about 13 mV of raw sigma.
+     - serious
+     - Trim units sized for +-60 mV at slow, with a step of at most 3 mV.
+     - Not in the lane yet (as L4). The comparator bench with mismatch is not part of
+       sign-off, and ``comparator_offset`` stays pending.
+   * - L6
+     - The fixed kick capacitors left a threshold gain of 0.96 to 1.07 over the corners, and
+       the ladder was not centred on the held common mode in operation.
+     - serious
+     - MOS kick dummies switched with CLK, and the ladder between equal source and sink
+       currents with its midpoint buffered from the CTLE output midpoint.
+     - Not in the lane yet (as L4). ``ladder_lsb`` stays pending.
+   * - L7
+     - Single-ended CML-to-CMOS inverters with a few mV of trip mismatch may give tens of ps
+       of skew.
+     - serious
+     - The ``clock`` bench runs both interpolators, the clock buffer and th_quad's drivers
+       with 20 mismatch samples at typical.
+     - ``benches/clock.py``: 13 to 157 ps of worst spacing error with the present buffer
+       (stretch goal 10 ps). A differential converter gave 6.7 to 29.6 ps but delayed the
+       slice clocks by about 190 ps, so it waits for the phase loop to choose the code in the
+       lane (``signoff/pending``, row ``clock``).
+   * - L9
+     - Block benches ran on ideal bias and stand-in loads.
+     - moderate
+     - Sign-off benches use the bias block and the real next stage.
+     - ``benches/input.sp`` (return loss at RXP/RXN with th_quad biased, two slices
+       tracking), ``benches/pi.py`` (both interpolators on the bias block into the clock
+       buffer) and ``benches/clock.py``. The ``blocks`` and ``comparator`` benches are not
+       part of sign-off yet.
+   * - L11
+     - Generated files were not checked against their generators.
+     - minor
+     - ``[[rebuilt]]`` entries for the lane top and the channel.
+     - Not built yet. ``tests/test_lane_top.py`` checks that the lane top connects every
+       port by name.
+   * - L12
+     - Machine paths stood as defaults.
+     - minor
+     - The harness, the Makefile and CI require ``PDK_ROOT`` and take ``python3`` from PATH.
+     - ``yelma/spice.py`` stops when ``PDK_ROOT`` is not set.
+   * - L13
+     - Comments defended routine lines.
+     - minor
+     - A reason once for a group, bare labels elsewhere.
+     - ``clk_buffer.sp`` gives its inverter ratio once at the top. The other circuits were
+       not read again for this case.
+   * - L14
+     - The CTLE into two tracking slices gives 1.15 GHz against the old 3 GHz target.
+     - none
+     - The plan states the measured figure, and the model carries the front end's pulse
+       response.
+     - The model's parameter files carry the pulse response at the held node.
+   * - P1
+     - The ladder could not be centred on the held common mode in operation.
+     - serious
+     - As L6.
+     - As L6.
+   * - P2
+     - ``ladder_lsb`` left no room for threshold gain.
+     - serious
+     - Reference +-2 %, threshold gain +-2 %, ratios +-0.5 %.
+     - As L4 and L6.
+   * - P3
+     - +-60 mV with a step of at most 2.1 mV was impossible in six bits.
+     - serious
+     - The step limit is 3 mV.
+     - As L5.

@@ -12,9 +12,13 @@ has its own signed trim DAC, and the track-and-hold can short its input so that 
 every comparator in place. The interpolators take their code as thermometer weights and signs,
 so a code step never passes through a far phase.
 
-This stage carries the lane at transistor level at the typical corner. The logic, the
-bit-by-bit model, the corners, the layout of the track-and-hold and the eye scope are still to
-come, and `signoff/pending` lists every part and row that is not met yet.
+The lane carries PRBS7 in transistors at the typical, slow and fast corners with fixed codes
+(interpolator code 0, every trim code 0). The logic (trim, FFE and DFE, phase loop, PRBS,
+sequencer, registers) and the bit-by-bit model close their loops together in the `logic`
+bench, and the interpolator pair and the input match are judged at every corner. The codes
+that the logic finds on the model are not yet applied to the transistor lane, the bias and
+threshold repairs are not in the lane yet, and the layout of the track-and-hold and the eye
+scope are still to come. `signoff/pending` lists every part and row that is not met yet.
 
 ## Block diagram
 
@@ -206,8 +210,8 @@ RTL alone (design note on the lane model and the logic bench). The rows below co
 
 ## Set-up and use
 
-The project needs, on the machine: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`
-(`/opt/pdk` by default), GNU make, Python 3 with `venv`, and `signoff`, the project's sign-off
+The project needs, on the machine: ngspice 45 with OSDI, the IHP SG13G2 kit in the folder that the
+environment variable `PDK_ROOT` names, GNU make, Python 3 with `venv`, and `signoff`, the project's sign-off
 command. `signoff run signoff/yelma.toml` simulates the lane and judges every row of the
 specification; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything which failed stands on `signoff/pending`.
@@ -220,9 +224,22 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The last two whole `.ci/run`, each on a clean clone with an empty HOME, took 15 min 35 s
-(41 CPU minutes) and 12 min 27 s (33 CPU minutes) on the 8-core development machine, and
-both ended SIGNOFF OPEN.
+The last whole `.ci/run`, on a clean clone of 5c38ff7 with an empty HOME, took 13 min 0 s
+(67 CPU minutes) on the 8-core development machine and ended SIGNOFF OPEN, with 12 of the 25
+binding rows met. Its CPU time by bench:
+
+| Bench | Typical | Slow | Fast | Samples | Total (CPU min) |
+|---|---|---|---|---|---|
+| `lane` | 554 s | 523 s | 679 s | | 29.3 |
+| `pi` | 451 s | 419 s | 458 s | | 22.1 |
+| `clock` | 34 to 42 s a sample | | | 20 at typical | 12.5 |
+| `logic` | about 140 s | | | | 2.3 |
+| `input` | about 4 s | about 4 s | about 4 s | | 0.2 |
+| pytest | 58 s wall | | | | 1.0 |
+
+In that run clock sample 20 printed no figure (a slice clock with no sampling instant, so
+the stretch row `clock_skew` was not measured), and the other 19 samples gave a worst spacing
+error of 19 to 172 ps against the stretch goal of 10 ps.
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
