@@ -33,6 +33,10 @@ PULSE_LEAD = 5 * UI
 PULSE_TAIL = 0.02
 TRACK_START = 1.1e-9
 
+# 1 Gohm from every node to ground: at fast and 0 C the operating point with the bandgap and
+# more than the front end does not converge without it (Newton ends in NaN); 1 nA at 1 V
+OPTIONS = "method=gear reltol=1e-3 rshunt=1e9"
+
 # threshold run
 THRESHOLD_START = 0.4e-9
 THRESHOLD_STEP = 10e-12
@@ -45,7 +49,13 @@ TRANSFER_SPAN = 1.2
 TRANSFER_STEP = 0.005
 HELD_PER_OUTPUT = 0.98
 FINE_STEP = 2e-3
+# a threshold moves by 2.7 to 4 mV with the comparator's last decision, so decisions may disagree
+# over that much around it
+DITHER = 6e-3
 COARSE_GAIN = 0.9
+# one level beyond each outer threshold as well, since the outer thresholds move with the held
+# common mode
+COARSE_LEVELS = 10
 PRECONDITION = 0.1
 TRIM_TARGETS = [0.03, 0.06, 0.09, 0.12, 0.15]
 
@@ -184,7 +194,7 @@ def pulse_deck(env, cells, channel):
     for k in range(2):
         lines += [flash_instance(cells, k)] + comparator_clock(cells, k, "0")
     saved = ["v(h0p)", "v(h0n)", "v(ctp)", "v(ctn)", "v(padp)", "v(padn)"] + [f"i(vm{d})" for d in DOMAINS]
-    lines += ["", ".options method=gear reltol=1e-3", ".save " + " ".join(saved),
+    lines += ["", f".options {OPTIONS}", ".save " + " ".join(saved),
               f".tran 1p {PULSE_STOP * 1e12:.1f}p 0 {PULSE_STEP * 1e12:.1f}p",
               ".control", "set filetype=binary", "run", "write pulse.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -299,7 +309,7 @@ def clock_deck(env, cells):
               "v(ckc0)"]
              + [f"v(ck{k})" for k in range(4)] + [f"v(h{k}{s})" for k in range(4) for s in "pn"]
              + [f"i(vm{d})" for d in DOMAINS])
-    lines += ["", ".options method=gear reltol=1e-3", ".save " + " ".join(saved),
+    lines += ["", f".options {OPTIONS}", ".save " + " ".join(saved),
               f".tran 1p {stop * 1e12:.1f}p 0 {CLOCK_STEP * 1e12:.1f}p",
               ".control", "set filetype=binary", "run", "write clock.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -353,7 +363,7 @@ def threshold_deck(env, cells, name, pads, codes):
     lines += [flash_instance(cells, 0, [f"TB{bit}" for bit in range(6)])]
     saved = (["v(h0p)", "v(h0n)", "v(ctp)", "v(ctn)", "v(ck0)", "v(ckc0)"] + [f"v(d0_{j})" for j in range(7)]
              + [f"v(xadc0.xcomp{j}.drain{s})" for j in range(7) for s in "pn"] + [f"i(vm{d})" for d in DOMAINS])
-    lines += ["", ".options method=gear reltol=1e-3", ".save " + " ".join(saved),
+    lines += ["", f".options {OPTIONS}", ".save " + " ".join(saved),
               f".tran 1p {stop * 1e12:.1f}p 0 {THRESHOLD_STEP * 1e12:.1f}p",
               ".control", "set filetype=binary", "run", f"write {name}.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", first_fall
@@ -414,7 +424,7 @@ def run_thresholds(env, run, dc, aperture):
     comparator 3 through its trim range."""
     pads, outputs = dc["transfer"]
     step = dc["ladder_step_mv"] * 1e-3
-    targets = (np.arange(8) - 3.5) * 2 * step * COARSE_GAIN
+    targets = (np.arange(COARSE_LEVELS) - (COARSE_LEVELS - 1) / 2) * 2 * step * COARSE_GAIN
     if targets[-1] / HELD_PER_OUTPUT > outputs[-1] or targets[0] / HELD_PER_OUTPUT < outputs[0]:
         raise MeasurementError("the CTLE cannot reach the outer comparators' thresholds")
     levels = np.interp(targets / HELD_PER_OUTPUT, outputs, pads)
@@ -438,7 +448,7 @@ def run_thresholds(env, run, dc, aperture):
         thresholds.append(block_figures.decision_threshold(
             np.concatenate([coarse["held"], fine["held"][:count]]),
             np.concatenate([coarse["balance"][j], fine["balance"][j, :count]]),
-            np.concatenate([coarse["decisions"][j], fine["decisions"][j, :count]])))
+            np.concatenate([coarse["decisions"][j], fine["decisions"][j, :count]]), dither=DITHER))
     low = slice(count, count + len(trim_targets))
     high = slice(count + len(trim_targets), None)
     trim_low = block_figures.decision_threshold(fine["held"][low], fine["balance"][3, low], fine["decisions"][3, low])
@@ -622,7 +632,7 @@ def short_deck(env, cells):
         else:
             lines += [f"vck{k} ck{k}_source 0 0", f"rck{k} ck{k}_source CK{k} 50"]
     saved = ["v(h0p)", "v(h0n)", "v(h1p)", "v(h1n)", "v(ckc0)", "v(ckc1)", "v(ctp)", "v(ctn)"]
-    lines += ["", ".options method=gear reltol=1e-3", ".save " + " ".join(saved),
+    lines += ["", f".options {OPTIONS}", ".save " + " ".join(saved),
               f".tran 1p {stop * 1e12:.1f}p 0 {PULSE_STEP * 1e12:.1f}p",
               ".control", "set filetype=binary", "run", "write short.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -190,6 +190,23 @@ def test_decision_threshold_interpolates_the_balance_between_the_decisions():
     assert bf.decision_threshold(held, skewed, decisions) == pytest.approx((0.011 + 0.014) / 2)
 
 
+def test_decision_threshold_takes_the_middle_of_a_dither_band():
+    # a comparator that answers 1 at 11 mV and 0 at 15 mV, with its threshold at 13 mV
+    held = np.array([-0.04, 0.009, 0.011, 0.015, 0.017, 0.04])
+    decisions = np.array([0, 0, 1, 0, 1, 1])
+    balance = np.where(decisions == 1, -0.1, 0.1)
+    assert bf.decision_threshold(held, balance, decisions, dither=0.006) == pytest.approx(0.013, abs=1e-9)
+    order = [5, 2, 0, 4, 1, 3]
+    assert bf.decision_threshold(held[order], balance[order], decisions[order], dither=0.006) == pytest.approx(0.013, abs=1e-9)
+    # a band wider than allowed, or no band allowed at all, fails
+    with pytest.raises(MeasurementError):
+        bf.decision_threshold(held, balance, decisions, dither=0.003)
+    with pytest.raises(MeasurementError):
+        bf.decision_threshold(held, balance, decisions)
+    with pytest.raises(MeasurementError):
+        bf.decision_threshold(held, balance, decisions, dither=-0.001)
+
+
 def test_decision_threshold_refuses_inconsistent_decisions():
     held = np.array([-0.04, -0.01, 0.011, 0.014, 0.03])
     balance, decisions = comparator(held, 0.012)

@@ -172,14 +172,17 @@ def ladder_lsb(thresholds):
     return float((thresholds[6] - thresholds[0]) / 6)
 
 
-def decision_threshold(held, balance, decisions, one_sign=-1):
+def decision_threshold(held, balance, decisions, one_sign=-1, dither=0.0):
     """Held value at which a comparator's decision changes, from several decisions.
 
     held are the held inputs, decisions the outputs and balance the drain imbalance late in
-    each evaluation, whose sign is one_sign where the output is 1. The decisions must rise
-    from 0 to 1 exactly once with the held value. Between the two levels either side of that
-    step the threshold is where the balance, interpolated, crosses zero, or the middle of the
-    two levels when their balances do not straddle zero."""
+    each evaluation, whose sign is one_sign where the output is 1. Where the decisions rise
+    from 0 to 1 exactly once with the held value, the threshold lies between the two levels
+    either side of that step: where the balance, interpolated, crosses zero, or the middle of
+    the two levels when their balances do not straddle zero. A comparator that remembers its
+    last decision can answer 1 below and 0 above its threshold within a band as wide as that
+    memory: with dither > 0 the decisions may disagree with a single step over at most dither
+    volts, from the lowest 1 to the highest 0, and the threshold is the middle of that band."""
     held = np.asarray(held, dtype=float)
     balance = np.asarray(balance, dtype=float)
     decisions = np.asarray(decisions)
@@ -189,12 +192,21 @@ def decision_threshold(held, balance, decisions, one_sign=-1):
         raise MeasurementError("held values and balances must be finite")
     if not np.all(np.isin(decisions, (0, 1))):
         raise MeasurementError("decisions must be 0 or 1")
+    if not 0 <= dither < np.inf:
+        raise MeasurementError("the dither band must be zero or positive")
     order = np.argsort(held)
     held, balance, decisions = held[order], balance[order], decisions[order]
-    steps = np.diff(decisions)
-    if np.any(steps < 0) or np.count_nonzero(steps) != 1:
-        raise MeasurementError("the decisions do not rise from 0 to 1 exactly once over the levels")
-    i = int(np.nonzero(steps)[0][0])
+    if np.all(decisions == decisions[0]):
+        raise MeasurementError("the decisions do not change over the levels")
+    lowest_one = int(np.argmax(decisions == 1))
+    highest_zero = int(held.size - 1 - np.argmax(decisions[::-1] == 0))
+    if highest_zero > lowest_one:
+        band = held[highest_zero] - held[lowest_one]
+        if band > dither:
+            raise MeasurementError(f"the decisions do not rise from 0 to 1 exactly once over the levels "
+                                   f"(they disagree over {band * 1e3:.1f} mV, {dither * 1e3:.1f} mV allowed)")
+        return float((held[lowest_one] + held[highest_zero]) / 2)
+    i = highest_zero
     low, high = balance[i], balance[i + 1]
     if np.sign(low) == one_sign and np.sign(high) == -one_sign:
         raise MeasurementError("the drain imbalance has the wrong sign for the decisions")
