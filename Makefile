@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lane test pytest signoff pending blocks plots lane-top clean rtl-lint rtl-check rtl-reset rtl-timing model-params
+.PHONY: lane test pytest rebuilt signoff pending blocks plots lane-top clean rtl-lint rtl-check rtl-reset rtl-timing model-params
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON_SYSTEM) -m venv $(VENV)
@@ -21,7 +21,7 @@ lane: $(VENV)/stamp
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
 # what CI runs
-test: pytest signoff pending
+test: pytest rebuilt signoff pending
 
 pytest: $(VENV)/stamp
 	$(PYTHON) -m pytest -q tests
@@ -35,6 +35,11 @@ signoff: $(VENV)/stamp
 		signoff run $$config 2>&1 | tee $$log || exit 1; \
 		tail -n 1 $$log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# generated files made again beside the committed ones, for signoff's rebuilt check
+rebuilt: $(VENV)/stamp
+	$(PYTHON) circuits/lane_top.py build/rebuilt/lane_top.sp
+	$(PYTHON) channel/build_channel.py build/rebuilt/channel.sp
 
 pending:
 	@echo "== signoff/pending"

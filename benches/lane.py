@@ -29,7 +29,9 @@ ALIGN_WINDOW = 16
 MIN_COMPARED = 127
 STEP = 2e-12
 MAX_STEP = 20e-12
-OPTIONS = "method=gear reltol=2e-3"
+# 1 Gohm from every node to ground, as in the blocks bench, for the bandgap's operating point
+# at fast
+OPTIONS = "method=gear reltol=2e-3 rshunt=1e9"
 JOBS = 3
 
 # sweep jobs: no demux, at most 100 symbols, held values read from SWEEP_START on

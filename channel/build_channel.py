@@ -2,6 +2,7 @@
 """Generate channel/channel.sp, the host trace model, from its physical parameters."""
 
 import pathlib
+import sys
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -269,7 +270,9 @@ def netlist(values):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    output = pathlib.Path(argv[0]) if argv else OUTPUT
     values, target = fit_ladder()
     ladder = ladder_abcd(values, FIT_BAND)
     error = 20 * np.log10(np.abs(s21(ladder) / target))
@@ -283,8 +286,9 @@ def main():
         print(f"{frequency / 1e9:5.2f} GHz: channel {20 * np.log10(abs(whole)):6.2f} dB, "
               f"line alone {20 * np.log10(abs(line)):6.2f} dB")
 
-    OUTPUT.write_text(netlist(values))
-    print(f"wrote {OUTPUT}")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(netlist(values))
+    print(f"wrote {output}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import pathlib
 import re
+import sys
 
 CIRCUITS = pathlib.Path(__file__).resolve().parent
 SLICES = 4
@@ -146,5 +147,6 @@ def netlist(circuits=CIRCUITS):
 
 
 if __name__ == "__main__":
-    path = pathlib.Path(__file__).with_suffix(".sp")
+    path = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).with_suffix(".sp")
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(netlist())

@@ -31,6 +31,14 @@ def test_pulse_response_keeps_a_negative_pulse_negative():
     assert values.min() == pytest.approx(-0.05, rel=1e-3)
 
 
+def test_pulse_response_ignores_settling_ahead_of_the_rest_window():
+    time = np.linspace(0, 12e-9, 12001)
+    wave = bump(time, 0.5e-9, 150e-12, -0.2) + bump(time, 5e-9, 150e-12, 0.1)
+    offsets, values = bf.pulse_response(time, wave, 1e-9, (1.5e-9, 3e-9), UI / 128, 8 * UI, 2 * UI)
+    assert values.max() == pytest.approx(0.1, rel=1e-3)
+    assert offsets[np.argmax(values)] == pytest.approx(4e-9, abs=UI / 128)
+
+
 def test_pulse_response_refuses_a_window_outside_the_record_or_no_rest():
     time = np.linspace(0, 6e-9, 6001)
     wave = bump(time, 5e-9, 150e-12, 0.1)

@@ -25,14 +25,19 @@ def pulse_response(time, wave, launch, rest_window, step, span, lead):
     """The response to one symbol, less its level at rest, on a uniform grid.
 
     launch is the instant the symbol starts at the driver. The level at rest is the mean over
-    rest_window (start, stop), before the pulse arrives. The grid starts lead before the peak,
+    rest_window (start, stop), before the pulse arrives, and the peak is sought after it, so the
+    settling from the operating point ahead of that window plays no part. The grid starts lead
+    before the peak,
     on a whole number of steps from launch, and covers span. Returns (offsets from launch, values)."""
     time, wave = _checked(time, wave)
     rest = (time >= rest_window[0]) & (time <= rest_window[1])
     if np.count_nonzero(rest) < 2:
         raise MeasurementError("no samples in the window at rest")
     response = wave - wave[rest].mean()
-    peak = time[np.argmax(np.abs(response))]
+    after = time > rest_window[1]
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError("no samples after the window at rest")
+    peak = time[after][np.argmax(np.abs(response[after]))]
     first = launch + math.floor((peak - lead - launch) / step) * step
     grid = first + step * np.arange(int(round(span / step)))
     if grid[0] < time[0] or grid[-1] > time[-1]:
