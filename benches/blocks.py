@@ -13,7 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import params as model_params  # noqa: E402
-from yelma import block_figures, pi_code, prbs, rawfile, spice  # noqa: E402
+from yelma import block_figures, lane_logic, pi_code, prbs, rawfile, spice  # noqa: E402
 from yelma.measure import MeasurementError, crossings  # noqa: E402
 
 UI = prbs.UI
@@ -36,6 +36,9 @@ TRACK_START = 1.1e-9
 # 1 Gohm from every node to ground: at fast and 0 C the operating point with the bandgap and
 # more than the front end does not converge without it (Newton ends in NaN); 1 nA at 1 V
 OPTIONS = "method=gear reltol=1e-3 rshunt=1e9"
+
+# the logic's word clock, 16 symbols at 2.56 GBd
+WORD_US = 6.25e-3
 
 # threshold run
 THRESHOLD_START = 0.4e-9
@@ -703,7 +706,7 @@ def run_pulse(env, run, channel):
     # the tracking hold node's lag behind the pins, around the pulse
     window = time[(time > LAUNCH + at - 3 * UI) & (time < LAUNCH + at + 5 * UI)]
     lag, _, _, _ = block_figures.best_delay(np.interp(window, time, hold), time, ctle, window,
-                                            np.arange(-50e-12, 100e-12, 0.25e-12))
+                                            np.arange(-150e-12, 100e-12, 0.25e-12))
     return {"offsets": offsets, "response": response, "main_at": at, "main": main, "pre": pre,
             "tracking": -lag,
             "post": post, "ctle_gain_nyquist_db": 20 * np.log10(gain_nyquist), "currents": currents}
@@ -863,6 +866,8 @@ def main(argv=None):
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
     parser.add_argument("--reuse", action="store_true",
                         help="analyse the last simulations in the run folder again, running only those missing")
+    parser.add_argument("--no-model", action="store_true",
+                        help="stop after the parameter file, for the lane bench, which runs the model itself")
     args = parser.parse_args(argv)
 
     env = spice.Environment(args.corner, args.rundir or ROOT / "build" / "runs" / "blocks" / args.corner)
@@ -894,12 +899,25 @@ def main(argv=None):
             KeyError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     write_parameters(data, env.rundir / "params.json")
     if args.params:
         write_parameters(data, args.params)
+
+    # the logic's bring-up on the model with these parameters, from reset to link_up
+    bring_up = None
+    if not args.no_model:
+        try:
+            logic_dir = (env.rundir / "logic").resolve()
+            logic_dir.mkdir(exist_ok=True)
+            bring_up = lane_logic.find_codes(lane_logic.build(logic_dir), logic_dir, env.rundir / "params.json")
+        except lane_logic.LogicError as error:
+            print(f"blocks: model with the logic: {error}", file=sys.stderr)
+            return 1
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime) + own.ru_utime + own.ru_stime
 
     lsb = block_figures.ladder_lsb(thresholds["thresholds"])
     instants = sampling_table(clock["instants"])
@@ -945,6 +963,8 @@ def main(argv=None):
         ("rj_ps", noise["jitter"] * 1e12, 4),
     ]
     figures += [(f"{d}_supply_ua", currents[d]["currents"][d] * 1e6, 1) for d in DOMAINS]
+    if bring_up is not None:
+        figures += [("powerup_us", bring_up["link_words"] * WORD_US, 2), ("model_code", bring_up["code"], 0)]
     figures += [("cpu_seconds", cpu, 1)]
     print(f"corner: {env.corner}; parameter file {env.rundir / 'params.json'}")
     for name, value, digits in figures:

@@ -327,7 +327,8 @@ def model_parameters(env, given, ledger):
         folder = (env.rundir / "blocks").resolve()
         folder.mkdir(parents=True, exist_ok=True)
         environment = dict(os.environ)
-        command = [sys.executable, str(ROOT / "benches" / "blocks.py"), "--corner", env.corner, "--params", str(target)]
+        command = [sys.executable, str(ROOT / "benches" / "blocks.py"), "--corner", env.corner, "--params", str(target),
+                   "--no-model"]
         if env.under_signoff:
             environment["SIGNOFF_DIR"] = str(folder)
         else:
