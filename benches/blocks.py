@@ -24,14 +24,19 @@ FORMAT = model_params.FORMAT
 FLASH = ROOT / "circuits" / "adc_flash.sp"
 THRESHOLD_DECK = ROOT / "benches" / "blocks" / "thresholds.sp"
 
-# pulse run
+# pulse run: PRBS7 from LAUNCH, the pulse fitted over cursors PULSE_FIRST to PULSE_LAST - 1 UI
+# after each symbol's launch, from symbol PULSE_SKIP on, the slices sampling PULSE_PHASE into a UI
 LAUNCH = UI
-PULSE_STOP = 12e-9
-PULSE_STEP = 10e-12
+PULSE_SEED = 0x7F
+PULSE_SYMBOLS = 104
+PULSE_FIRST = 8
+PULSE_LAST = 30
+PULSE_SKIP = 32
+PULSE_PHASE = 300e-12
+PULSE_STEP = 20e-12
 PULSE_SPAN = 20 * UI
 PULSE_LEAD = 5 * UI
 PULSE_TAIL = 0.02
-TRACK_START = 1.1e-9
 
 # 1 Gohm from every node to ground: at fast and 0 C the operating point with the bandgap and
 # more than the front end does not converge without it (Newton ends in NaN); 1 nA at 1 V
@@ -172,33 +177,35 @@ def header(title, env):
             f".include {FLASH}"]
 
 
-def pulse_deck(env, cells, channel):
-    """One symbol of the bench driver through the channel; slices 0 and 1 track from 1.1 ns."""
-    tau = prbs.TAU
-    lines = header("YELMA blocks: pulse response at the held node", env)
+def pulse_bits():
+    return prbs.prbs7(PULSE_SYMBOLS, PULSE_SEED)
+
+
+def pulse_deck(env, cells, channel, fall_phase):
+    """PRBS7 from the bench driver through the channel into the front end, every slice sampling."""
+    lines = header("YELMA blocks: pulse response at the CTLE output, every slice sampling", env)
     lines += [f".include {channel}", ""] + supplies(env.vdd) + [""]
-    lines += ["* bench driver, a lone +1 in a run of -1 at 800 mVppd into 100 ohm, 60 ps tanh edges,",
-              "* 50 ohm a side; the channel's AC coupling takes the run's level at the operating point"]
-    for side, sign in (("p", 1), ("n", -1)):
-        lines.append(f"btx{side} tx{side}_open 0 v={0.4 * sign:g}*(tanh((time-{LAUNCH:.6e})/{tau:.6e})"
-                     f"-tanh((time-{LAUNCH + UI:.6e})/{tau:.6e})-1)")
+    lines += ["* bench driver, PRBS7 at 800 mVppd into 100 ohm, 60 ps tanh edges, 50 ohm a side,",
+              "* from the middle level at the operating point; the pattern's symbol n starts at (n + 1) UI"]
+    bits = np.concatenate([[0], pulse_bits()])
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        expression = prbs.smooth_nrz_expression(bits, 0.4 * sign)
+        lines.append(f"btx{side} tx{side}_open 0 v=")
+        lines += ["+ " + chunk for chunk in prbs.expression_lines(expression)]
         lines.append(f"rtx{side} tx{side}_open TX{side.upper()} 50")
     lines += ["xchannel TXP TXN RXP RXN channel", ""] + front_end(cells) + [""] + controls(env.vdd)
-    lines += ["", "* slice clocks from the bench, 50 ohm and 40 ps edges",
-              "* Slices 0 and 1 hold once, which charges their boost capacitors, then track to the end."]
     level = env.vdd
+    lines += ["", "* slice clocks from the bench at 640 MHz, 50 ohm and 40 ps edges, CKk falling",
+              f"* {fall_phase * 1e12:.1f} ps into a UI, as in the lane; every flash decides"]
     for k in range(4):
-        if k < 2:
-            wave = f"pwl(0 {level} 0.3n {level} 0.34n 0 {TRACK_START * 1e9:g}n 0 {TRACK_START * 1e9 + 0.04:g}n {level})"
-        else:
-            wave = "0"
-        lines += [f"vck{k} ck{k}_source 0 {wave}", f"rck{k} ck{k}_source CK{k} 50"]
-    lines += ["", "* flashes of the tracking slices, comparators in reset"]
-    for k in range(2):
+        delay = fall_phase + (k + 1) * UI
+        lines += [f"vck{k} ck{k}_source 0 pulse({level} 0 {delay * 1e12:.2f}p 40p 40p {2 * UI * 1e12 - 40:.2f}p "
+                  f"{PERIOD * 1e12:.2f}p)", f"rck{k} ck{k}_source CK{k} 50"]
         lines += [flash_instance(cells, k)] + comparator_clock(cells, k, "0")
-    saved = ["v(h0p)", "v(h0n)", "v(ctp)", "v(ctn)", "v(padp)", "v(padn)"] + [f"i(vm{d})" for d in DOMAINS]
+    saved = ["v(ctp)", "v(ctn)", "v(padp)", "v(padn)"] + [f"i(vm{d})" for d in DOMAINS]
+    stop = LAUNCH + (PULSE_SYMBOLS + 1) * UI
     lines += ["", f".options {OPTIONS}", ".save " + " ".join(saved),
-              f".tran 1p {PULSE_STOP * 1e12:.1f}p 0 {PULSE_STEP * 1e12:.1f}p",
+              f".tran 1p {stop * 1e12:.1f}p 0 {PULSE_STEP * 1e12:.1f}p",
               ".control", "set filetype=binary", "run", "write pulse.raw", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -684,36 +691,43 @@ class Runner:
         return self.env.run(name, deck)
 
 
-def run_pulse(env, run, channel):
-    run("pulse.sp", pulse_deck(env, run.cells, channel))
+def run_pulse(env, run, channel, aperture):
+    """Pulse response at the CTLE output with every slice sampling, so that it carries what the
+    slices do to that node when they sample and start tracking again.
+
+    The slices sample PULSE_PHASE into a UI, near where the phase loop locks, since that
+    disturbance moves with the clock against the data. The held value is the CTLE output at
+    the sampling instant times the hold gain."""
+    fall_phase = (PULSE_PHASE - aperture) % UI
+    run("pulse.sp", pulse_deck(env, run.cells, channel, fall_phase))
     waves = rawfile.read(env.rundir / "pulse.raw")
     time = waves["time"]
-    hold = waves["v(h0p)"] - waves["v(h0n)"]
-    ctle = waves["v(ctp)"] - waves["v(ctn)"]
-    pads = waves["v(padp)"] - waves["v(padn)"]
-    rest = (TRACK_START + 1e-9, TRACK_START + 3e-9)
-    # halved, as the response to a lone +1 less the response to a run of -1 is twice the pulse
-    offsets, response = block_figures.pulse_response(time, hold / 2, LAUNCH, rest, GRID, PULSE_SPAN, PULSE_LEAD)
-    at, main, pre, post = block_figures.cursor(offsets, response, UI)
-    after = time > rest[0]
-    gain_nyquist = block_figures.tone_gain(time[after], pads[after] - pads[after][0],
-                                           ctle[after] - ctle[after][0], NYQUIST)
+    bits = pulse_bits()
+
+    def fitted(wave):
+        return block_figures.pulse_from_prbs(time, wave, bits, LAUNCH, UI, GRID, PULSE_FIRST, PULSE_LAST, PULSE_SKIP)
+
+    grid, ctle = fitted(waves["v(ctp)"] - waves["v(ctn)"])
+    _, pads = fitted(waves["v(padp)"] - waves["v(padn)"])
+    offsets, response = block_figures.pulse_window(grid, ctle, GRID, PULSE_SPAN, PULSE_LEAD)
+    gain_nyquist = block_figures.tone_gain(grid, pads, ctle, NYQUIST)
     ends = max(abs(response[0]), abs(response[-1]))
     if ends > PULSE_TAIL * np.max(np.abs(response)):
         raise MeasurementError(f"the pulse response is still {ends * 1e3:.2f} mV at an end of its window")
-    currents = domain_currents(waves, rest[0], rest[1])
-
-    # the tracking hold node's lag behind the pins, around the pulse
-    window = time[(time > LAUNCH + at - 3 * UI) & (time < LAUNCH + at + 5 * UI)]
-    lag, _, _, _ = block_figures.best_delay(np.interp(window, time, hold), time, ctle, window,
-                                            np.arange(-150e-12, 100e-12, 0.25e-12))
-    return {"offsets": offsets, "response": response, "main_at": at, "main": main, "pre": pre,
-            "tracking": -lag,
-            "post": post, "ctle_gain_nyquist_db": 20 * np.log10(gain_nyquist), "currents": currents}
+    currents = domain_currents(waves, LAUNCH + (PULSE_SKIP + 1) * UI, time[-1])
+    return {"offsets": offsets, "ctle": response, "fall_phase": fall_phase,
+            "ctle_gain_nyquist_db": 20 * np.log10(gain_nyquist), "currents": currents}
 
 
-def run_clock(env, run, tracking):
-    """Sampling instant of every slice, referred to its tracking hold node, at every code.
+def held_pulse(pulse, hold_gain):
+    """The pulse at the held value, and its main cursor and the cursors either side."""
+    response = hold_gain * pulse["ctle"]
+    at, main, pre, post = block_figures.cursor(pulse["offsets"], response, UI)
+    return dict(pulse, response=response, main_at=at, main=main, pre=pre, post=post)
+
+
+def run_clock(env, run):
+    """Sampling instant of every slice, referred to the CTLE output, at every code.
 
     The interpolator's crossing is taken at every code of the run, the clock buffer's delay
     from that crossing to CKk falling only at the steady codes, and th_quad's own delay from
@@ -768,7 +782,7 @@ def run_clock(env, run, tracking):
     for k in range(4):
         law = block_figures.periodic_law(codes, result["crossings"][k] % PERIOD, PERIOD, pi_code.CODES)
         buffer = block_figures.boundary_blend(result["buffer"][k][0], result["buffer"][k][16], pi_code.UNITS)
-        result["instants"][k] = (law + buffer + result["apertures"][0] + tracking) % PERIOD
+        result["instants"][k] = (law + buffer + result["apertures"][0]) % PERIOD
     # the time base is the I clock crossing at the interpolator's pins
     edges = crossings(time, waves["v(ckip)"] - waves["v(ckin)"], 0.0, rising=True)
     edges = edges[edges > PERIOD / 2]
@@ -882,10 +896,10 @@ def main(argv=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         run = Runner(env, args.reuse)
-        pulse = run_pulse(env, run, args.channel)
         dc = run_dc(env, run)
-        clock = run_clock(env, run, pulse["tracking"])
+        clock = run_clock(env, run)
         thresholds = run_thresholds(env, run, dc, clock["apertures"][0])
+        pulse = held_pulse(run_pulse(env, run, args.channel, clock["apertures"][0]), thresholds["held_gain"])
         deck = run_threshold_deck(env, run)
         if deck is not None:
             thresholds["in_place"] = thresholds["thresholds"]
@@ -936,7 +950,7 @@ def main(argv=None):
         ("trim_residue_mv", short["worst"] * 1e3, 3),
         ("hold_gain", thresholds["held_gain"], 4),
         ("th_aperture_ps", clock["apertures"][0] * 1e12, 1),
-        ("th_tracking_lag_ps", pulse["tracking"] * 1e12, 1),
+        ("pulse_clock_fall_phase_ps", pulse["fall_phase"] * 1e12, 1),
         ("sampling_code0_ps", instants[0, 0] * 1e12, 1),
         ("slice_spacing_min_ps", spacing.min() * 1e12, 1),
         ("slice_spacing_max_ps", spacing.max() * 1e12, 1),

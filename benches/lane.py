@@ -60,7 +60,7 @@ def driver_sources(bits):
     for side, sign in (("p", 1.0), ("n", -1.0)):
         expression = prbs.smooth_nrz_expression(bits, 0.4 * sign)
         lines.append(f"btx{side} tx{side}_open 0 v=")
-        lines += ["+ " + chunk for chunk in _chunks(expression)]
+        lines += ["+ " + chunk for chunk in prbs.expression_lines(expression)]
         lines.append(f"rtx{side} tx{side}_open TX{side.upper()} 50")
     return lines
 
@@ -72,17 +72,6 @@ def clock_sources():
         lines.append(f"b{name} {name}_open 0 v={prbs.clock_expression(1 / CLOCK_PERIOD, low, high, delay)}")
         lines.append(f"r{name} {name}_open {name.upper()} 50")
     return lines
-
-
-def _chunks(expression, width=100):
-    words, line, out = expression.split(" "), "", []
-    for word in words:
-        if len(line) + len(word) > width and line:
-            out.append(line)
-            line = ""
-        line += word + " "
-    out.append(line)
-    return out
 
 
 def lane_instance(code, trims, cell="lane_top"):

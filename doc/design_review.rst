@@ -173,8 +173,9 @@ and each names the deck that made it. The lane figures come from ``make lane``
        the sequencer's common-mode wait ends. The trim runs inside the wait.
      - ``rx_powerup.sp``: the pads' common mode is within 5 mV of the centre tap 10.1, 10.9
        and 8.5 us after power-up (typical, slow, fast). ``rx_sequencer`` waits
-       ``WAIT_COMMON_MODE`` (1920 words, 12.0 us, by default). ``powerup_us`` from the
-       ``blocks`` bench is not built yet.
+       ``WAIT_COMMON_MODE`` (1920 words, 12.0 us, by default). The ``blocks`` bench prints
+       ``powerup_us`` from the logic's bring-up on the model with the wait included: 20.87 us
+       at slow (stretch goal 20 us).
    * - N3
      - A dead input gives constant zeros, which satisfy the PRBS recurrences, so a
        self-aligning checker reports no errors and ``link_up`` rises.
@@ -204,7 +205,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - The lane bench's sweep steps 4 codes at a time out from the lock until each side has
        closed, interpolates each edge, and fails if a side is still open 32 codes out
        (``tests/test_lane_sweep.py``, ``tests/test_lane_eye.py``). At slow it bracketed
-       -18.82 and +7.95 codes from the lock with 8 jobs.
+       -19.02 and +6.83 codes from the lock with 8 jobs.
    * - L1
      - The comparators decided on a moving hold node, and the order of their clock and the
        switch turn-off rested on matched delays in two blocks.
@@ -233,114 +234,67 @@ and each names the deck that made it. The lane figures come from ``make lane``
        to 1100 ps after the launching CK0 edge, at typical, slow and fast.
        ``demux_window.sp`` and the lane find the frame order.
    * - L4
-     - The bias followed VDD - VSG, so every current moved -20 % and +27 % at slow and fast
+     - The bias followed VDD - VSG, so every current moved -20 % and +27 % at slow and fast,
        and the ladder LSB with it.
      - serious
      - A current-mode bandgap on npn13G2 with its own start-up, every current a reference
        voltage over rppd, every setting resistor and ladder segment one rppd unit.
      - ``bias.sp``: reference within -0.3 % and +0.8 % of typical over the five corners,
-       start-up from 100 ns and 10 us supply ramps at every corner, crossed corners included.
+       start-up from 100 ns and 10 us supply ramps at every corner. The ``blocks`` bench
+       (``ladder_lsb_mv``): 50.78, 50.49 and 51.54 mV at typical, slow and fast.
    * - L5
      - The trim spanned -48 to +46 mV at slow against about 13 mV of raw sigma.
      - serious
-     - Trim units switched to ground and floating when off, sized for 60 mV at slow.
-     - ``adc_trim.sp``: -63.6 and +62.3 mV at slow. The step at fast is above 3 mV (P3).
+     - Trim units switched to ground and floating when off, sized for 60 mV at slow, with a
+       step of at most 3 mV.
+     - ``adc_trim.sp``: -63.6 and +62.3 mV at slow, mean step 2.00 to 3.53 mV. In place in
+       the flash (``blocks`` bench, comparator 3): -77.2 and +49.2 mV at slow, step 3.83 mV
+       at fast. Both limits are missed (``signoff/pending``, row ``trim_range``).
    * - L6
-     - Fixed kick capacitors left a threshold gain of 0.96 to 1.07 over the corners.
+     - Fixed kick capacitors left a threshold gain of 0.96 to 1.07 over the corners, and the
+       ladder was not centred on the held common mode in operation.
      - serious
      - MOS dummies switched with CLK on the hold nodes and on the taps, in the ratio of the
-       gates that each node carries.
+       gates that each node carries. The ladder hangs between equal source and sink
+       currents, with its midpoint buffered from the CTLE output midpoint.
      - ``thresholds.sp``: gain against the taps 1.003, 0.997 and 1.017, every threshold
        within 2.2 mV of (j - 3) times the LSB at typical, slow and fast.
-   * - L8
-     - Printed lane figures that were not measurements.
-     - moderate
-     - Steps from the time points, time-weighted domain powers, ``align_mismatches`` as a
-       figure, no eye in nominal LSB.
-     - Tests in ``tests/test_measure.py``; the lane run prints them.
-   * - L10
-     - The error count returned zero for a record shorter than its window.
-     - moderate
-     - ``count_errors`` fails when nothing follows the alignment window.
-     - ``tests/test_measure.py``.
-   * - P1
-     - No sense of the held common mode in operation, and a string hung from VDD moves 1:1
-       with the supply.
-     - serious
-     - The string hangs between equal source and sink currents, and its midpoint is buffered
-       from the CTLE output midpoint.
-     - ``adc_ladder.sp`` and ``thresholds.sp``. Open: the replica has no switch and pedestal
-       of its own, and the slices' held common mode moves by about 20 mV against their input
-       at slow and fast.
-   * - P2
-     - The ``ladder_lsb`` row left no room for threshold gain.
-     - serious
-     - Reference within 2 %, gain within 2 %, ratios within 0.5 %.
-     - ``thresholds.sp``: LSB 50.78, 50.49 and 51.54 mV at typical, slow and fast. The
-       ``blocks`` bench that reads it is not built yet.
-   * - P3
-     - Six bits cannot give 60 mV of range at slow with a 2.1 mV step at fast.
-     - serious
-     - Step limit 3 mV.
-     - Open. The trim step moves by a ratio of about 1.7 from slow to fast, because the held
-       common mode now follows VDD, so the step at fast is above 3 mV with 60 mV at slow.
-   * - P4
-     - The lane cost too much CPU time for the CI budget.
-     - serious
-     - Largest step 20 ps at reltol 2e-3, checked against the held values.
-     - The lane took 757 instead of 967 CPU seconds at typical and 681 instead of 857 at
-       slow, with every held value within 2.4 mV. The CPU ledger by bench is not built yet.
-   * - P5
-     - A precharge through the legs could not settle 100 nF within the power-up goal.
-     - moderate
-     - As N2.
-     - As N2.
-   * - L4
-     - The bias followed VDD - VSG, so every current moved -20 % and +27 % at slow and fast,
-       and the ladder LSB with it.
-     - serious
-     - A bandgap on npn13G2 with its own start-up, every current a reference voltage over
-       rppd.
-     - Not in the lane yet. A first design holds its reference within -0.3 % and +0.8 % over
-       five corners and starts from supply ramps, but a blocks-bench deck could not find its
-       operating point at fast, so it is not part of the lane. ``ladder_lsb`` stays pending.
-   * - L5
-     - The trim spanned -48 to +46 mV at slow against about 13 mV of raw sigma.
-     - serious
-     - Trim units sized for +-60 mV at slow, with a step of at most 3 mV.
-     - Not in the lane yet (as L4). The comparator bench with mismatch is not part of
-       sign-off, and ``comparator_offset`` stays pending.
-   * - L6
-     - The fixed kick capacitors left a threshold gain of 0.96 to 1.07 over the corners, and
-       the ladder was not centred on the held common mode in operation.
-     - serious
-     - MOS kick dummies switched with CLK, and the ladder between equal source and sink
-       currents with its midpoint buffered from the CTLE output midpoint.
-     - Not in the lane yet (as L4). ``ladder_lsb`` stays pending.
    * - L7
      - Single-ended CML-to-CMOS inverters with a few mV of trip mismatch may give tens of ps
        of skew.
      - serious
      - The ``clock`` bench runs both interpolators, the clock buffer and th_quad's drivers
        with 20 mismatch samples at typical.
-     - ``benches/clock.py``: 13 to 157 ps of worst spacing error with the present buffer
+     - ``benches/clock.py``: 19 to 172 ps of worst spacing error with the present buffer
        (stretch goal 10 ps). A differential converter gave 6.7 to 29.6 ps but delayed the
        slice clocks by about 190 ps, so it waits for the phase loop to choose the code in the
        lane (``signoff/pending``, row ``clock``).
+   * - L8
+     - Printed lane figures that were not measurements.
+     - moderate
+     - Steps from the time points, time-weighted domain powers, ``align_mismatches`` as a
+       figure, no eye in nominal LSB.
+     - Tests in ``tests/test_measure.py``; the lane run prints them.
    * - L9
      - Block benches ran on ideal bias and stand-in loads.
      - moderate
      - Sign-off benches use the bias block and the real next stage.
      - ``benches/input.sp`` (return loss at RXP/RXN with th_quad biased, two slices
        tracking), ``benches/pi.py`` (both interpolators on the bias block into the clock
-       buffer) and ``benches/clock.py``. The ``blocks`` and ``comparator`` benches are not
-       part of sign-off yet.
+       buffer), ``benches/clock.py`` and ``benches/blocks.py`` (every block on the bias block
+       and loaded by its next stage).
+   * - L10
+     - The error count returned zero for a record shorter than its window.
+     - moderate
+     - ``count_errors`` fails when nothing follows the alignment window.
+     - ``tests/test_measure.py``.
    * - L11
      - Generated files were not checked against their generators.
      - minor
-     - ``[[rebuilt]]`` entries for the lane top and the channel.
-     - Not built yet. ``tests/test_lane_top.py`` checks that the lane top connects every
-       port by name.
+     - ``[[rebuilt]]`` entries for the lane top and the channel, made again by
+       ``make rebuilt`` before sign-off.
+     - ``signoff run``, check ``rebuilt``. The model's parameter files come from a
+       ten-minute simulation a corner and are not made again in CI.
    * - L12
      - Machine paths stood as defaults.
      - minor
@@ -359,17 +313,32 @@ and each names the deck that made it. The lane figures come from ``make lane``
        response.
      - The model's parameter files carry the pulse response at the held node.
    * - P1
-     - The ladder could not be centred on the held common mode in operation.
+     - No sense of the held common mode in operation, and a string hung from VDD moves 1:1
+       with the supply.
      - serious
      - As L6.
-     - As L6.
+     - ``adc_ladder.sp`` and ``thresholds.sp``. Open: the replica has no switch and pedestal
+       of its own, and the slices' held common mode moves by about 20 mV against their input
+       at slow and fast.
    * - P2
      - ``ladder_lsb`` left no room for threshold gain.
      - serious
-     - Reference +-2 %, threshold gain +-2 %, ratios +-0.5 %.
+     - Reference within 2 %, threshold gain within 2 %, ratios within 0.5 %.
      - As L4 and L6.
    * - P3
-     - +-60 mV with a step of at most 2.1 mV was impossible in six bits.
+     - Six bits cannot give 60 mV of range at slow with a 2.1 mV step at fast.
      - serious
      - The step limit is 3 mV.
-     - As L5.
+     - As L5. The trim's gain follows the comparator's integration, a ratio of about 1.9 from
+       slow to fast in place, where 1.58 is the most that six bits allow.
+   * - P4
+     - The lane cost too much CPU time for the CI budget.
+     - serious
+     - Largest step 20 ps at reltol 2e-3, checked against the held values, and a CPU ledger
+       by bench in the README.
+     - The README's ledger from the last whole CI run.
+   * - P5
+     - A precharge through the legs could not settle 100 nF within the power-up goal.
+     - moderate
+     - As N2.
+     - As N2.

@@ -50,6 +50,64 @@ def test_pulse_response_refuses_a_window_outside_the_record_or_no_rest():
         bf.pulse_response(time, wave[:-1], 1e-9, (1.5e-9, 3e-9), UI / 128, 4 * UI, 1 * UI)
 
 
+def prbs_record(pulse, bits, launch, ui, stop, dc=0.3):
+    time = np.arange(0, stop, 1e-12)
+    wave = np.full_like(time, dc)
+    for n, bit in enumerate(bits):
+        wave += (2 * bit - 1) * pulse(time - launch - n * ui)
+    return time, wave
+
+
+def test_pulse_from_prbs_recovers_a_known_pulse():
+    from yelma import prbs
+    bits = prbs.prbs7(130, 0x7F)
+
+    def pulse(t):
+        return 0.09 * np.exp(-((t - 5.35e-9) / 150e-12) ** 2) + 0.02 * np.exp(-((t - 5.8e-9) / 300e-12) ** 2)
+    launch = UI
+    time, wave = prbs_record(pulse, bits, launch, UI, launch + 133 * UI)
+    offsets, values = bf.pulse_from_prbs(time, wave, bits, launch, UI, UI / 32, 8, 20, 20)
+    assert np.allclose(np.diff(offsets), UI / 32)
+    assert offsets[0] == pytest.approx(8 * UI)
+    assert np.max(np.abs(values - pulse(offsets))) < 2e-4
+    at = offsets[np.argmax(values)]
+    assert at == pytest.approx(offsets[np.argmax(pulse(offsets))], abs=1e-15)
+    # the pattern inverted gives the pulse inverted, and a launch one UI late moves it one UI early
+    _, inverted = bf.pulse_from_prbs(time, wave, 1 - bits, launch, UI, UI / 32, 8, 20, 20)
+    assert np.allclose(inverted, -values, atol=1e-9)
+    late, moved = bf.pulse_from_prbs(time, wave, bits, launch + UI, UI, UI / 32, 7, 19, 20)
+    assert late[np.argmax(moved)] == pytest.approx(at - UI, abs=1e-15)
+
+
+def test_pulse_from_prbs_refuses_a_short_or_garbled_record():
+    from yelma import prbs
+    bits = prbs.prbs7(130, 0x7F)
+    time, wave = prbs_record(lambda t: 0.09 * np.exp(-((t - 5.35e-9) / 150e-12) ** 2), bits, UI, UI, 20e-9)
+    with pytest.raises(MeasurementError):
+        bf.pulse_from_prbs(time, wave, bits, UI, UI, UI / 32, 8, 20, 20)
+    time, wave = prbs_record(lambda t: 0.09 * np.exp(-((t - 5.35e-9) / 150e-12) ** 2), bits, UI, UI, 132 * UI)
+    with pytest.raises(MeasurementError):
+        bf.pulse_from_prbs(time, wave, bits * 2, UI, UI, UI / 32, 8, 20, 20)
+    with pytest.raises(MeasurementError):
+        bf.pulse_from_prbs(time, wave, bits, UI, UI, UI / 31.5, 8, 20, 20)
+    with pytest.raises(MeasurementError):
+        bf.pulse_from_prbs(time, wave, bits, UI, UI, UI / 32, 8, 20, 10)
+    garbled = wave.copy()
+    garbled[500] = np.nan
+    with pytest.raises(MeasurementError):
+        bf.pulse_from_prbs(time, garbled, bits, UI, UI, UI / 32, 8, 20, 20)
+
+
+def test_pulse_window_starts_lead_before_the_peak_on_the_grid():
+    offsets = np.arange(0, 10e-9, 1e-12)
+    values = np.exp(-((offsets - 5e-9) / 1e-10) ** 2)
+    grid, window = bf.pulse_window(offsets, values, 2e-12, 2e-9, 1e-9)
+    assert grid[0] == pytest.approx(4e-9, abs=2e-12) and grid.size == 1000
+    assert window.max() == pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        bf.pulse_window(offsets, values, 2e-12, 8e-9, 6e-9)
+
+
 def test_cursors_are_taken_one_ui_either_side_of_the_peak():
     offsets = np.arange(0, 10e-9, 1e-12)
     values = np.interp(offsets, [0, 4e-9 - UI, 4e-9, 4e-9 + UI, 10e-9], [0, 0.01, 0.1, 0.03, 0])

@@ -43,3 +43,12 @@ def test_pwl_edges_are_60ps_20_to_80():
     assert abs(rise_start - 350e-12) < 1e-15 and abs(rise_end - 450e-12) < 1e-15
     assert values[2] == -1.0 and values[3] == 1.0
     assert abs(times[-1] - 1600e-12) < 1e-15
+
+
+def test_expression_lines_cut_between_terms():
+    from yelma import prbs as p
+    expression = p.smooth_nrz_expression(p.prbs7(40, 0x7F), 0.4)
+    lines = p.expression_lines(expression, width=60)
+    assert len(lines) > 3
+    assert "".join(lines).split() == expression.split()
+    assert all(len(line) <= 60 + max(len(w) for w in expression.split()) + 1 for line in lines)

@@ -45,6 +45,59 @@ def pulse_response(time, wave, launch, rest_window, step, span, lead):
     return grid - launch, np.interp(grid, time, response)
 
 
+def pulse_from_prbs(time, wave, bits, launch, ui, step, first, last, skip):
+    """The response to one symbol, from a record of a known bit pattern, by least squares.
+
+    Symbol n of bits (0 or 1, sent as -1 and +1) starts at launch + n ui. For every offset tau
+    on a grid of step within one UI, the samples at launch + n ui + tau for n from skip on are
+    fitted with a constant plus the cursors h(tau + j ui), j from first to last - 1. Unlike a
+    lone pulse, a pattern keeps the front end in its working range, so a compressing stage is
+    linearised where the lane runs it. Returns (offsets from launch, values) on the grid."""
+    time, wave = _checked(time, wave)
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all(np.isin(bits, (0, 1))):
+        raise MeasurementError("the pattern must be bits of 0 and 1")
+    per_ui = ui / step
+    if abs(per_ui - round(per_ui)) > 1e-6 or per_ui < 1:
+        raise MeasurementError("the grid step must divide the UI")
+    per_ui = int(round(per_ui))
+    cursors = np.arange(first, last)
+    if cursors.size < 1 or skip < last - 1:
+        raise MeasurementError("every fitted cursor needs its symbol in the pattern")
+    symbols = np.arange(skip, bits.size)
+    if symbols.size < 2 * (cursors.size + 1):
+        raise MeasurementError("too few symbols for the cursors fitted")
+    if launch + symbols[-1] * ui + ui > time[-1] or launch + symbols[0] * ui < time[0]:
+        raise MeasurementError("the pattern runs outside the simulated time")
+    levels = 2.0 * bits - 1.0
+    design = np.column_stack([np.ones(symbols.size)] + [levels[symbols - j] for j in cursors])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasurementError("the pattern cannot separate the cursors")
+    offsets = np.zeros((cursors.size, per_ui))
+    values = np.zeros((cursors.size, per_ui))
+    for m in range(per_ui):
+        tau = m * step
+        samples = np.interp(launch + symbols * ui + tau, time, wave)
+        solution = np.linalg.lstsq(design, samples, rcond=None)[0]
+        values[:, m] = solution[1:]
+        offsets[:, m] = tau + cursors * ui
+    return offsets.ravel(), values.ravel()
+
+
+def pulse_window(offsets, values, step, span, lead):
+    """The part of a pulse response from lead before its peak over span, on its own grid."""
+    offsets = np.asarray(offsets, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if offsets.shape != values.shape or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("a pulse needs rising offsets and a value at each")
+    peak = offsets[np.argmax(np.abs(values))]
+    start = offsets[0] + math.floor((peak - lead - offsets[0]) / step + 1e-9) * step
+    grid = start + step * np.arange(int(round(span / step)))
+    if grid[0] < offsets[0] - 1e-15 or grid[-1] > offsets[-1] + 1e-15:
+        raise MeasurementError("the pulse window lies outside the fitted cursors")
+    return grid, np.interp(grid, offsets, values)
+
+
 def cursor(offsets, values, ui):
     """Main cursor (largest magnitude) and the cursors one UI either side."""
     offsets = np.asarray(offsets, dtype=float)

@@ -83,6 +83,18 @@ def smooth_nrz_expression(bits, scale, ui=UI):
     return " ".join(terms)
 
 
+def expression_lines(expression, width=100):
+    """A long B-source expression cut between its terms into continuation lines."""
+    words, line, out = expression.split(" "), "", []
+    for word in words:
+        if len(line) + len(word) > width and line:
+            out.append(line)
+            line = ""
+        line += word + " "
+    out.append(line)
+    return out
+
+
 def clock_expression(frequency, low, high, delay=0.0, edge=EDGE_2080):
     """A square clock with tanh edges: middle + half swing * tanh(k sin(wt))."""
     sharpness = 2 * np.arctanh(0.6) / (2 * np.pi * frequency * edge)

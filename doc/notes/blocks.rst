@@ -123,74 +123,79 @@ mismatch-free comparators have no offset of their own, every comparator carries 
 threshold of comparator 3 (both references on one tap) as its offset. The file's ``notes``
 key says the same.
 
-The model with the logic (``powerup_us``) and ``scan_margin_ui`` are not run yet, so the
-bench prints neither.
+After the parameter file, the bench runs the logic's bring-up on the model with it (rx_top in
+Verilator, as the lane bench does) and prints ``powerup_us``, the time from reset to
+``link_up`` at 6.25 ns a word. The lane bench runs the same bring-up itself, so it calls this
+bench with ``--no-model``. ``scan_margin_ui`` needs the eye scope and is not printed yet.
 
 Results
 -------
 
-Figures from ``benches/blocks.py --corner CORNER`` on the schematic (``make model-params``), the
-same as ``signoff sim signoff/yelma.toml blocks --corner CORNER`` prints.
+Figures from the blocks bench inside ``benches/lane.py --corner CORNER --rundir RUN`` (the lane
+bench calls ``benches/blocks.py --corner CORNER --params ... --no-model``), on the schematic with
+the bandgap bias, the ladder between its source and sink currents and the kick dummies, the three
+corners side by side with other simulations on the machine. ``powerup_us`` comes from the same
+parameter files through ``benches/blocks.py`` alone.
 
 =================================================  ========  ========  ========
 Figure                                             Typical   Slow      Fast
 =================================================  ========  ========  ========
-Main cursor at the held node (mV)                  97.8      91.3      89.8
-Pre and post cursor (mV)                           6.4, 17.3 11.4, 22.6 4.1, 16.1
-Main cursor after the symbol leaves the driver     5344      5396      5319
-(ps)
-CTLE DC gain (dB)                                  -7.26     -7.94     -7.14
-CTLE gain at 1.28 GHz over DC gain, real load (dB) 6.20      4.94      6.09
-CTLE offset, output common mode (mV, V)            0, 0.723  0, 0.706  0, 0.732
-Held value in the trim, worst (mV)                 0.26      0.36      0.18
-th_quad delay from CKk falling to the sample (ps)  165       231       123
-Hold node's lag behind the pins in track (ps)      25.8      47.8      19.5
-Clock buffer delay, interpolator to CKk (ps)       292       505       135
-Slice spacing at code 0 (ps)                       390-392   388-400   390-392
-Thresholds t0 .. t6 (mV)                           -121.5,   -112.6,   -146.7,
-                                                   -83.3,    -86.6,    -97.0,
-                                                   -42.2,    -37.0,    -52.0,
-                                                   0.1,      0.1,      0.3,
-                                                   39.9,     35.1,     49.6,
-                                                   82.8,     85.2,     98.2,
-                                                   121.4     105.8     144.4
-LSB, (t6 - t0) / 6 (mV), limit 47.5 to 52.5        40.47     36.39     48.52
-Ladder tap step (mV)                               25.13     21.46     29.51
-Threshold gain, LSB over two tap steps             0.805     0.848     0.822
-Trim at codes -32 and 31, comparator 3 (mV)        -59.5,    -52.7,    -69.8,
-                                                   57.4      50.8      46.5
-Hold noise, comparator noise (mV rms)              0.22,     0.23,     0.23,
-                                                   0.98      1.26      0.81
-noise_mv (mV rms)                                  1.01      1.28      0.84
-Clock noise at buffer stage 1 (mV rms), its slew   3.62,     3.66,     3.78,
-(mV/ps)                                            2.24      1.08      3.62
-rj_ps (ps rms)                                     1.61      3.39      1.04
+Main cursor at the held node (mV)                  96.0      91.2      90.0
+Pre and post cursor (mV)                           7.2, 17.9 11.9, 23.6 5.0, 15.8
+CTLE DC gain (dB)                                  -7.28     -7.86     -7.16
+CTLE gain at 1.28 GHz over DC gain, real load (dB) 5.89      4.91      6.02
+CTLE output common mode (V)                        0.723     0.681     0.763
+th_quad delay from CKk falling to the sample (ps)  155       218       116
+Hold node's lag behind the pins in track (ps)      28.5      54.0      21.5
+Clock buffer delay, interpolator to CKk (ps)       279       464       141
+Slice spacing at code 0 (ps)                       389-393   388-398   390-391
+Thresholds t0 .. t6 (mV), ``thresholds.sp``        -152.9,   -150.8,   -156.1,
+                                                   -102.7,   -101.4,   -104.1,
+                                                   -52.3,    -51.2,    -53.4,
+                                                   -1.5,     -0.8,     -2.2,
+                                                   49.8,     50.0,     49.4,
+                                                   101.4,    100.8,    104.7,
+                                                   151.9     152.1     153.1
+``ladder_lsb_mv``, limit 47.5 to 52.5              50.78     50.49     51.54
+LSB of the flash in place (mV)                     54.35     56.66     57.69
+Ladder tap step (mV)                               25.32     25.32     25.34
+Threshold gain, LSB over two tap steps             1.003     0.997     1.017
+Trim at codes -32 and 31, comparator 3 (mV)        -100.9,   -77.2,    -134.9,
+                                                   76.2      49.2      106.4
+Trim step, mean (mV)                               2.81      2.01      3.83
+``noise_mv`` (mV rms)                              1.04      1.20      0.99
+``rj_ps`` (ps rms)                                 1.62      2.65      1.21
 Supply current (uA): termination, bias, CTLE       40,       34,       47,
-                                                   201,      160,      254,
-                                                   4382      3603      5390
-Supply current (uA): th_quad, one flash,           1414,     1259,     1533,
-interpolators, clock buffer                        491,      418,      581,
-                                                   2892,     2261,     3776,
-                                                   864       745       1013
+                                                   246,      222,      273,
+                                                   4387      3806      5080
+Supply current (uA): th_quad, one flash,           1976,     1755,     2150,
+interpolators, clock buffer                        378,      353,      419,
+                                                   2899,     2531,     3364,
+                                                   456       383       587
+CPU seconds                                        557       459       737
 =================================================  ========  ========  ========
+
+The LSB now meets the specification's 50 mV within 5 % at every corner, where the flash before
+the bandgap bias gave 40.5, 36.4 and 48.5 mV. The trim misses the review's +-60 mV at slow
+(+49.2 mV) and its 3 mV step at fast (3.83 mV), because the capacitive trim's gain follows the
+comparator's integration. The logic's bring-up on the model reaches ``link_up`` after 3339 words
+(20.87 us) at slow with the bench's slow file (``powerup_us``, stretch goal 20 us), of which 1920
+words are the common-mode wait.
+
+The thresholds of the flash in place, searched with one level a period in the bench's own runs,
+depend on the history of the held input. A large step ahead of a segment moves the held common
+mode, which the outer comparators follow. With one coarse level beyond each outer threshold the
+in-place LSB is 54 to 58 mV, against 50.0 mV at typical with eight coarse levels in a
+development run, and the inner thresholds agree with the deck within a few millivolts. The
+parameter file therefore takes the thresholds from ``thresholds.sp``, which approaches each
+threshold from its own reference, and the in-place figure stays a check of the flash in its
+slice.
 
 The currents come from the run that uses each block in its lane configuration: pads,
 termination, bias and CTLE from the pulse run, th_quad, the interpolators and the clock buffer
 from the clock run (four slices clocked, one flash), and the flash from the threshold runs
-(one flash clocked at 640 MHz). The sign-off runs took 455, 426 and 508 CPU
-seconds at typical, slow and fast while other simulations shared the machine, over the 5 CPU
-minutes that the plan gives the bench. The clock run (about 110 s) and the two threshold runs
-(about 140 s) cost most.
-
-The thresholds of this flash depend on the history of the held input. A run with 4 mV steps
-around comparator 0 at typical found its decision changing between -133.9 and -129.6 mV, and
-the same search after a 0.3 V step at the pads gave -129.4 mV, against -121.5 mV in the table
-after a 0.1 V step. At typical the LSB moved between 40.5 and 44.6 mV with the search. A large step moves
-the held common mode, and this ladder does not follow it. With the repaired flash of the
-thresholds work (ladder centred on the CTLE outputs, kick dummies on the comparator clock) in
-place of ours, a development run at typical gave 50.02 mV from the bench's own runs and
-50.78 mV from ``thresholds.sp``, so there the two methods agree within 0.8 mV. The trim's ends
-lie within 30 mV brackets, so the trim step is good to about 0.5 mV.
+(one flash clocked at 640 MHz). The clock run and the two threshold runs cost most, and the
+bench stays above the 5 CPU minutes that the plan gives it.
 
 Linear interpolation between every 16th code departs from a full sweep of the
 I interpolator alone (``pi_sweep.py``, typical) by at most 6.5 ps, half a code step.
@@ -198,22 +203,41 @@ I interpolator alone (``pi_sweep.py``, typical) by at most 6.5 ps, half a code s
 Design failures met
 -------------------
 
-*LSB below 47.5 mV at typical and slow.* The LSB is 40.5 mV at typical and 36.4 mV at slow,
-and 48.5 mV at fast. Two causes add up. The tap step follows the bias current, which still
-moves with the corner (21.5, 25.1 and 29.5 mV), and the thresholds move only 0.81 to 0.85
-times the tap differences. The fix belongs to the bias reference and to kick cancellation
-that tracks the corner, with the ladder centred on the held common mode. The row stays on the
-pending list until then.
+*LSB below 47.5 mV at typical and slow.* With the flash and bias before the bandgap, the LSB
+was 40.5 mV at typical, 36.4 mV at slow and 48.5 mV at fast. The tap step followed the bias
+current (21.5, 25.1 and 29.5 mV), and the thresholds moved only 0.81 to 0.85 times the tap
+differences. The bandgap bias, the ladder between equal source and sink currents and the kick
+dummies brought the LSB to 50.5 to 51.5 mV and the threshold gain to 0.997 to 1.017.
+
+*Decisions that change more than once.* The repaired flash's comparators remember their last
+decision by 2.7 to 4 mV, more than the 2 mV either side of each estimate in the fine run, so a
+comparator could answer 1 below and 0 above its threshold, and the search stopped. The
+threshold is now the middle of that band where the decisions disagree, as long as the band is at
+most 6 mV wide.
+
+*Outer threshold outside the coarse levels.* At typical the first coarse level already lay above
+comparator 0's threshold in place, so its decisions never changed. The coarse run now has one
+level beyond each outer threshold (ten levels).
+
+*No operating point at fast.* At fast and 0 C the operating point of the clock run, with the
+bandgap, both interpolators and th_quad, ended in NaN at the bandgap's npn13G2 through every
+gmin and source step. One gigohm from every node to ground (``rshunt``) lets it converge, and
+the bench and the lane bench now run with it. It moves the hold node's lag at slow from 48 to
+54 ps, since the pulse run's slices start from the operating point and hold once.
+
+*Pulse peak in the start-up.* With ``rshunt`` the hold nodes start from a different operating
+point, and at fast their settling in the first nanosecond was larger than the pulse. The peak
+is now sought after the window at rest.
 
 *Clock jitter above 1.5 ps at typical and slow.* The clock buffer's first stage sees the
 interpolator output through an AC coupling and crosses its trip point at 2.2 mV/ps at typical
-and 1.1 mV/ps at slow, so its 3.6 mV of noise gives 1.6 and 3.4 ps rms. A steeper or larger
+and 1.4 mV/ps at slow, so its 3.6 mV of noise gives 1.6 and 2.6 ps rms. A steeper or larger
 input to the buffer, or a differential first stage, would bring it down.
 
 *CTLE peaking and main cursor.* With the real th_quad behind it (two slices tracking, each
-with its flash) and the full swing of one symbol, the CTLE gains 6.2 dB more at 1.28 GHz than
+with its flash) and the full swing of one symbol, the CTLE gains 5.9 dB more at 1.28 GHz than
 at DC at typical and 4.9 dB at slow, against the plan's 8 to 12 dB, and the main cursor is
-90 to 98 mV against 100 to 150 mV. The load of the tracking slices sets the output pole, so
+90 to 96 mV against 100 to 150 mV. The load of the tracking slices sets the output pole, so
 the CTLE needs a lower output impedance or the slices less capacitance.
 
 *Clock buffer settling after a large code step.* After a step of 16 codes the buffer's
