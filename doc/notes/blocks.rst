@@ -14,19 +14,11 @@ ideal sources, since its input-referred noise must not carry a source's own.
 Runs
 ----
 
-The bench makes nine ngspice runs, one after another.
+The bench makes ten ngspice runs, one after another, in the order of the table.
 
 =====================  ========================================================================
 Run                    What it does
 =====================  ========================================================================
-``pulse``              A lone +1 in a run of -1 from the bench driver (800 mVppd, 60 ps tanh
-                       edges) through the channel, pads, termination and CTLE into the real
-                       th_quad. Slices 0 and 1 hold once, which charges their boost capacitors,
-                       and then track to the end, each loaded by its flash in reset. The pulse
-                       response is slice 0's differential hold node less its level at rest,
-                       halved, on a grid of UI/128 (3.05 ps) from 5 UI before its peak over
-                       20 UI. Both ends must be within 2 % of the peak. The CTLE gain at
-                       1.28 GHz comes from one DFT bin of the CTLE output against the pads.
 ``dc``                 Operating point and DC sweeps at the pads with every slice holding:
                        CTLE offset, output common mode and DC gain, as in ``frontend_dc.sp``,
                        the CTLE's large-signal transfer and the tap step of flash 0.
@@ -41,6 +33,14 @@ Run                    What it does
                        0.9 times two tap steps apart.
 ``thresholds_fine``    The same, at each coarse estimate 2 mV either side, then comparator 3
                        at trim codes -32 and 31 at five levels 30 mV apart.
+``pulse``              PRBS7 from the bench driver (800 mVppd, 60 ps tanh edges) through the
+                       channel, pads, termination and CTLE into the real th_quad, all four
+                       slices clocked from the bench at 640 MHz and every flash deciding. The
+                       slices sample 300 ps into a UI. The pulse response is fitted from the
+                       CTLE output (see below), times the hold gain of the threshold runs, on a
+                       grid of UI/128 (3.05 ps) from 5 UI before its peak over 20 UI. Both ends
+                       must be within 2 % of the peak. The CTLE gain at 1.28 GHz comes from one
+                       DFT bin of the CTLE's fitted pulse against the pads' one.
 ``noise``              ``.noise`` (Sparse, never KLU) of slice 0's hold node with slices 0 and 1
                        tracking at their operating point, and of stage 1 of the clock buffer's
                        phase 0 with the bench clocks held at the I crossing.
@@ -62,13 +62,28 @@ quadrant boundary. The buffer settles slowly after a code step of 16: its AC-cou
 moves its trip point for about three periods, and at 1.5 periods a code the buffer delay
 still moved by up to 50 ps. In the lane the code moves by one step at most every four words,
 so the settled delay is the one that counts. Last comes th_quad's delay from CKk falling to
-the instant at which the hold node stops following its input. We take it on slice 0, which
-carries its flash in the clock run, as the delay that makes the held values (read just before
-the comparator clock) the best straight-line fit of the input pins, and add the hold node's
-lag behind the pins while it tracks, taken from the pulse run with the same load. At slow the
-track phase is too short for the hold node to catch up with the pins, so the lag can't be
-taken in the clock run. The sum hardly depends on the load: without the flash the two parts
-were 172 and 17.5 ps at typical, and with it 165 and 25.8 ps, 1.3 ps more in all.
+the instant at which its held value is taken from the CTLE output. We take it on slice 0,
+which carries its flash in the clock run, as the delay that makes the held values (read just
+before the comparator clock) the best straight-line fit of the CTLE output, and the slope of
+that fit in the threshold runs is the hold gain.
+
+The pulse response is taken at the CTLE output and not at a hold node, and with every slice
+sampling. A slice that starts to track again puts its hold capacitors on the CTLE output, and
+the charge they share moves that node by a share of its own recent value. In the lane at
+slow the cursor after the main one was 2.9 mV, against 10.8 mV in a fit from the same pattern
+with slices 0 and 1 tracking without a break. The CTLE also compresses when a lone symbol starts from a
+long run at full swing, so the pulse comes from a pattern. For every offset on the UI/128 grid,
+the CTLE output one offset after each symbol's launch is fitted by least squares with a
+constant and the cursors 8 to 29 UI after launch, over symbols 32 to 103 of the pattern
+(``pulse_from_prbs``). The charge sharing follows the clock, so the fitted pulse is exact
+where the slices sample in the pulse run and close to it within a fraction of a UI. That run
+samples 300 ps into a UI, near where the phase loop locks at every corner (the lane locked
+289 to 325 ps into a UI).
+
+In a check against the lane's own held values at slow (interpolator code 17, ``benches/lane.py
+--corner slow``), the cursors of the fitted CTLE pulse at the lane's sampling phase matched a
+least-squares fit of the held values to 0.7 mV rms, and the lone pulse at slice 0's tracking
+hold node missed them by 4.2 mV rms. At typical (code 7) the figures were 1.2 and 4.1 mV.
 
 The thresholds are the held differential voltage just before the comparator clock rises at
 which a comparator's decision changes. A period far below every threshold goes ahead of every

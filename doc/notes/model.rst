@@ -13,8 +13,9 @@ A held sample of slice k at interpolator code c is
 
     y = sum_j a[n - j] p(tau(k, c) + j UI + dt) + hold noise + CTLE offset
 
-where p is the pulse response at the hold node (channel, pads, termination, CTLE and
-track-and-hold in cascade), tau(k, c) the slice's sampling instant at that code against the
+where p is the pulse response of the held value (channel, pads, termination, CTLE and
+track-and-hold in cascade, fitted by the ``blocks`` bench at the CTLE output with every slice
+sampling, times the hold gain), tau(k, c) the slice's sampling instant at that code against the
 symbol it is named after, a = +-1 the sent symbols and dt the clock's random jitter. Comparator
 j of the slice adds its own noise and outputs 1 above its effective threshold
 

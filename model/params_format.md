@@ -25,7 +25,7 @@ through zero at 0 ps and every 1562.5 ps after, and the bench driver starts symb
 | `launch_ps` | number | start of symbol 0 at the driver |
 | `pulse.start_ps` | number | time of `pulse.mv[0]`, relative to the start of the symbol at the driver |
 | `pulse.step_ps` | number | grid step of `pulse.mv`, at most 5 ps |
-| `pulse.mv` | list | held-node response to one symbol: (response to a lone +1 in a run of -1) less (response to all -1), halved, for the bench driver's full swing (800 mVppd into 100 ohm); channel, pads, termination, CTLE and track-and-hold in cascade; it must be close to zero at both ends |
+| `pulse.mv` | list | held value's response to one symbol, half the difference between a +1 and a -1, for the bench driver's full swing (800 mVppd into 100 ohm); channel, pads, termination, CTLE and track-and-hold in cascade. The `blocks` bench fits it from PRBS7 at the CTLE output with every slice sampling and multiplies it by the hold gain. It must be close to zero at both ends |
 | `sampling_ps` | 4 x 128 | instant at which slice k holds its sample at interpolator code c, from the I clock edge at 0 ps (0 to 20 ns); slice k's instants lie near k UI after slice 0's |
 | `jitter_ps` | number | random jitter of every sampling instant, rms |
 | `hold_noise_mv` | number | noise of a held sample, rms, common to the seven comparators of the slice |
