@@ -18,17 +18,20 @@ def with_includes(text):
     return "\n".join(lines[:1] + [".include header.spice", ".include cells.spice"] + lines[1:]) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
+def arguments(parser):
+    """Options shared with the crossed-corner runs."""
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="typical")
     parser.add_argument("--rundir")
     parser.add_argument("--cells", default=",".join(CELLS),
                         help="leaf blocks to put in cells.spice, comma-separated")
-    args = parser.parse_args(argv)
-    deck = pathlib.Path(args.deck).resolve()
-    rundir = args.rundir or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}"
-    env = Environment(args.corner, rundir, [c for c in args.cells.split(',') if c])
+
+
+def cell_list(text):
+    return [cell for cell in text.split(",") if cell]
+
+
+def run(deck, env):
+    """Run the deck in env's folder and print its figures; the exit status of the command."""
     try:
         log = env.run(deck.name, with_includes(deck.read_text()))
     except SimulationError as error:
@@ -39,6 +42,16 @@ def main(argv=None):
             print(line.strip())
     print(f"log: {env.rundir / (deck.stem + '.log')}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    arguments(parser)
+    parser.add_argument("--corner", default="typical")
+    args = parser.parse_args(argv)
+    deck = pathlib.Path(args.deck).resolve()
+    rundir = args.rundir or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}"
+    return run(deck, Environment(args.corner, rundir, cell_list(args.cells)))
 
 
 if __name__ == "__main__":

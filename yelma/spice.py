@@ -39,6 +39,11 @@ def corners():
 def corner_header(name):
     """Model sections for a corner, the same lines that signoff writes."""
     corner = corners()[name]
+    return header_text(name, corner), corner
+
+
+def header_text(name, corner):
+    """Model sections, .temp and vdd for a corner entry shaped like the limits file's."""
     mos, other = CORNER_TAGS[corner["process"]]
     res = corner.get("res", other)
     cap = corner.get("cap", other)
@@ -56,7 +61,7 @@ def corner_header(name):
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
-    return "\n".join(lines) + "\n", corner
+    return "\n".join(lines) + "\n"
 
 
 def spiceinit():
@@ -81,7 +86,7 @@ def cells_netlist(cells=CELLS, circuits=ROOT / "circuits"):
 class Environment:
     """Where a run finds its header and leaf cells: signoff's when it runs us, else our own."""
 
-    def __init__(self, corner=None, rundir=None, cells=CELLS):
+    def __init__(self, corner=None, rundir=None, cells=CELLS, entry=None):
         self.under_signoff = "SIGNOFF_HEADER" in os.environ
         if self.under_signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
@@ -94,7 +99,10 @@ class Environment:
         self.corner = corner or "typical"
         self.rundir = pathlib.Path(rundir or ROOT / "build" / "runs" / self.corner)
         self.rundir.mkdir(parents=True, exist_ok=True)
-        text, entry = corner_header(self.corner)
+        if entry is None:
+            text, entry = corner_header(self.corner)
+        else:
+            text = header_text(self.corner, entry)
         self.vdd = float(entry["vdd"])
         self.temp = float(entry["temp"])
         self.header = self.rundir / "header.spice"
