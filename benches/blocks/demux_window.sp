@@ -240,6 +240,10 @@ xs3 s3p0 s3p1 s3p2 s3p3 s3p4 s3p5 s3p6 s0ck rstb run2 run3
 .save v(s3qe0) v(s3qe1) v(s3qe2) v(s3qe3) v(s3qe4) v(s3qe5) v(s3qe6)
 .save v(s3qo0) v(s3qo1) v(s3qo2) v(s3qo3) v(s3qo4) v(s3qo5) v(s3qo6)
 
+* The dynamic latches have no DC path, and without 1 Gohm on every node the operating
+* point fails at ss and 0 C. The lane runs with the same shunt.
+.option rshunt=1e9
+
 .control
 tran 2p 45.5n 0 10p
 
