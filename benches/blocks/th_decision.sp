@@ -59,7 +59,7 @@ cckc3 ckc3 0 160f
 xbias spare spare spare iblad spare spare spare vddflash 0 bias
 vspare spare 0 0
 cwckc0 ckc0 0 30f ; estimated wire load, comparator clock along the flash
-xflash h0p h0n ckc0 short vcms iblad 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+xflash h0p h0n ckc0 short inp inn iblad 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + d0 d1 d2 d3 d4 d5 d6 vddflash 0 adc_flash
 cwd0 d0 0 8f ; estimated wire load, comparator to demux
 cwd1 d1 0 8f
