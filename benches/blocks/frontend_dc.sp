@@ -15,7 +15,7 @@ vtrim trim 0 dc 0 pwl(0 0 3u 0 3.01u {vdd})
 vinput inp vcmt dc 0
 einput inn vcmt inp vcmt -1
 
-xterm inp inn vcmt vddterm vss rx_term
+xterm inp inn vcmt vss vddterm vss rx_term
 xctle inp inn vcmt outp outn ibias en trim vddctle vss ctle
 
 .control

@@ -45,7 +45,7 @@ ccouplen drn rxn {ccouple}
 
 xpadp rxp padp vddpad vss rx_pad
 xpadn rxn padn vddpad vss rx_pad
-xterm padp padn vcmt vddterm vss rx_term
+xterm padp padn vcmt vss vddterm vss rx_term
 xctle padp padn vcmt outp outn ibias en trim vddctle vss ctle
 
 * th_quad estimate a side: two tracking slices through their switches, plus switch and wire

@@ -226,6 +226,12 @@ Floating nodes in trim
   stopped with a time step below 1e-24 s at a pattern breakpoint, with or without the switches.
   A 1 Tohm shunt on every node (``rshunt=1e12``) cures it and moves no figure.
 
+Stale termination port
+  After ``rx_term`` gained its PRECHARGE port, the four front-end decks still called it with
+  five nets, and ngspice stopped on them at every corner. They now tie PRECHARGE low, as the
+  lane does after the common-mode wait, and ``frontend_ac`` and ``frontend_dc`` give the
+  typical figures above again.
+
 Open points
 -----------
 
@@ -236,3 +242,6 @@ Open points
   A bias current that rises as the rppd sheet resistance falls would take about 15 mV off.
 - The four tails take 6400 um2 of gate area.
 - The cursors rest on the stand-in channel and on the estimated th_quad load.
+- At ff, 1.14 V and 100 C with bcs passives, one of the crossed corners, the DC gain falls to
+  -8.79 dB and the peaking to 8.05 dB, 3.6 dB less gain at 1.28 GHz than at typical (design
+  note on the crossed corners).
