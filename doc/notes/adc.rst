@@ -360,3 +360,9 @@ The trim step at fast is above 3 mV (see Trim). A common mode that does not foll
 seventh trim bit, would close it.
 
 The comparator bench costs far more than the plan's 20 CPU seconds a sample (see above).
+
+At ss, 1.14 V and 0 C, one of the crossed corners, the comparator makes no decision at 0.6 V
+input common mode within the 550 ps clock-high phase of ``adc_trim.sp``. It decides from
+about 0.64 V up (591 ps falling at 0.64 V, 506 ps at 0.684 V), and the lane's held common mode
+there is about 0.69 V (design note on the crossed corners). Reaching 0.6 V needs a change to
+the input pair or tail.

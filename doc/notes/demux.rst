@@ -210,6 +210,11 @@ slice 1 could start a period late and misorder every frame. The release flop and
 above replace that, and ``demux_reset.sp`` finds the same first edges for releases anywhere
 from 350 ps before to 1100 ps after the launching CK0 edge.
 
+At ss, 1.14 V and 0 C, one of the crossed corners, the operating point of
+``demux_window.sp`` did not converge (at node ``s0ck``), because the dynamic latches have no
+DC path. The deck now puts 1 Gohm on every node (``.option rshunt=1e9``), as the lane does.
+The typical figures above did not move.
+
 The first version of the chained reset deck read its assertion figures from a vector made
 before the transient, which the new plot did not hold, and printed errors instead of
 figures. It now makes the vector after ``linearize``.

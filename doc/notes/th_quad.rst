@@ -265,6 +265,13 @@ error at slow (``th_settling.sp``, against 5.2 mV before), and the slow lane's h
 fell from 104 to 66 mV with no errors. Reset switches of 16 um, with their drivers
 doubled, bring the settling error to 6.5 mV at slow and 0.2 mV at typical.
 
+``th_decision.sp`` went stale when the flash's ladder took separate CMP and CMN references,
+and ngspice stopped on its flash call at every corner. The flash's CMP and CMN now sit on the
+CTLE outputs, as in the lane. At slow the repaired deck gives CKCk 551 ps after CKk falls, a
+1 mV decision 577 ps after CKCk, 353 ps from the decision to the capture edge, 16.2 mV of held
+movement and no wrong decision (``python -m yelma.run_deck benches/blocks/th_decision.sp
+--corner slow``). The decision table above was not run again at typical and fast.
+
 Open points
 -----------
 
@@ -272,6 +279,8 @@ The bandwidth from the 250 ohm source is 1.7 GHz at typical and 1.6 GHz at slow,
 with two slices tracking, against a 3 GHz target. Meeting it needs a lower CTLE output
 impedance or a smaller hold capacitor. At slow the settling error is 6.5 mV. The turn-on comes
 later there, so most likely the input has less time to recover before the previous slice
-samples. The block uses
+samples. At the crossed corners it is 8.7 mV at ss and 0 C and 9.3 mV with ss devices and
+bcs passives, with a turn-on no later than at slow, and at ss and 0 C a 1 mV decision
+outlasts the hold by about 145 ps (design note on the crossed corners). The block uses
 2.8 mW of the 4 mW shared with clk_buffer (which takes 0.6 mW now that the comparator
 clocks are here), and it draws 210 uA of average current from each CTLE output. It has 306 MOS devices and 38 cap_cmim.
