@@ -223,14 +223,17 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - serious
      - Slice k's demux captures on CK(k+1), 3 UI after the sample.
      - ``th_decision.sp``: a 1 mV decision lands 588, 363 and 740 ps before the capture edge (typical,
-       slow, fast). The lane: at least 543, 265 and 705 ps for every decision.
+       slow, fast). The lane: at least 543, 265 and 705 ps for every decision. The same
+       deck at the four crossed corners: 256 to 759 ps, the least at ss, 1.14 V and
+       0 C (design note on the crossed corners).
    * - L3
      - RSTD was released inside the demux dividers' recovery window at slow.
      - serious
      - Each demux leaves reset on its own clock through a release flop, and the four pass
        the release along a chain that starts at the demux on CK3.
      - ``demux_reset.sp``: the same first CLKD2 edges for every release from 350 ps before
-       to 1100 ps after the launching CK0 edge, at typical, slow and fast.
+       to 1100 ps after the launching CK0 edge, at typical, slow and fast and at the four
+       crossed corners.
        ``demux_window.sp`` and the lane find the frame order.
    * - L4
      - The bias followed VDD - VSG, so every current moved -20 % and +27 % at slow and fast
@@ -239,7 +242,8 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - A current-mode bandgap on npn13G2 with its own start-up, every current a reference
        voltage over rppd, every setting resistor and ladder segment one rppd unit.
      - ``bias.sp``: reference within -0.3 % and +0.8 % of typical over the five corners,
-       start-up from 100 ns and 10 us supply ramps at every corner, crossed corners included.
+       and -1.0 % with ss devices and bcs passives, start-up from 100 ns and 10 us supply
+       ramps at every corner, crossed corners included.
    * - L5
      - The trim spanned -48 to +46 mV at slow against about 13 mV of raw sigma.
      - serious

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from yelma import pi_code  # noqa: E402
+from yelma import crossed, pi_code  # noqa: E402
 from yelma.spice import Environment, SimulationError  # noqa: E402
 
 PERIOD = 1562.5e-12
@@ -99,6 +99,8 @@ def rising_crossings(time, value):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--crossing", choices=sorted(crossed.CROSSINGS),
+                        help="a crossed corner instead of --corner, outside signoff")
     parser.add_argument("--rundir", default=str(ROOT / "build" / "runs" / "pi" / "pi_sweep"))
     parser.add_argument("--cycles-per-code", type=int, default=2)
     parser.add_argument("--codes", type=int, default=pi_code.CODES,
@@ -115,7 +117,10 @@ def main(argv=None):
         switch_times.append((SETTLE_CYCLES + slot * cpc) * PERIOD + phase % PERIOD)
     stop = switch_times[-1] + cpc * PERIOD
 
-    env = Environment(args.corner, args.rundir, ["pi"])
+    if args.crossing:
+        env = Environment(args.crossing, args.rundir, ["pi"], entry=crossed.crossing(args.crossing))
+    else:
+        env = Environment(args.corner, args.rundir, ["pi"])
     try:
         log = env.run("pi_sweep.sp", deck(codes, switch_times, cpc, stop))
     except SimulationError as error:

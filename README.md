@@ -186,6 +186,12 @@ The design notes under `doc/notes/` give each block's figures at the three corne
 that covers it. `doc/plots/` holds the channel loss (`channel/plot_loss.py`) and the
 hold-node eye of the typical lane run (`benches/plot_eye.py`, from the schematic).
 
+Beyond the three locked corners, every block's shortest deck was run once at the four
+crossings that the supply and temperature ranges allow: ss at 1.14 V and 0 C, ff at 1.14 V and
+100 C, and each MOS corner against the other corner's passives. Every block works there, with
+the misses listed on `signoff/pending` (design note on the crossed corners). These runs are
+outside CI, with `python -m yelma.crossed DECK --crossing NAME`.
+
 The last whole sign-off run (`signoff run signoff/yelma.toml`) ended SIGNOFF OPEN with
 `prbs7_errors_typical`, `prbs7_errors`, `prbs7_bits` and `energy` met by the earlier,
 fixed-code lane bench. The lane bench now runs the blocks bench first, which stops at this
