@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lane test pytest rebuilt signoff pending blocks plots lane-top clean rtl-lint rtl-check rtl-reset rtl-timing model-params
+.PHONY: lane test pytest rebuilt signoff pending blocks crossed plots lane-top clean rtl-lint rtl-check rtl-reset rtl-timing model-params
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON_SYSTEM) -m venv $(VENV)
@@ -56,6 +56,25 @@ blocks: $(VENV)/stamp
 			--rundir build/runs/blocks/$$deck-$(CORNER) | grep -E '^[a-z0-9_]+ = ' || exit 1; \
 	done
 	$(PYTHON) benches/blocks/pi_sweep.py --corner $(CORNER)
+
+# every block's shortest deck at the crossed corners, outside CI; a failed deck is listed at the end
+CROSSINGS := slow_cold fast_hot slow_mos_fast_passives fast_mos_slow_passives
+CROSSED_DECKS := bias frontend_dc frontend_ac rx_powerup th_transient th_settling th_decision thresholds \
+	adc_trim demux_window demux_reset pi_glitch pi_shaping clk_buffer
+
+crossed: $(VENV)/stamp
+	@failed=""; \
+	for crossing in $(CROSSINGS); do \
+		for deck in $(CROSSED_DECKS); do \
+			echo "== $$deck ($$crossing)"; \
+			$(PYTHON) -m yelma.crossed benches/blocks/$$deck.sp --crossing $$crossing \
+				--rundir build/runs/crossed/$$deck-$$crossing | grep -E '^[a-z0-9_]+ = ' \
+				|| failed="$$failed $$deck-$$crossing"; \
+		done; \
+		$(PYTHON) benches/blocks/pi_sweep.py --crossing $$crossing \
+			--rundir build/runs/crossed/pi_sweep-$$crossing || failed="$$failed pi_sweep-$$crossing"; \
+	done; \
+	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
 # the model's parameter files, from the blocks bench outside signoff at three corners
 model-params: $(VENV)/stamp

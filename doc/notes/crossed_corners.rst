@@ -26,7 +26,10 @@ which writes the same model sections as a locked corner's header, with the cross
 ``python -m yelma.run_deck``. The cells are those named in each block's note (all leaf blocks
 where the note names none). ``benches/blocks/pi_sweep.py --crossing NAME`` does the same for the
 interpolator sweep. The command refuses to run under signoff, whose header would hold a locked
-corner instead.
+corner instead. ``make crossed`` runs the decks below and the sweep at all four crossings, one
+after another with all leaf cells, and lists the decks that failed. That target takes about two
+CPU hours and was not run as a whole. The figures below come from the same command run deck by
+deck, two at a time.
 
 Summary
 -------
@@ -101,7 +104,8 @@ Front end
 
 ``frontend_ac.sp`` (cells ``rx_pad,rx_term,ctle``) and ``frontend_dc.sp`` (``rx_term,ctle``),
 with the bench's ideal 50 uA into IBIAS. The typical column was run again after the decks'
-repair and agrees with the note to the last digit given.
+repair and agrees with the note to the last digit given, and so do ``frontend_trim.sp`` and
+``frontend_channel.sp`` at typical.
 
 =====================================  =======  =======  =======  =======  =======  =======  =======
 Figure                                 Typical  Slow     Fast     Slow     Fast     ss,      ff,
@@ -164,17 +168,17 @@ on no later than at slow (441 and 458 ps against 444 ps), so the late turn-on th
 track-and-hold note suspects at slow does not explain the extra error.
 
 ``th_decision.sp`` (all leaf cells, flash at trim code 0, demux on CK1) checks the comparators'
-decisions on the real hold node. The slow column is our own run of the repaired deck
-(``python -m yelma.run_deck benches/blocks/th_decision.sp --corner slow``).
+decisions on the real hold node. The locked columns are our own runs of the repaired deck
+(``python -m yelma.run_deck benches/blocks/th_decision.sp --corner C``).
 
 =====================================  =======  =======  =======  =======  =======  =======  =======
 Figure                                 Typical  Slow     Fast     Slow     Fast     ss,      ff,
                                                                   cold     hot      bcs      wcs
 =====================================  =======  =======  =======  =======  =======  =======  =======
-CKCk rising after CKk falls (ps)       373      551      276      533      360      540      296
-1 mV decision after CKCk (ps)          432      577      315      691      316      574      277
-1 mV decision to capture edge (ps)     588      353      740      256      689      366      759
-held movement, worst level (mV)        19.6     16.2     22.9     18.9     17.9     18.8     20.6
+CKCk rising after CKk falls (ps)       392      551      290      533      360      540      296
+1 mV decision after CKCk (ps)          407      577      282      691      316      574      277
+1 mV decision to capture edge (ps)     595      353      759      256      689      366      759
+held movement, worst level (mV)        19.1     16.2     22.3     18.9     17.9     18.8     20.6
 wrong 1 mV decisions                   0        0        0        0        0        0        0
 =====================================  =======  =======  =======  =======  =======  =======  =======
 

@@ -267,10 +267,11 @@ doubled, bring the settling error to 6.5 mV at slow and 0.2 mV at typical.
 
 ``th_decision.sp`` went stale when the flash's ladder took separate CMP and CMN references,
 and ngspice stopped on its flash call at every corner. The flash's CMP and CMN now sit on the
-CTLE outputs, as in the lane. At slow the repaired deck gives CKCk 551 ps after CKk falls, a
-1 mV decision 577 ps after CKCk, 353 ps from the decision to the capture edge, 16.2 mV of held
-movement and no wrong decision (``python -m yelma.run_deck benches/blocks/th_decision.sp
---corner slow``). The decision table above was not run again at typical and fast.
+CTLE outputs, as in the lane. The repaired deck gives CKCk 392, 551 and 290 ps after CKk
+falls, a 1 mV decision 407, 577 and 282 ps after CKCk, 595, 353 and 759 ps from the decision
+to the capture edge, 19.1, 16.2 and 22.3 mV of held movement and no wrong decision at typical,
+slow and fast (``python -m yelma.run_deck benches/blocks/th_decision.sp --corner C``). The
+decision table above comes from the deck before the flash changed and was not rewritten.
 
 Open points
 -----------
