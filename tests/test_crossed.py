@@ -1,3 +1,4 @@
+import importlib.util
 import re
 
 import pytest
@@ -61,4 +62,32 @@ def test_failed_simulation_exits_non_zero(tmp_path):
     broken = tmp_path / "broken.sp"
     broken.write_text("* broken\n.include header.spice\nxunit vdd 0 0 nosuchmodel\n.op\n.end\n")
     assert crossed.main([str(broken), "--crossing", "slow_cold", "--cells", "",
+                         "--rundir", str(tmp_path / "run")]) != 0
+
+
+def test_crossings_stay_inside_the_ranges_and_off_the_locked_corners():
+    locked = spice.corners().values()
+    supplies = [corner["vdd"] for corner in locked]
+    temperatures = [corner["temp"] for corner in locked]
+    taken = {(corner["process"], corner["vdd"], corner["temp"], corner.get("res")) for corner in locked}
+    for name in crossed.CROSSINGS:
+        entry = crossed.crossing(name)
+        assert min(supplies) <= entry["vdd"] <= max(supplies)
+        assert min(temperatures) <= entry["temp"] <= max(temperatures)
+        assert (entry["process"], entry["vdd"], entry["temp"], entry["res"]) not in taken
+        assert entry["res"] == entry["cap"] == entry["hbt"]
+
+
+def test_sweep_refuses_an_unknown_crossing():
+    path = spice.ROOT / "benches" / "blocks" / "pi_sweep.py"
+    spec = importlib.util.spec_from_file_location("pi_sweep", path)
+    sweep = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(sweep)
+    with pytest.raises(SystemExit) as stop:
+        sweep.main(["--crossing", "nokit"])
+    assert stop.value.code != 0
+
+
+def test_missing_deck_exits_non_zero(tmp_path):
+    assert crossed.main([str(tmp_path / "absent.sp"), "--crossing", "fast_hot", "--cells", "",
                          "--rundir", str(tmp_path / "run")]) != 0

@@ -32,6 +32,9 @@ def cell_list(text):
 
 def run(deck, env):
     """Run the deck in env's folder and print its figures; the exit status of the command."""
+    if not deck.is_file():
+        print(f"missing deck {deck}", file=sys.stderr)
+        return 1
     try:
         log = env.run(deck.name, with_includes(deck.read_text()))
     except SimulationError as error:
