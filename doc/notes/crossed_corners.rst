@@ -163,9 +163,14 @@ the locked corners their errors add, and where the two are crossed they nearly c
 held common mode stays within 3 mV of the input's.
 
 The settling error grows where ss devices meet the cold or fast passives, and at
-``fast_mos_slow_passives`` it also misses 2 mV. We have not found its cause. The switch comes
-on no later than at slow (441 and 458 ps against 444 ps), so the late turn-on that the
-track-and-hold note suspects at slow does not explain the extra error.
+``fast_mos_slow_passives`` it also misses 2 mV. The switch comes on no later than at slow (441
+and 458 ps against 444 ps), so the late turn-on that the track-and-hold note suspects at slow
+does not explain the extra error. With ss devices at 1.14 V and 100 C, a run with only
+cap_cmim at bcs gave the same 9.28 mV and one with only rppd at bcs gave slow's 6.48 mV (a
+development script in the run folder through the same harness, not committed), so the
+capacitor corner sets the difference. th_quad has no rppd. The cold and a smaller boost
+capacitor both lower the switch's gate overdrive, which would fit, but we have not confirmed
+the mechanism.
 
 ``th_decision.sp`` (all leaf cells, flash at trim code 0, demux on CK1) checks the comparators'
 decisions on the real hold node. The locked columns are our own runs of the repaired deck

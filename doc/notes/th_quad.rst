@@ -281,7 +281,8 @@ with two slices tracking, against a 3 GHz target. Meeting it needs a lower CTLE 
 impedance or a smaller hold capacitor. At slow the settling error is 6.5 mV. The turn-on comes
 later there, so most likely the input has less time to recover before the previous slice
 samples. At the crossed corners it is 8.7 mV at ss and 0 C and 9.3 mV with ss devices and
-bcs passives, with a turn-on no later than at slow, and at ss and 0 C a 1 mV decision
+bcs passives, with a turn-on no later than at slow and the cap_cmim corner setting the
+difference in the second case, and at ss and 0 C a 1 mV decision
 outlasts the hold by about 145 ps (design note on the crossed corners). The block uses
 2.8 mW of the 4 mW shared with clk_buffer (which takes 0.6 mW now that the comparator
 clocks are here), and it draws 210 uA of average current from each CTLE output. It has 306 MOS devices and 38 cap_cmim.
