@@ -242,8 +242,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - A current-mode bandgap on npn13G2 with its own start-up, every current a reference
        voltage over rppd, every setting resistor and ladder segment one rppd unit.
      - ``bias.sp``: reference within -0.3 % and +0.8 % of typical over the five corners,
-       and -1.0 % with ss devices and bcs passives, start-up from 100 ns and 10 us supply
-       ramps at every corner, crossed corners included.
+       start-up from 100 ns and 10 us supply ramps at every corner, crossed corners included.
    * - L5
      - The trim spanned -48 to +46 mV at slow against about 13 mV of raw sigma.
      - serious
