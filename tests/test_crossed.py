@@ -91,3 +91,10 @@ def test_sweep_refuses_an_unknown_crossing():
 def test_missing_deck_exits_non_zero(tmp_path):
     assert crossed.main([str(tmp_path / "absent.sp"), "--crossing", "fast_hot", "--cells", "",
                          "--rundir", str(tmp_path / "run")]) != 0
+
+
+def test_refuses_to_run_under_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    assert crossed.main([str(CASES / "crossed_probe.sp"), "--crossing", "slow_cold", "--cells", "",
+                         "--rundir", str(tmp_path / "run")]) == 1
+    assert not (tmp_path / "run").exists()
