@@ -279,67 +279,55 @@ is the distance between the two eye centres.
 Results
 -------
 
-All from the schematic, 208 symbols (PRBS7 seed 0x7f), 96 symbols a sweep job, on the flash
-and bias that came before the bandgap bias and the flash with kick dummies.
-
-- Typical: ``benches/lane.py --corner typical --rundir build/runs/lane/typical``, with the
-  parameter file that the blocks bench measured in the same run (15 ps largest step,
-  reltol 1e-3).
-- Slow: ``benches/lane.py --corner slow --rundir build/runs/lane/slow2 --params
-  model/params/slow.json``, the blocks bench's slow file as committed with its generator and
-  run line (20 ps, reltol 2e-3). Inside the lane bench's own run the blocks bench stopped at
-  slow ("the decisions do not rise from 0 to 1 exactly once over the levels"), twice.
-- Fast: ``benches/lane.py --corner fast --rundir build/runs/lane/fast``, with the parameter
-  file that the blocks bench measured in the same run (20 ps, reltol 2e-3). It gives 0 errors
-  in 143 bits, code 122 with taps -1, -1 and 0, an eye on codes of 2.89 LSB, an equalised held
-  eye of 2.53 LSB against the model's 2.10 (16.9 %), and 7.80 pJ/bit, in 1600 CPU seconds
-  (blocks 572, logic 63, lane 961).
-- Typical on the present flash and bandgap bias (2954 MOS devices): ``benches/lane.py --corner
-  typical --rundir build/runs/lane/typical-head --params model/params/typical.json``, because
-  the blocks bench stops at typical on this flash. The parameter file was measured on the
-  earlier flash (LSB 40.47 mV against about 50.8 mV now), so its trims and thresholds are
-  stale. It gives 0 errors in 143 bits, code 4 with taps -13, -5 and 4, an eye on codes of
-  1.30 LSB, an equalised held eye of 2.83 LSB against the model's 3.46 (22.5 %), and
-  6.19 pJ/bit, in 1053 CPU seconds.
-- Slow with estimates: the same at ``build/runs/lane/slow``, with the first-estimate file of
-  ``model/make_params.py`` and every comparator offset set to 0, as in the mismatch-free
-  schematic (15 ps, reltol 1e-3). Its sweep figures come from that folder analysed again
-  with ``--reuse`` after the model eye's labelling was repaired (below).
+All from the schematic, 208 symbols (PRBS7 seed 0x7f), 96 symbols a sweep job, 20 ps largest
+step at reltol 2e-3, with the bandgap bias, the flash with kick dummies and the blocks bench's
+pulse fitted at the CTLE output with every slice sampling. Each corner is
+``benches/lane.py --corner C --rundir RUN``, with the parameter file that the blocks bench
+measured in the same run, the three corners side by side on a loaded machine.
 
 ===============================================  ===============  ===============  ===============
-Figure                                           typical          slow             slow, estimates
+Figure                                           typical          slow             fast
 ===============================================  ===============  ===============  ===============
-interpolator code, taps pre, post, DFE           7; -11, -2, 1    13; -13, -6, 5   0; -1, -5, 4
-trim codes                                       0 or -1          0 or -1          +1 or +2
+interpolator code, taps pre, post, DFE           2; 0, -1, 0      14; -11, -3, 2   114; 0, 0, -1
+trim codes                                       0                0                0
 errors, bits compared, alignment mismatches      0, 143, 0        0, 143, 0        0, 143, 0
-eye on the logic's samples (LSB)                 2.03             2.52             1.50
-equalised held eye, transistors / model (LSB)    3.20 / 3.31      2.72 / 3.20      2.48 / 4.52
-model height error (%)                           3.4              17.8             81.9
-sweep jobs beside the one at the lock                             8                9
-sweep edges, transistors (codes from the lock)                    -18.82, +7.95    -8.35, +20.78
-sweep edges, model                                                -17.39, +8.55    -16.39, +11.93
-eye width, transistors / model (codes)                            26.76 / 25.94    29.13 / 28.32
-model width error (%)                                             3.1              2.8
-eye centre offset (codes)                                         1.01             8.45
-energy (pJ/bit)                                  6.19             5.02             5.00
-CPU seconds: blocks, logic, lane, sweep          413, 60, 1002    -, 64, 822,      -, 57, 990,
-                                                                  1998             2621
+eye on the logic's samples (LSB)                 2.92             1.83             2.88
+equalised held eye, transistors / model (LSB)    3.24 / 3.05      2.93 / 3.02      2.67 / 2.73
+model height error (%)                           5.9              2.9              2.4
+sweep jobs beside the one at the lock                             7
+sweep edges, transistors (codes from the lock)                    -16.00, +11.24
+sweep edges, model                                                -15.43, +10.69
+eye width, transistors / model (codes)                            27.23 / 26.12
+model width error (%)                                             4.1
+eye centre offset (codes)                                         0.01
+energy (pJ/bit)                                  6.14             5.20             7.37
+slowest decision to the capture edge (ps)        498              320              669
+CPU seconds: blocks, logic, lane, sweep          902, 47, 790     686, 47, 687,    1240, 53, 987
+                                                                  1709
 ===============================================  ===============  ===============  ===============
 
-The two slow runs see the same transistor eye: its right edge lies at code 20.95 in one and
-20.78 in the other. With the blocks bench's measured sampling instants the model's eye sits
-1.01 codes from the transistors', the logic locks 5.4 codes right of the transistor eye's
-centre, and every locked row at slow is met on the schematic. With the estimated instants the
-model's eye sits 8.45 codes early, so the lock lands 8 codes left of the transistor eye's
-centre, where the eye on codes is 1.50 LSB. This is the clock-path delay of design review R7.
-The height error at slow there has the same cause and says nothing about the model's gain.
-``doc/plots/lane_sweep_slow.png`` (``benches/plot_sweep.py``) shows the measured run's curves.
+The trim codes are 0 because the schematic has no mismatch and the trim's search settles on the
+code nearest the shorted input. Every corner is error-free, and at slow the model's eye matches
+the transistors' in height within 3 % and in width within 5 %, with the two centres 0.01 codes
+apart. The slow eye on codes is 1.83 LSB, short of the 2 LSB of ``eye_height_slow``, while the
+unquantised equalised eye is 2.93 LSB. Replaying the slow demux words through ``rx_top`` with
+other taps shows that the taps themselves cost the quantised eye:
 
-A sweep job took about 250 CPU seconds at 20 ps and 290 at 15 ps, and the slow sweep 1998
-CPU seconds with the demux load run, within the 30 to 45 CPU minutes planned. The lane bench
-at typical took 1476 CPU seconds in all, over the 15 minutes a corner planned, of which the
-blocks bench alone took 413 s. The lane run itself now uses a 20 ps largest step at reltol
-2e-3.
+=======================  =======  =======  =======  =======  =======  =======
+taps pre, post, DFE      -11,-3,2 -8,-3,2  -11,0,2  -11,-3,0 -6,0,0   0,0,0
+eye on codes (LSB)       1.83     2.02     2.06     2.08     2.53     3.00
+=======================  =======  =======  =======  =======  =======  =======
+
+The logic's LMS minimises the error of each sample against its level, which on the model's
+unquantised samples favours a stronger pre tap than the 3-bit codes can carry. A tap search
+that judges the quantised eye, or a smaller adaptation target, is the next step.
+
+With the earlier pulse (a lone symbol at slice 0's tracking hold node), the same flash gave
+0 errors at every corner too, but the model's height was 27.5 % off at typical and 26.5 % at
+slow, and its eye lay 2.8 codes from the transistors' at slow, where the logic locked at
+code 17 with taps -17, -6 and 5 and the eye on codes was 0.84 LSB. The blocks note has the
+cause. The blocks bench first stopped at typical and fast on this flash; the blocks note lists
+the repairs.
 
 Failures met on the way
 -----------------------

@@ -12,13 +12,13 @@ has its own signed trim DAC, and the track-and-hold can short its input so that 
 every comparator in place. The interpolators take their code as thermometer weights and signs,
 so a code step never passes through a far phase.
 
-The lane carries PRBS7 in transistors at the typical, slow and fast corners with fixed codes
-(interpolator code 0, every trim code 0). The logic (trim, FFE and DFE, phase loop, PRBS,
-sequencer, registers) and the bit-by-bit model close their loops together in the `logic`
-bench, and the interpolator pair and the input match are judged at every corner. The codes
-that the logic finds on the model are not yet applied to the transistor lane, the bias and
-threshold repairs are not in the lane yet, and the layout of the track-and-hold and the eye
-scope are still to come. `signoff/pending` lists every part and row that is not met yet.
+The lane carries PRBS7 in transistors at the typical, slow and fast corners with the codes that
+the logic finds when it brings up the model, and the logic's own datapath checks the received
+words. The `blocks` bench measures every block at each corner and writes the model's parameter
+file, and the model with the logic (trim, FFE and DFE, phase loop, PRBS, sequencer, registers)
+closes its loops in the `logic` bench. The eye scope, the logic's physical flow, the layout of
+the track-and-hold and the planted faults are still to come. `signoff/pending` lists every part
+and row that is not met yet.
 
 ## Block diagram
 
@@ -37,42 +37,44 @@ scope are still to come. `signoff/pending` lists every part and row that is not 
 ## Results
 
 Every figure below comes from a transistor-level simulation of the schematic in ngspice with
-the kit's models (no extracted layout yet). The lane figures come from the lane bench, which
-runs the transistor lane with the codes that the logic finds on the model and replays the demux
-words through the logic (design note on the lane bring-up); the block figures from the block
-decks that `make blocks` runs.
+the kit's models (no extracted layout yet), or from the model where a row says so. The lane
+bench runs the blocks bench first, brings the logic up on the model with the measured
+parameters, runs the transistor lane with the codes found there and replays the demux words
+through the logic (design note on the lane bring-up).
 
-Lane runs, all from the schematic, PRBS7 seed 0x7f, 208 symbols, on the flash and bias that
-came before the bandgap bias and the flash with kick dummies. Typical and fast are
-`benches/lane.py --corner C`, with the model's parameter file measured in the same run by the
-blocks bench. Slow is `benches/lane.py --corner slow --params model/params/slow.json`, the
-blocks bench's slow file as committed with its generator, because the blocks bench stopped at
-slow inside the lane bench's own run. Typical ran at a 15 ps largest step and reltol 1e-3,
-slow and fast at 20 ps and 2e-3.
+Lane runs: `benches/lane.py --corner C --rundir RUN`, PRBS7 seed 0x7f, 208 symbols, largest
+step 20 ps at reltol 2e-3, the three corners side by side with other simulations on the
+machine. The bench is the one that `signoff sim signoff/yelma.toml lane --corner C` runs.
 
 | Figure | Typical | Slow | Fast | Limit | Row |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, through the logic's datapath | 0 | 0 | 0 | 0 | `prbs7_errors_typical`, `prbs7_errors` |
 | PRBS7 bits compared, mismatches in the alignment window | 143, 0 | 143, 0 | 143, 0 | at least 127 | `prbs7_bits` |
-| Interpolator code, taps pre, post, DFE (found on the model) | 7; -11, -2, 1 | 13; -13, -6, 5 | 122; -1, -1, 0 | | |
-| Inner eye of the logic's equalised samples (LSB) | 2.03 | 2.52 | 2.89 | at least 2 at slow | `eye_height_slow` |
-| Equalised eye of the held values, transistors / model (LSB) | 3.20 / 3.31 | 2.72 / 3.20 | 2.53 / 2.10 | | |
-| Model against transistors: height (%) | 3.4 | 17.8 | 16.9 | at most 20 at slow | `model_height_agreement` |
-| Energy, analog and clock (pJ/bit) | 6.19 | 5.02 | 7.80 | at most 12.5 at typical (stretch 8) | `energy` |
-| CPU seconds: blocks bench, logic, transistor lane, sweep | 413, 60, 1002, none | not run, 64, 822, 1998 | 572, 63, 961, none | | |
+| Interpolator code, taps pre, post, DFE (found on the model) | 2; 0, -1, 0 | 14; -11, -3, 2 | 114; 0, 0, -1 | | |
+| Inner eye of the logic's equalised samples (LSB) | 2.92 | 1.83 | 2.88 | at least 2 at slow (missed) | `eye_height_slow` |
+| Equalised eye of the held values, transistors / model (LSB) | 3.24 / 3.05 | 2.93 / 3.02 | 2.67 / 2.73 | | |
+| Model against transistors: height (%) | 5.9 | 2.9 | 2.4 | at most 20 at slow | `model_height_agreement` |
+| Energy, analog and clock (pJ/bit) | 6.14 | 5.20 | 7.37 | at most 12.5 at typical (stretch 8) | `energy` |
+| Slowest decision to the demux capture edge (ps) | 498 | 320 | 669 | at least 150 | |
+| Held movement from the comparator clock to the slowest decision, largest (mV) | 17.9 | 17.8 | 17.4 | budget 5 (missed, comparator kickback) | |
+| CPU seconds: blocks bench, logic on the model, transistor lane, sweep | 902, 47, 790 | 686, 47, 687, 1709 | 1240, 53, 987 | | |
 
-The slow run also swept the interpolator code in jobs of 96 symbols without the demuxes, and
-compared the transistors' equalised eye with the model's (`doc/plots/lane_sweep_slow.png`):
+At slow the bench also swept the interpolator code in jobs of 96 symbols without the demuxes,
+and compared the transistors' equalised eye with the model's:
 
 | Figure at slow | Transistors | Model | Limit | Row |
 |---|---|---|---|---|
-| Eye edges (codes from the lock), from 8 jobs | -18.82, +7.95 | -17.39, +8.55 | bracketed | |
-| Eye width (codes), error (%) | 26.76 | 25.94, 3.1 | at most 20 % | `model_width_agreement` |
-| Eye centre offset (codes) | 1.01 | | at most 2 (stretch) | `model_phase_agreement` |
+| Eye edges (codes from the lock), from 7 jobs | -16.00, +11.24 | -15.43, +10.69 | bracketed | |
+| Eye width (codes), error (%) | 27.23 | 26.12, 4.1 | at most 20 % | `model_width_agreement` |
+| Eye centre offset (codes) | 0.01 | | at most 2 (stretch) | `model_phase_agreement` |
 
-With the first-estimate parameter file instead, the model's eye sat 8.45 codes early and the
-slow eye on codes was 1.50 LSB, which is why the model's sampling instants are measured
-(design note on the lane bring-up).
+The slow eye on codes misses its 2 LSB although the unquantised equalised eye is 2.93 LSB. The
+taps that the logic's LMS settles on with the model cost the quantised eye: replaying the same
+slow demux words through the logic with the taps at 0 gives 3.00 LSB, with the post tap at 0
+2.06 LSB and with the DFE at 0 2.08 LSB (`rx_top` in Verilator, the slow run above). The
+model's pulse response now comes from PRBS7 at the CTLE output with every slice sampling
+(design note on the blocks bench). With the earlier pulse, a lone symbol at a tracking hold
+node, the model's height was 26.5 % off at slow and its eye 2.8 codes from the transistors'.
 
 Timing of the lane, from the fixed-code runs that came before the lane bench's present flow:
 `benches/lane.py --corner typical` (192 symbols, PRBS7 seed 0x7f,
@@ -132,7 +134,7 @@ give three corners come from `python -m yelma.run_deck benches/blocks/DECK --cor
 | Residue at the CTLE outputs in TRIM, PRBS7 at the pads | 2.7 uV | | `frontend_trim.sp` |
 | Track bandwidth over +-200 mV, from the pins / from the 250 ohm CTLE output | 8.09 / 1.73 GHz | 3 GHz from the source (missed, open) | `th_bandwidth.sp` |
 | Bias reference at typical, slow, fast; slow at 0 C, fast at 100 C and 1.14 V | 0.5154, 0.5164, 0.5143 V; 0.5197, 0.5137 V | one reference within 2 % | `bias.sp` |
-| Ladder LSB, (t6 - t0) / 6 of the mismatch-free thresholds, typical / slow / fast | 50.78 / 50.49 / 51.54 mV | 47.5 to 52.5 mV (locked `ladder_lsb`, `blocks` bench not built) | `thresholds.sp` |
+| Ladder LSB, (t6 - t0) / 6 of the mismatch-free thresholds, typical / slow / fast | 50.78 / 50.49 / 51.54 mV | 47.5 to 52.5 mV (locked `ladder_lsb`, met by the `blocks` bench) | `thresholds.sp` |
 | Worst threshold against (j - 3) LSB, typical / slow / fast | -1.55 / -0.80 / -2.17 mV | within 5 mV | `thresholds.sp` |
 | Ladder tap step, TAP3 against the replica, typical / slow / fast | 25.32 / 25.32 / 25.35 mV; 0.26 / 0.24 / 0.33 mV | | `adc_ladder.sp` |
 | Comparator trim step (mean), typical / slow / fast | 2.66 / 2.00 / 3.53 mV | at most 3 mV (missed at fast, open) | `adc_trim.sp` |
@@ -166,20 +168,21 @@ mismatch the sampling instants miss the 10 ps stretch goal by far. The design no
 interpolator gives the reasons.
 
 The `blocks` bench (`benches/blocks.py`, a command bench of `signoff/yelma.toml`) measures the
-blocks at each corner with the real bias block and next stages and writes the model's
-parameter file; `make model-params` writes `model/params/<corner>.json` from it. Schematic,
-`signoff sim signoff/yelma.toml blocks --corner CORNER`:
+blocks at each corner with the real bias block and next stages, writes the model's parameter
+file and brings the logic up on the model with it; `make model-params` writes
+`model/params/<corner>.json` from it. Schematic, from the blocks bench inside the lane runs
+above (`powerup_us` from `make model-params`, model with the logic):
 
-| Figure | Typical | Slow | Fast | Limit |
-|---|---|---|---|---|
-| `ladder_lsb_mv` | 40.47 | 36.39 | 48.52 | 47.5 to 52.5 (missed at typical and slow) |
-| `noise_mv`, hold and comparator noise (mV rms) | 1.01 | 1.28 | 0.84 | none, budget 2 |
-| `rj_ps`, clock random jitter (ps rms) | 1.61 | 3.39 | 1.04 | none, budget 1.5 |
-| Main cursor at the held node (mV) | 97.8 | 91.3 | 89.8 | |
-| CPU seconds a corner | 455 | 426 | 508 | budget 300 |
-
-The bench does not run the model with the logic yet, so `powerup_us` and `scan_margin_ui` are
-not printed (design note on the blocks bench).
+| Figure | Typical | Slow | Fast | Limit | Row |
+|---|---|---|---|---|---|
+| `ladder_lsb_mv` | 50.78 | 50.49 | 51.54 | 47.5 to 52.5 | `ladder_lsb` |
+| Threshold gain against the ladder taps | 1.003 | 0.997 | 1.017 | within 2 % | |
+| Comparator trim in place, codes -32 and 31 (mV), mean step (mV) | -100.9, +76.2, 2.81 | -77.2, +49.2, 2.01 | -134.9, +106.4, 3.83 | +-60, at most 3 (missed at slow and fast) | |
+| Main cursor of the held value (mV), CTLE peaking with the real load (dB) | 97.1, 7.57 | 108.1, 7.35 | 97.3, 7.58 | | |
+| `noise_mv`, hold and comparator noise (mV rms) | 1.04 | 1.20 | 0.99 | none, budget 2 | `model_random_noise` |
+| `rj_ps`, clock random jitter (ps rms) | 1.62 | 2.65 | 1.21 | none, budget 1.5 | `model_random_jitter` |
+| `powerup_us`, reset to link on the model (us) | POWERUP_T | POWERUP_S | POWERUP_F | stretch 20 | `powerup_time` |
+| CPU seconds a corner | 902 | 686 | 1240 | budget 300 | |
 
 The design notes under `doc/notes/` give each block's figures at the three corners, and
 `doc/design_review.rst` traces every finding of the design review to its repair and the run
@@ -191,14 +194,6 @@ crossings that the supply and temperature ranges allow: ss at 1.14 V and 0 C, ff
 100 C, and each MOS corner against the other corner's passives. Every block works there, with
 the misses listed on `signoff/pending` (design note on the crossed corners). These runs are
 outside CI, with `python -m yelma.crossed DECK --crossing NAME`.
-
-The last whole sign-off run (`signoff run signoff/yelma.toml`) ended SIGNOFF OPEN with
-`prbs7_errors_typical`, `prbs7_errors`, `prbs7_bits` and `energy` met by the earlier,
-fixed-code lane bench. The lane bench now runs the blocks bench first, which stops at this
-commit, so those rows stand on `signoff/pending` with the figures of the runs above; no
-sign-off run has been made with the present lane bench. The `input` and `pi` benches have since met `return_loss`,
-`pi_reversals`, `pi_step_min`, `pi_step_max` and `pi_glitch_edges` at all three corners on
-their own runs (table above), and those rows are off the list.
 
 The logic bench (`signoff sim signoff/yelma.toml logic`, or `make logic`) runs rx_top in
 Verilator with its loops closed around the model and gives `failures = 0`, `cases = 21` and
