@@ -538,12 +538,7 @@ def comparator_deck(env, held_cm, clock, analyses):
              "vcomparator_in comparator_p comparator_cm dc 0 ac 0.5",
              "ecomparator_in comparator_n comparator_cm comparator_p comparator_cm -1",
              f"vcomparator_clock comparator_clock 0 {clock}",
-             "vcomparator_p50 comparator_p50 comparator_cm 0.05",
-             "vcomparator_p25 comparator_p25 comparator_cm 0.025",
-             "vcomparator_n25 comparator_n25 comparator_cm -0.025",
-             "vcomparator_n50 comparator_n50 comparator_cm -0.05",
              "xcomparator comparator_p comparator_n comparator_cm comparator_cm comparator_clock 0 0 0 0 0 0 "
-             "comparator_p50 comparator_p25 comparator_cm comparator_n25 comparator_n50 "
              "comparator_outp comparator_outn VDD_ADC 0 strongarm",
              ".control"] + analyses + [".endc", ".end"]
     return "\n".join(lines) + "\n"

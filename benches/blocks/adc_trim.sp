@@ -51,7 +51,7 @@ vtrim3 trim3 0 0
 vtrim4 trim4 0 0
 vtrim5 trim5 0 0
 
-xcomp hp hn tap3 tap3 clk trim0 trim1 trim2 trim3 trim4 trim5 tap5 tap4 tap3 tap2 tap1 outp outn vddcomp 0 strongarm
+xcomp hp hn tap3 tap3 clk trim0 trim1 trim2 trim3 trim4 trim5 outp outn vddcomp 0 strongarm
 cloadp outp 0 10f ; demux input and wire
 cloadn outn 0 1f
 

@@ -1,8 +1,7 @@
-* strongarm behavioural stand-in: decision on the rising clock edge, trim in 2.4 mV steps
-.subckt strongarm INP INN REFP REFN CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMP50 TRIMP25 TRIMC TRIMN25 TRIMN50
-+ OUTP OUTN VDD VSS
+* strongarm behavioural stand-in: decision on the rising clock edge, trim in 1.9 mV steps
+.subckt strongarm INP INN REFP REFN CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUTP OUTN VDD VSS
 bcode CODE VSS v=(v(TRIM0)>0.6 ? 1 : 0)+(v(TRIM1)>0.6 ? 2 : 0)+(v(TRIM2)>0.6 ? 4 : 0)+(v(TRIM3)>0.6 ? 8 : 0)+(v(TRIM4)>0.6 ? 16 : 0)-(v(TRIM5)>0.6 ? 32 : 0)
-bdiff DIFF VSS v=tanh(200*(v(INP)-v(INN)-v(REFP)+v(REFN)-2.4e-3*v(CODE)))
+bdiff DIFF VSS v=tanh(200*(v(INP)-v(INN)-v(REFP)+v(REFN)-1.9e-3*v(CODE)))
 aadc [DIFF CLK] [DD CKD] cmpadc
 .model cmpadc adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1e-12 fall_delay=1e-12)
 aff DD CKD null null Q QB cmpff
