@@ -324,6 +324,30 @@ drain node with its own channel and reversed the trim. Small NMOS current source
 drain nodes to the tail, as a current trim, added more capacitance than current and also
 reversed it.
 
+Trim pairs on the comparator's tail were tried in place of the capacitors, so that the step
+would be a width ratio times the tap step. Each trim device kept its drain on one drain node,
+and PMOS switches moved its gate between TAP1 and TAP5, which reached each strongarm on five
+more pins. With 20 units of 0.34u/0.13u the threshold moved by the code times about a tenth of
+the tap step, and a device's threshold mismatch stayed a fixed part of the offset.
+``adc_trim.sp`` gave a mean step of 2.21, 2.42 and 2.63 mV at slow, typical and fast and a
+range of -70.6 to +68.4 mV at slow and -84.1 to +81.7 mV at fast. On the way, 0.15u units
+carried 1.3 to 2.0 times the current per width of the input devices' 1.5u fingers from slow to
+fast, and without 20 fF of cap_cmim a unit on the switched gates the large bits lost half their
+weight to their own kick. The faster evaluation also raised the memory of the last decision to
+6.1, 3.0 and 9.4 mV, which two inverters between each latch node and the SR latch removed at
+typical and fast.
+
+In place the trim pairs fell short. ``benches/blocks.py --corner C --no-model`` gave about -58
+and +60 mV at typical and about -49 and +36 mV at slow, read off the drain imbalance between
+its 30 mV levels, against -78.2 and +49.5 mV at slow for the capacitor trim. In the blocks
+bench the comparator clock CKC rises in 158 and 213 ps (10 to 90 %) at typical and slow,
+against about 30 ps in the block decks, so the comparators integrate while their tail is still
+turning on. A 0.34u unit is then weaker against the 1.5u fingers than at full current. The
+trim pairs also lowered the flash's LSB to 49.0, 49.3 and 51.0 mV (``thresholds.sp``), made
+the decisions 13 to 35 ps slower and would have added about 1000 MOS devices to the lane, so
+the capacitor trim stays. A trim built from units of the input devices' own finger width, or
+a faster comparator clock edge, is the next thing to try.
+
 Fixed 11 fF kick capacitors from CLK to the hold nodes gave a threshold gain of 0.96 to
 1.07 over the corners. The MOS dummies bring it within 0.3 % of 1 at every corner.
 
@@ -356,7 +380,12 @@ Either the slices' pedestal compensation must follow the corner (a MOS dummy, as
 flash), or the replica needs its own scaled switch, driver and compensation clocked with the
 slice, which would make ``adc_ladder`` depend on the track-and-hold's inner cells.
 
-The trim step at fast is above 3 mV (see Trim). A common mode that does not follow VDD, or a
-seventh trim bit, would close it.
+The trim step at fast is above 3 mV (see Trim), and in place the range at slow ends at
++49.5 mV (``benches/blocks.py --corner slow --no-model``, which gives a step of 2.81, 2.03 and
+3.83 mV and a range of -100.9 and +76.2, -78.2 and +49.5, and -134.9 and +106.4 mV at typical,
+slow and fast). The block decks clock the comparator with a 30 ps edge, while in the blocks
+bench CKC rises in 158 to 213 ps, so ``adc_trim.sp`` does not show the trim as the lane uses
+it. A trim pair made of the input devices' own finger width (see Design failures), a faster
+comparator clock, a common mode that does not follow VDD, or a seventh trim bit could close it.
 
 The comparator bench costs far more than the plan's 20 CPU seconds a sample (see above).
