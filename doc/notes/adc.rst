@@ -345,8 +345,11 @@ against about 30 ps in the block decks, so the comparators integrate while their
 turning on. A 0.34u unit is then weaker against the 1.5u fingers than at full current. The
 trim pairs also lowered the flash's LSB to 49.0, 49.3 and 51.0 mV (``thresholds.sp``), made
 the decisions 13 to 35 ps slower and would have added about 1000 MOS devices to the lane, so
-the capacitor trim stays. A trim built from units of the input devices' own finger width, or
-a faster comparator clock edge, is the next thing to try.
+the capacitor trim stays. With the input devices also built from 0.34u fingers (3.06u, nine
+fingers), so that every trim unit matches a finger of the input pairs, the same bench at slow
+gave about -62 and +48 mV, still short of +60 mV, and ``adc_trim.sp`` was not run on that
+version. In place at slow, every trim tried so far also leaves the code-0 threshold 7 to 14 mV
+above the middle of the two end codes.
 
 Fixed 11 fF kick capacitors from CLK to the hold nodes gave a threshold gain of 0.96 to
 1.07 over the corners. The MOS dummies bring it within 0.3 % of 1 at every corner.
@@ -385,7 +388,8 @@ The trim step at fast is above 3 mV (see Trim), and in place the range at slow e
 3.83 mV and a range of -100.9 and +76.2, -78.2 and +49.5, and -134.9 and +106.4 mV at typical,
 slow and fast). The block decks clock the comparator with a 30 ps edge, while in the blocks
 bench CKC rises in 158 to 213 ps, so ``adc_trim.sp`` does not show the trim as the lane uses
-it. A trim pair made of the input devices' own finger width (see Design failures), a faster
-comparator clock, a common mode that does not follow VDD, or a seventh trim bit could close it.
+it. A trim pair with more range on units of the input devices' own finger width (see Design
+failures), a faster comparator clock, a common mode that does not follow VDD, or a seventh trim
+bit could close it.
 
 The comparator bench costs far more than the plan's 20 CPU seconds a sample (see above).
