@@ -342,8 +342,8 @@ and +60 mV at typical and about -49 and +36 mV at slow, read off the drain imbal
 its 30 mV levels, against -78.2 and +49.5 mV at slow for the capacitor trim. In the blocks
 bench the comparator clock CKC rises in 158 and 213 ps (10 to 90 %) at typical and slow,
 against about 30 ps in the block decks, so the comparators integrate while their tail is still
-turning on. A 0.34u unit is then weaker against the 1.5u fingers than at full current. The
-trim pairs also lowered the flash's LSB to 49.0, 49.3 and 51.0 mV (``thresholds.sp``), made
+turning on. We think that a 0.34u unit is then weaker against the 1.5u fingers than at full
+current, and matching the fingers (below) recovered part of the range. The trim pairs also lowered the flash's LSB to 49.0, 49.3 and 51.0 mV (``thresholds.sp``), made
 the decisions 13 to 35 ps slower and would have added about 1000 MOS devices to the lane, so
 the capacitor trim stays. With the input devices also built from 0.34u fingers (3.06u, nine
 fingers), so that every trim unit matches a finger of the input pairs, the same bench at slow
