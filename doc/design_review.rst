@@ -247,7 +247,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - ``adc_trim.sp``: -63.6 and +62.3 mV at slow. The step at fast is above 3 mV (P3).
        Trim pairs whose step is a width ratio times the tap step met the step and the range
        in ``adc_trim.sp`` at every corner but not in place, where the comparator clock rises
-       in 158 to 213 ps (flash design note, Design failures).
+       in 119 to 213 ps (flash design note, Design failures).
    * - L6
      - Fixed kick capacitors left a threshold gain of 0.96 to 1.07 over the corners.
      - serious

@@ -338,9 +338,10 @@ weight to their own kick. The faster evaluation also raised the memory of the la
 typical and fast.
 
 In place the trim pairs fell short. ``benches/blocks.py --corner C --no-model`` gave about -58
-and +60 mV at typical and about -49 and +36 mV at slow, read off the drain imbalance between
-its 30 mV levels, against -78.2 and +49.5 mV at slow for the capacitor trim. In the blocks
-bench the comparator clock CKC rises in 158 and 213 ps (10 to 90 %) at typical and slow,
+and +60 mV at typical, -49 and +36 mV at slow and -80 and +88 mV at fast, read off the drain
+imbalance between its 30 mV levels, against -78.2 and +49.5 mV at slow for the capacitor trim.
+The step in place thus moved by a factor of about 2 from slow to fast. In the blocks bench the
+comparator clock CKC rises in 213, 158 and 119 ps (10 to 90 %) at slow, typical and fast,
 against about 30 ps in the block decks, so the comparators integrate while their tail is still
 turning on. We think that a 0.34u unit is then weaker against the 1.5u fingers than at full
 current, and matching the fingers (below) recovered part of the range. The trim pairs also lowered the flash's LSB to 49.0, 49.3 and 51.0 mV (``thresholds.sp``), made
@@ -387,7 +388,7 @@ The trim step at fast is above 3 mV (see Trim), and in place the range at slow e
 +49.5 mV (``benches/blocks.py --corner slow --no-model``, which gives a step of 2.81, 2.03 and
 3.83 mV and a range of -100.9 and +76.2, -78.2 and +49.5, and -134.9 and +106.4 mV at typical,
 slow and fast). The block decks clock the comparator with a 30 ps edge, while in the blocks
-bench CKC rises in 158 to 213 ps, so ``adc_trim.sp`` does not show the trim as the lane uses
+bench CKC rises in 119 to 213 ps, so ``adc_trim.sp`` does not show the trim as the lane uses
 it. A trim pair with more range on units of the input devices' own finger width (see Design
 failures), a faster comparator clock, a common mode that does not follow VDD, or a seventh trim
 bit could close it.
