@@ -252,7 +252,10 @@ and each names the deck that made it. The lane figures come from ``make lane``
        step of at most 3 mV.
      - ``adc_trim.sp``: -63.6 and +62.3 mV at slow, mean step 2.00 to 3.53 mV. In place in
        the flash (``blocks`` bench, comparator 3): -77.2 and +49.2 mV at slow, step 3.83 mV
-       at fast. Both limits are missed (``signoff/pending``, row ``trim_range``).
+       at fast. Both limits are missed (``signoff/pending``, row ``comparator_trim``).
+       Trim pairs whose step is a width ratio times the tap step met the step and the range
+       in ``adc_trim.sp`` at every corner but not in place, where the comparator clock rises
+       in 119 to 213 ps (flash design note, Design failures).
    * - L6
      - Fixed kick capacitors left a threshold gain of 0.96 to 1.07 over the corners, and the
        ladder was not centred on the held common mode in operation.
