@@ -924,7 +924,7 @@ def main(argv=None):
         try:
             logic_dir = (env.rundir / "logic").resolve()
             logic_dir.mkdir(exist_ok=True)
-            bring_up = lane_logic.find_codes(lane_logic.build(logic_dir), logic_dir, env.rundir / "params.json")
+            bring_up = lane_logic.find_codes(lane_logic.build(logic_dir), logic_dir, (env.rundir / "params.json").resolve())
         except lane_logic.LogicError as error:
             print(f"blocks: model with the logic: {error}", file=sys.stderr)
             return 1
