@@ -149,19 +149,19 @@ Results
 Figures from the blocks bench inside ``benches/lane.py --corner CORNER --rundir RUN`` (the lane
 bench calls ``benches/blocks.py --corner CORNER --params ... --no-model``), on the schematic with
 the bandgap bias, the ladder between its source and sink currents and the kick dummies, the three
-corners side by side with other simulations on the machine. ``powerup_us`` comes from the same
-parameter files through ``benches/blocks.py`` alone.
+corners side by side with other simulations on the machine. ``powerup_us`` comes from
+``make model-params``, whose parameter files are the same to the last digit.
 
 =================================================  ========  ========  ========
 Figure                                             Typical   Slow      Fast
 =================================================  ========  ========  ========
-Main cursor at the held node (mV)                  96.0      91.2      90.0
-Pre and post cursor (mV)                           7.2, 17.9 11.9, 23.6 5.0, 15.8
+Main cursor of the held value (mV)                 97.1      108.1     97.3
+Pre and post cursor (mV)                           0.6, 27.4 1.4, 23.4  10.5, 1.2
 CTLE DC gain (dB)                                  -7.28     -7.86     -7.16
-CTLE gain at 1.28 GHz over DC gain, real load (dB) 5.89      4.91      6.02
+CTLE gain at 1.28 GHz over DC gain, real load (dB) 7.57      7.35      7.58
 CTLE output common mode (V)                        0.723     0.681     0.763
 th_quad delay from CKk falling to the sample (ps)  155       218       116
-Hold node's lag behind the pins in track (ps)      28.5      54.0      21.5
+CKk falling in the pulse run, into a UI (ps)       145       82        184
 Clock buffer delay, interpolator to CKk (ps)       279       464       141
 Slice spacing at code 0 (ps)                       389-393   388-398   390-391
 Thresholds t0 .. t6 (mV), ``thresholds.sp``        -152.9,   -150.8,   -156.1,
@@ -181,21 +181,22 @@ Trim step, mean (mV)                               2.81      2.01      3.83
 ``noise_mv`` (mV rms)                              1.04      1.20      0.99
 ``rj_ps`` (ps rms)                                 1.62      2.65      1.21
 Supply current (uA): termination, bias, CTLE       40,       34,       47,
-                                                   246,      222,      273,
-                                                   4387      3806      5080
+                                                   346,      313,      384,
+                                                   4712      4079      5433
 Supply current (uA): th_quad, one flash,           1976,     1755,     2150,
 interpolators, clock buffer                        378,      353,      419,
                                                    2899,     2531,     3364,
                                                    456       383       587
-CPU seconds                                        557       459       737
+``powerup_us``, model with the logic (us)          18.47     20.07     20.87
+CPU seconds                                        902       686       1240
 =================================================  ========  ========  ========
 
 The LSB now meets the specification's 50 mV within 5 % at every corner, where the flash before
 the bandgap bias gave 40.5, 36.4 and 48.5 mV. The trim misses the review's +-60 mV at slow
 (+49.2 mV) and its 3 mV step at fast (3.83 mV), because the capacitive trim's gain follows the
-comparator's integration. The logic's bring-up on the model reaches ``link_up`` after 3339 words
-(20.87 us) at slow with the bench's slow file (``powerup_us``, stretch goal 20 us), of which 1920
-words are the common-mode wait.
+comparator's integration. The logic's bring-up on the model reaches ``link_up`` after 3211 words
+(20.07 us) at slow (``powerup_us``, stretch goal 20 us), of which 1920 words are the common-mode
+wait.
 
 The thresholds of the flash in place, searched with one level a period in the bench's own runs,
 depend on the history of the held input. A large step ahead of a segment moves the held common
@@ -249,10 +250,10 @@ interpolator output through an AC coupling and crosses its trip point at 2.2 mV/
 and 1.4 mV/ps at slow, so its 3.6 mV of noise gives 1.6 and 2.6 ps rms. A steeper or larger
 input to the buffer, or a differential first stage, would bring it down.
 
-*CTLE peaking and main cursor.* With the real th_quad behind it (two slices tracking, each
-with its flash) and the full swing of one symbol, the CTLE gains 5.9 dB more at 1.28 GHz than
-at DC at typical and 4.9 dB at slow, against the plan's 8 to 12 dB, and the main cursor is
-90 to 96 mV against 100 to 150 mV. The load of the tracking slices sets the output pole, so
+*CTLE peaking and main cursor.* With the real th_quad behind it, every slice sampling, the CTLE
+gains 7.4 to 7.6 dB more at 1.28 GHz than at DC, against the plan's 8 to 12 dB, and the main
+cursor of the held value is 97 to 108 mV against 100 to 150 mV. With two slices tracking and a
+lone symbol the figures were 4.9 to 6.0 dB and 90 to 96 mV. The load of the tracking slices sets the output pole, so
 the CTLE needs a lower output impedance or the slices less capacitance.
 
 *Clock buffer settling after a large code step.* After a step of 16 codes the buffer's

@@ -181,7 +181,7 @@ above (`powerup_us` from `make model-params`, model with the logic):
 | Main cursor of the held value (mV), CTLE peaking with the real load (dB) | 97.1, 7.57 | 108.1, 7.35 | 97.3, 7.58 | | |
 | `noise_mv`, hold and comparator noise (mV rms) | 1.04 | 1.20 | 0.99 | none, budget 2 | `model_random_noise` |
 | `rj_ps`, clock random jitter (ps rms) | 1.62 | 2.65 | 1.21 | none, budget 1.5 | `model_random_jitter` |
-| `powerup_us`, reset to link on the model (us) | POWERUP_T | POWERUP_S | POWERUP_F | stretch 20 | `powerup_time` |
+| `powerup_us`, reset to link on the model (us) | 18.47 | 20.07 | 20.87 | stretch 20 (missed at slow and fast) | `powerup_time` |
 | CPU seconds a corner | 902 | 686 | 1240 | budget 300 | |
 
 The design notes under `doc/notes/` give each block's figures at the three corners, and
@@ -197,17 +197,16 @@ outside CI, with `python -m yelma.crossed DECK --crossing NAME`.
 
 The logic bench (`signoff sim signoff/yelma.toml logic`, or `make logic`) runs rx_top in
 Verilator with its loops closed around the model and gives `failures = 0`, `cases = 21` and
-`unknown_outputs = 0`. Its model reads first-estimate parameter files made from the block
-decks' figures, not yet from a blocks bench run, so these figures come from the model and the
-RTL alone (design note on the lane model and the logic bench). The rows below come from
-`.venv/bin/python benches/logic/run.py --rundir build/runs/logic-tune`.
+`unknown_outputs = 0`. Its model reads the blocks bench's parameter files
+(`model/params/<corner>.json`, schematic). The rows below come from the model and the RTL
+(`make logic`):
 
 | Figure | Typical | Slow | Fast | Limit | Source, case |
 |---|---|---|---|---|---|
-| Power-up to link (us) | 20.1 | 18.5 | 19.3 | stretch 20 | model, `bringup_prbs7_*` |
-| Span of the locked code over 24,576 words (codes) | 0 | 1 | 1 | at most 2 | model, `lock_wander` |
+| Power-up to link, PRBS7 and PRBS31 (us) | 18.47, 18.45 | 20.07, 20.05 | 20.87, 21.65 | stretch 20 | model, `bringup_*` |
+| Span of the locked code over 24,576 words (codes) | 1 | 2 | 0 | at most 2 | model, `lock_wander` |
 | Mismatches in 65,536 symbols after the link | 0 | 0 | 0 | 0 | model, `bringup_prbs7_*` |
-| Noise-free inner eye at the locked code, at the best code (LSB) | 3.93, 4.04 | 4.54, 4.55 | 2.85, 2.85 | | model, `bringup_prbs7_*` |
+| Noise-free inner eye at the locked code, at the best code (LSB) | 2.74, 2.89 | 2.78, 2.83 | 2.61, 2.83 | | model, `bringup_prbs7_*` |
 
 ## Set-up and use
 
@@ -225,7 +224,9 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The last whole `.ci/run`, on a clean clone of 5c38ff7 with an empty HOME, took 13 min 0 s
+The present benches add up to about 200 CPU minutes by the development runs above (lane 119,
+blocks 47, pi 22, clock 12.5, logic 2.3), over the 180 that a whole CI run may take
+(`signoff/pending`, row `ci_cpu_budget`). The last whole `.ci/run`, on a clean clone of 5c38ff7 with an empty HOME, took 13 min 0 s
 (67 CPU minutes) on the 8-core development machine and ended SIGNOFF OPEN, with 12 of the 25
 binding rows met. Its CPU time by bench:
 
