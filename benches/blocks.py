@@ -292,12 +292,7 @@ def clock_nets(cells):
 
 
 def bench_clocks():
-    lines = ["* 640 MHz quadrature bench clocks, CML levels, 60 ps edges, 50 ohm a side; CKIP rises at t = 0"]
-    for name, delay, low, high in (("ckip", 0.0, 0.7, 1.1), ("ckin", 0.0, 1.1, 0.7),
-                                   ("ckqp", UI, 0.7, 1.1), ("ckqn", UI, 1.1, 0.7)):
-        lines.append(f"b{name} {name}_source 0 v={prbs.clock_expression(1 / PERIOD, low, high, delay)}")
-        lines.append(f"r{name} {name}_source {name.upper()} 50")
-    return lines
+    return prbs.quadrature_clocks("source")
 
 
 def clock_deck(env, cells):

@@ -66,12 +66,7 @@ def driver_sources(bits):
 
 
 def clock_sources():
-    lines = ["* 640 MHz quadrature clocks, CML levels, 60 ps edges, 50 ohm a side"]
-    for name, delay, low, high in (("ckip", 0.0, 0.7, 1.1), ("ckin", 0.0, 1.1, 0.7),
-                                   ("ckqp", UI, 0.7, 1.1), ("ckqn", UI, 1.1, 0.7)):
-        lines.append(f"b{name} {name}_open 0 v={prbs.clock_expression(1 / CLOCK_PERIOD, low, high, delay)}")
-        lines.append(f"r{name} {name}_open {name.upper()} 50")
-    return lines
+    return prbs.quadrature_clocks("open")
 
 
 def lane_instance(code, trims, cell="lane_top"):

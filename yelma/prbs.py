@@ -100,3 +100,14 @@ def clock_expression(frequency, low, high, delay=0.0, edge=EDGE_2080):
     sharpness = 2 * np.arctanh(0.6) / (2 * np.pi * frequency * edge)
     middle, half = (high + low) / 2, (high - low) / 2
     return f"{middle:g}+({half:g})*tanh({sharpness:.6g}*sin({2 * np.pi * frequency:.9e}*(time-{delay:.6e})))"
+
+
+def quadrature_clocks(inner="source"):
+    """The bench's 640 MHz quadrature clocks at CML levels with 60 ps edges, 50 ohm a side,
+    CKIP rising at t = 0, as deck lines."""
+    lines = ["* 640 MHz quadrature bench clocks, CML levels, 60 ps edges, 50 ohm a side; CKIP rises at t = 0"]
+    for name, delay, low, high in (("ckip", 0.0, 0.7, 1.1), ("ckin", 0.0, 1.1, 0.7),
+                                   ("ckqp", UI, 0.7, 1.1), ("ckqn", UI, 1.1, 0.7)):
+        lines.append(f"b{name} {name}_{inner} 0 v={clock_expression(1 / (4 * UI), low, high, delay)}")
+        lines.append(f"r{name} {name}_{inner} {name.upper()} 50")
+    return lines
