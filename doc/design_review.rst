@@ -271,7 +271,8 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - serious
      - The ``clock`` bench runs both interpolators, the clock buffer and th_quad's drivers
        with 20 mismatch samples at typical.
-     - ``benches/clock.py``: 19 to 172 ps of worst spacing error with the present buffer
+     - ``benches/clock.py``: 14.2 to 116.7 ps of worst spacing error with the present buffer
+       in the last CI run
        (stretch goal 10 ps). A differential converter gave 6.7 to 29.6 ps but delayed the
        slice clocks by about 190 ps, so it waits for the phase loop to choose the code in the
        lane (``signoff/pending``, row ``clock``).

@@ -149,19 +149,19 @@ give three corners come from `python -m yelma.run_deck benches/blocks/DECK --cor
 | Clock phase spacings | 390.5 to 390.7 ps | | `clk_buffer.sp` |
 | CTLE output offset sigma, 50 mismatch seeds | 1.27 mV | at most 3 mV | `frontend_dc.sp` |
 
-Sign-off benches, from `signoff sim signoff/yelma.toml BENCH --corner C` on the schematic
-(`clock` at typical with the row's 20 mismatch samples):
+Sign-off benches, from the last whole CI run below (`signoff run signoff/yelma.toml`) on the
+schematic, `clock` at typical with the row's 20 mismatch samples:
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Differential return loss at RXP/RXN, worst to 1.28 GHz (dB) | 20.92 | 18.96 | 21.72 | at least 12 | `input` |
+| Differential return loss at RXP/RXN, worst to 1.28 GHz (dB) | 20.92 | 18.90 | 21.79 | at least 12 | `input` |
 | Interpolator reversals, I and Q over 128 codes | 0 | 0 | 0 | 0 | `pi` |
-| Interpolator steps, share of 12.2 ps, I and Q | 0.913 to 1.312 | 0.840 to 1.333 | 0.785 to 1.184 | 0.3 to 1.7 | `pi` |
-| I-to-Q phase error, worst over the codes (ps) | 0.52 | 0.89 | 0.21 | stretch, no limit | `pi` |
+| Interpolator steps, share of 12.2 ps, I and Q | 0.913 to 1.311 | 0.851 to 1.333 | 0.865 to 1.217 | 0.3 to 1.7 | `pi` |
+| I-to-Q phase error, worst over the codes (ps) | 0.52 | 0.92 | 0.27 | stretch, no limit | `pi` |
 | Interpolator edges gained or lost across 31/32 and 127/0 | 0 | 0 | 0 | 0 | `pi` |
-| Sampling instant spacing error, worst of 20 samples (ps) | 157 (median 69) | | | stretch, at most 10 | `clock` |
-| CK0..CK3 duty error, worst of 20 samples (ps) | 553 (median 124) | | | | `clock` |
-| CPU seconds (a corner, or a sample for `clock`) | 4, 591, 31 to 41 | 4, 563 | 4, 700 | budget 10, 180, 30 | `input`, `pi`, `clock` |
+| Sampling instant spacing error, worst of 20 samples (ps) | 116.7 (median 46.7) | | | stretch, at most 10 | `clock` |
+| CK0..CK3 duty error, worst of 20 samples (ps) | 290 (median 109) | | | | `clock` |
+| CPU seconds (a corner, or a sample for `clock`) | 4, 583, 46 to 59 | 4, 537 | 4, 599 | budget 10, 180, 30 | `input`, `pi`, `clock` |
 
 The `pi` bench takes about 10 CPU minutes a corner against its budget of 3, and with
 mismatch the sampling instants miss the 10 ps stretch goal by far. The design note on the
@@ -224,24 +224,24 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The present benches add up to about 200 CPU minutes by the development runs above (lane 119,
-blocks 47, pi 22, clock 12.5, logic 2.3), over the 180 that a whole CI run may take
-(`signoff/pending`, row `ci_cpu_budget`). The last whole `.ci/run`, on a clean clone of 5c38ff7 with an empty HOME, took 13 min 0 s
-(67 CPU minutes) on the 8-core development machine and ended SIGNOFF OPEN, with 12 of the 25
-binding rows met. Its CPU time by bench:
+The last whole `.ci/run`, on a clean clone of 814f18e with an empty HOME, took 45 min 24 s
+and 237 CPU minutes on the 8-core development machine, over the 45 minutes and 180 CPU minutes
+that CI may take (`signoff/pending`, row `ci_cpu_budget`), and ended SIGNOFF OPEN with 15 of the
+25 binding rows met. Its lane and blocks figures equal those of the development runs above. Its
+CPU time by bench:
 
 | Bench | Typical | Slow | Fast | Samples | Total (CPU min) |
 |---|---|---|---|---|---|
-| `lane` | 554 s | 523 s | 679 s | | 29.3 |
-| `pi` | 451 s | 419 s | 458 s | | 22.1 |
-| `clock` | 34 to 42 s a sample | | | 20 at typical | 12.5 |
+| `lane` (its blocks bench, logic, transistor lane, sweep) | 1905 s (1004, 53, 847) | 3540 s (750, 52, 778, 1955) | 2482 s (1341, 55, 1084) | | 132.1 |
+| `blocks` | 1055 s | 807 s | 1395 s | | 54.3 |
+| `pi` | 583 s | 537 s | 599 s | | 28.7 |
+| `clock` | 46 to 59 s a sample | | | 20 at typical | 16.7 |
 | `logic` | about 140 s | | | | 2.3 |
 | `input` | about 4 s | about 4 s | about 4 s | | 0.2 |
-| pytest | 58 s wall | | | | 1.0 |
+| pytest | 94 s wall | | | | 1.6 |
 
-In that run clock sample 20 printed no figure (a slice clock with no sampling instant, so
-the stretch row `clock_skew` was not measured), and the other 19 samples gave a worst spacing
-error of 19 to 172 ps against the stretch goal of 10 ps.
+The slow lane, with its sweep, sets the wall time. In that run the 20 clock samples gave a
+worst spacing error of 14.2 to 116.7 ps against the stretch goal of 10 ps.
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
