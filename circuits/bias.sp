@@ -50,7 +50,7 @@ xoia G A T VSS sg13_lv_nmos w=8u l=1u ng=4 ; matches xoib
 xold ND ND VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ; an eighth of the core unit at an eighth of its current
 xolo G ND VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ; matches xold
 xtp NB G VDD VDD sg13_lv_pmos w=8u l=2u ng=2 ; a quarter unit, about 6 uA
-xtd NB NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+xtd NB NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ; diode of the tail mirror, long for matching
 xtail T NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ; matches xtd
 xcg G VDD cap_cmim w=20u l=20u ; about 600 fF, holds the gate line against supply steps and sets the loop pole
 
@@ -58,7 +58,7 @@ xcg G VDD cap_cmim w=20u l=20u ; about 600 fF, holds the gate line against suppl
 * While A is low, S stays high and xsk pulls G down until the core carries current.
 xsp S VSS VDD VDD sg13_lv_pmos w=0.5u l=20u ; about 0.3 uA
 xsn S A VSS VSS sg13_lv_nmos w=0.5u l=4u ; weak, so a false state with A near 0.3 V keeps the start-up on
-xsk G S VSS VSS sg13_lv_nmos w=1u l=1u
+xsk G S VSS VSS sg13_lv_nmos w=1u l=1u ; strong enough to pull G against the mirror's diodes, off once S falls
 
 * reference readout, 25 uA into 10 units
 xpr REF G VDD VDD sg13_lv_pmos w=32u l=2u ng=8 ; unit
