@@ -107,7 +107,7 @@ device with a 50 fF Miller capacitor. It keeps TAP3 within 0.3 mV of its input a
 corner and common mode.
 
 The replica of the held common mode is the midpoint of the CTLE outputs (CMP and CMN) through
-two 100 kohm rppd resistors, filtered by 0.35 pF. It does not carry the pedestal of the
+two 100 kohm rppd resistors, filtered by about 0.26 pF. It does not carry the pedestal of the
 track-and-hold, so the ladder sits on the CTLE output common mode and not on the held one.
 The thresholds deck stands in for a replica with its own switch and pedestal by moving the
 replica input by the measured pedestal of its hold (see Open points).
