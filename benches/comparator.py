@@ -14,16 +14,35 @@ sys.path.insert(0, str(ROOT))
 
 from yelma import prbs, spice, thresholds  # noqa: E402
 from yelma.measure import MeasurementError  # noqa: E402
+from yelma.ngspice_pipe import Session, measures  # noqa: E402
+from yelma.threshold_search import Bisection, EdgeError  # noqa: E402
 
 COMPARATORS = 7
 BITS = 6
 PERIOD = 1562.5e-12
-TRIM_STOP = 40e-9
-SEARCH_STEPS = 9
-WINDOW = 0.064  # held volts either side of (j - 3) x 50 mV
 PRBS_SEED = 0x7F
 TRIM_SOURCES = ROOT / "benches" / "comparator" / "trim_bench.sv"
 RTL = ROOT / "rtl" / "rx_trim.sv"
+
+# trim run: a start edge, then two edges a bit
+TRIM_CLOCK_DELAY = 100e-12
+TRIM_EDGES = 12
+TRIM_MARGIN_CYCLES = 1
+
+# searches, levels in held volts; seven halvings of +-64 mV and five of +-16 mV leave 1 mV
+CENTRES = [(j - 3) * 0.05 for j in range(7)]
+WINDOW = 0.064
+WIDE_STEPS = 7
+NARROW_WINDOW = 0.016
+NARROW_STEPS = 5
+LOW_LEVEL = -0.25
+LEVEL_DELAY = 300e-12
+LEVEL_EDGE = 10e-12
+TRIM_EDGE = 50e-12
+READ_DELAY = 600e-12
+STOP_DELAY = 620e-12
+HELD_AT = 975e-12
+MAX_STEP = 100e-12
 
 
 def mismatch_header(corner, seed):
@@ -43,24 +62,34 @@ def trim_ports():
     return [f"t{j}_{b}" for j in range(COMPARATORS) for b in range(BITS)]
 
 
-def driver(vdd):
-    """PRBS7 at the pads for the trim, 800 mVppd from 50 ohm a side around the centre tap."""
-    symbols = int(TRIM_STOP / prbs.UI) + 2
-    times, values = prbs.pwl_edges(prbs.prbs7(symbols, PRBS_SEED), rise=100e-12)
+def continued(expression, terms=4):
+    """A long expression on continuation lines, broken between its terms."""
+    parts = expression.split(" ")
+    return "\n".join("+ " + " ".join(parts[index:index + terms]) for index in range(0, len(parts), terms))
+
+
+def driver(trim):
+    """PRBS7 at the pads for the trim, 800 mVppd from 50 ohm a side around the centre tap, 60 ps tanh edges."""
     lines = []
+    symbols = int(trim_stop() / prbs.UI) + 2
+    bits = prbs.prbs7(symbols, PRBS_SEED)
     for side, sign in (("p", 1.0), ("n", -1.0)):
-        lines.append(f"vdrv{side} drv{side} 0 pwl(")
-        lines.append(prbs.pwl_text(times, values, scale=0.4 * sign, offset=0.8))
-        lines.append("+ )")
+        if trim:
+            lines.append(f"bdrv{side} drv{side} 0 v=0.8+")
+            lines.append(continued(prbs.smooth_nrz_expression(bits, 0.4 * sign)))
+        else:
+            lines.append(f"vdrv{side} drv{side} 0 0.8")
         lines.append(f"rdrv{side} drv{side} pad{side} 50")
     return "\n".join(lines)
 
 
-def circuit(header, netlist, vdd, cosim):
-    source = 1e12 if cosim else 50
-    trims = trim_ports()
-    flash_trims = " ".join(trims)
-    return f"""* comparator: one flash trimmed by rx_trim with the CTLE in TRIM, then its thresholds
+def circuit(header, netlist, vdd, trim):
+    """One flash behind the hold, with the CTLE in TRIM and both shorts for the trim, else released."""
+    source = 1e12 if trim else 50
+    flash_trims = " ".join(trim_ports())
+    on, off = (vdd, 0) if trim else (0, vdd)
+    low = 0 if trim else LOW_LEVEL / 0.8
+    return f"""* comparator: one flash, trimmed by rx_trim with the CTLE in TRIM, or searched at its own references
 .include {header}
 .include {netlist}
 .include {ROOT}/circuits/adc_flash.sp
@@ -76,25 +105,26 @@ vspare4 spare4 0 0.5
 vspare5 spare5 0 0.5
 
 * pads, termination and CTLE
-{driver(vdd)}
-xterm padp padn vcmt vdd 0 rx_term
+{driver(trim)}
+xterm padp padn vcmt precharge vdd 0 rx_term
+vprecharge precharge 0 0
 xctle padp padn vcmt ctp ctn ibctle en trimctle vdd 0 ctle
-ven en 0 {vdd}
-vtrimctle trimctle 0 {vdd}
+ven en 0 {on}
+vtrimctle trimctle 0 {on}
 cwctp ctp 0 20f ; estimated wire load, CTLE to the slices
 cwctn ctn 0 20f
 
 * search source on the CTLE outputs, open during the trim
 * The CTLE's output swing ends near +-200 mV, short of the outer thresholds plus their
 * offsets, so the searches switch it off and drive its outputs through 50 ohm instead.
-vmeasp measp 0 pwl(0 {0.508 * vdd:.6f})
-vmeasn measn 0 pwl(0 {0.508 * vdd:.6f})
+vmeasp measp 0 pwl(0 {0.508 * vdd + low / 2:.6f})
+vmeasn measn 0 pwl(0 {0.508 * vdd - low / 2:.6f})
 rmeasp measp ctp {source:g}
 rmeasn measn ctn {source:g}
 
 * input short and hold-pair short of the track-and-hold in SHORT
-vshort short 0 {vdd}
-vshortb shortb 0 0
+vshort short 0 {on}
+vshortb shortb 0 {off}
 xshortn ctp short ctn 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xshortp ctp shortb ctn vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xholdshortn hp short hn 0 sg13_lv_nmos w=8u l=0.13u ng=4
@@ -129,24 +159,31 @@ cload4 d4 0 10f
 cload5 d5 0 10f
 cload6 d6 0 10f
 
-{trim_logic(vdd) if cosim else trim_sources()}
+{trim_logic(vdd) if trim else trim_sources()}
 """
 
 
+def trim_stop():
+    return (TRIM_EDGES + TRIM_MARGIN_CYCLES) * PERIOD + TRIM_CLOCK_DELAY
+
+
 def trim_logic(vdd):
-    """rx_trim in Icarus, clocked 900 ps into each comparator cycle, when every decision stands."""
+    """rx_trim in Icarus, clocked early in each comparator cycle, while the SR latches hold the last decisions."""
     codes_out = " ".join(f"c{j}_{b}" for j in reversed(range(COMPARATORS)) for b in reversed(range(BITS)))
     dac_in = " ".join(f"c{j}_{b}" for j in range(COMPARATORS) for b in reversed(range(BITS)))
     dac_out = " ".join(f"t{j}_{b}" for j in range(COMPARATORS) for b in reversed(range(BITS)))
+    delay = TRIM_CLOCK_DELAY * 1e12
     return f"""* rx_trim, one decision a step
-vtrimclk trimclka 0 pulse(0 {vdd} 900p 30p 30p 750p 1562.5p)
-vrst rsta 0 pwl(0 0 3n 0 3.05n {vdd})
-vstart starta 0 pwl(0 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0)
+* The trim clock samples each decision 100 ps into the next cycle, and a new code then has
+* 880 ps before the comparators evaluate again.
+vtrimclk trimclka 0 pulse(0 {vdd} {delay:g}p 30p 30p 750p 1562.5p)
+vrst rsta 0 pwl(0 0 20p 0 30p {vdd})
+vstart starta 0 pwl(0 0 40p 0 50p {vdd} 800p {vdd} 810p 0)
 vvalid valida 0 {vdd}
 abits [trimclka rsta starta d6 d5 d4 d3 d2 d1 d0 valida] [trimclk rst start e6 e5 e4 e3 e2 e1 e0 valid] tobits
 .model tobits adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 atrim [trimclk rst start e6 e5 e4 e3 e2 e1 e0 valid] [{codes_out} done failed] trimlogic
-.model trimlogic d_cosim simulation="ivlng" sim_args=["trim_bench"]
+.model trimlogic d_cosim simulation="ivlng" sim_args=["trim_bench"] delay=10p
 acodes [{dac_in} done failed] [{dac_out} donea faileda] toanalog
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 rdonea donea 0 1meg
@@ -154,109 +191,21 @@ rfaileda faileda 0 1meg"""
 
 
 def trim_sources():
-    """Static trim bits for the searches; Icarus is left out, since a second transient with it can hang."""
-    return "* trim bits\n" + "\n".join(f"vt{j}_{b} t{j}_{b} 0 0" for j in range(COMPARATORS) for b in range(BITS))
+    """Trim bits for the searches on plain sources, changed between searches by the controller."""
+    return "* trim bits\n" + "\n".join(f"vt{j}_{b} t{j}_{b} 0 pwl(0 0)" for j in range(COMPARATORS) for b in range(BITS))
 
 
-def search_control(label, steps, window):
-    """Staircase search of all seven thresholds; cycle 0 holds the lowest level, as in the thresholds deck."""
-    def staircase(side):
-        points = [f"0 $&{side}low {PERIOD * 1e12:.1f}p $&{side}low"]
-        for k in range(COMPARATORS):
-            start = (k + 1) * PERIOD * 1e12
-            if k:
-                points.append(f"{start:.1f}p $&{side}{k - 1}")
-            points.append(f"{start + 10:.1f}p $&{side}{k}")
-        return f"alter vmeas{side} pwl = [ " + " ".join(points) + " ]"
-
-    levels = []
-    for k in range(COMPARATORS):
-        levels.append(f"let p{k} = base + middle[{k}]/2")
-        levels.append(f"let n{k} = base - middle[{k}]/2")
-    prints = []
-    for j in range(COMPARATORS):
-        prints.append(f"meas tran reading find held at={(j + 1) * PERIOD * 1e12 + 975:.1f}p")
-        prints.append("let value = 1000*reading")
-        prints.append(f'echo "{label}{j}_mv = $&value"')
-    indent = "\n  "
-    return f"""
-* {label} thresholds
-let low = vector(7)
-let high = vector(7)
-let j = 0
-while j < 7
-  let low[j] = ((j - 3)*0.05 - {window})/gain
-  let high[j] = ((j - 3)*0.05 + {window})/gain
-  let j = j + 1
-end
-let plow = base - 0.2/gain
-let nlow = base + 0.2/gain
-let step = 0
-while step < {steps}
-  let middle = (low + high)/2
-  {indent.join(levels)}
-  {staircase("p")}
-  {staircase("n")}
-  tran 25p 13.2n
-  let j = 0
-  while j < 7
-    let at_time = (j + 2)*1562.5p + 500p
-    let reading = -1
-    meas tran reading find v(d$&j) at=$&at_time
-    if reading < -0.5
-      echo "error: no decision read for comparator $&j"
-      quit 1
-    end
-    if reading > supply/2
-      let high[j] = middle[j]
-    else
-      let low[j] = middle[j]
-    end
-    let j = j + 1
-  end
-  destroy all
-  let step = step + 1
-end
-let j = 0
-while j < 7
-  if low[j] = ((j - 3)*0.05 - {window})/gain
-    echo "error: {label} search of comparator $&j ended at the low edge of its window"
-    quit 1
-  end
-  if high[j] = ((j - 3)*0.05 + {window})/gain
-    echo "error: {label} search of comparator $&j ended at the high edge of its window"
-    quit 1
-  end
-  let j = j + 1
-end
-let middle = (low + high)/2
-{chr(10).join(levels)}
-{staircase("p")}
-{staircase("n")}
-tran 25p 13.2n
-let held = v(hp) - v(hn)
-{chr(10).join(prints)}
-destroy all
-"""
-
-
-def fingerprint():
-    """Operating point before any change, the same in every run of a sample if its mismatch is."""
-    return [
-        "op",
-        "let fingerprint_uv = 1e6*(v(xbias.a) - v(xbias.b))",
-        "echo \"fingerprint_uv = $&fingerprint_uv\"",
-        "destroy all",
-    ]
-
-
-def trim_control(vdd):
+def trim_control(vdd, max_step=MAX_STEP):
     # Icarus hangs when d_cosim is set up a second time in one run, so this run has one
     # transient and no operating point of its own, and takes its fingerprint at time 0.
+    stop = trim_stop()
     out = [".control", f"let supply = {vdd}"]
     out += [
         "* trim with SHORT asserted and the CTLE in TRIM, PRBS at the pads",
-        f"tran 25p {TRIM_STOP * 1e9:.1f}n",
+        "* ngspice cuts trtol to 1 for every device when it finds XSPICE devices; the logic here",
+        "* only samples settled decisions, so the analog part keeps the searches' trtol.",
+        "option xtrtol=7",
+        f"tran 25p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p",
         "let fingerprint_uv = 1e6*(v(xbias.a)[0] - v(xbias.b)[0])",
         "echo \"fingerprint_uv = $&fingerprint_uv\"",
         "let last = length(time) - 1",
@@ -272,42 +221,125 @@ def trim_control(vdd):
         for b in range(BITS):
             out.append(f"let trim_bit{j}_{b} = v(t{j}_{b})[last] gt supply/2")
             out.append(f"echo \"trim_bit{j}_{b} = $&trim_bit{j}_{b}\"")
-    out += [".endc", ".end", ""]
+    out += ["rusage all", ".endc", ".end", ""]
     return "\n".join(out)
 
 
-def search_run_control(vdd, labels, bits=None):
-    """Both shorts released and the CTLE in normal mode, then one search for each label."""
-    out = [".control", f"let supply = {vdd}"] + fingerprint()
-    out += [
-        "alter vshort dc = 0",
-        f"alter vshortb dc = {vdd}",
-        "alter vtrimctle dc = 0",
-        "alter ven dc = 0",
-        "alter vdrvp pwl = [ 0 0.8 ]",
-        "alter vdrvn pwl = [ 0 0.8 ]",
-        f"let base = {0.508 * vdd}",
-        "* gain from the search source's open-circuit level to the held differential",
-        f"alter vmeasp pwl = [ 0 {0.508 * vdd + 0.1} ]",
-        f"alter vmeasn pwl = [ 0 {0.508 * vdd - 0.1} ]",
-        "tran 25p 3.2n",
-        "meas tran held_level find v(hp) at=2.53n",
-        "meas tran held_other find v(hn) at=2.53n",
-        "let gain = (held_level - held_other)/0.2",
-        "echo \"front_gain = $&gain\"",
-        "set gain_v = \"$&gain\"",
-        "destroy all",
-        "let gain = $gain_v",
-        f"let base = {0.508 * vdd}",
-    ]
-    for label in labels:
-        if label == "trimmed":
+def search_deck(header, netlist, vdd):
+    saved = ["v(hp)", "v(hn)", "v(xbias.a)", "v(xbias.b)"] + [f"v(d{j})" for j in range(COMPARATORS)]
+    return circuit(header, netlist, vdd, False) + f".save {' '.join(saved)}\n.end\n"
+
+
+class Controller:
+    """Runs one transient a few cycles at a time and sets the levels of the cycles ahead.
+
+    Cycle k runs from k periods. Its level arrives LEVEL_DELAY into the cycle, while the hold
+    tracks, its held value is read just before the comparator clock, and its decisions are read
+    READ_DELAY into cycle k + 1, where the SR latches still hold them. Every run of cycles ends
+    with a cycle at the low level, and the transient stops in it after its decisions are read
+    and well before the next level change."""
+
+    def __init__(self, session, vdd, stop, max_step=MAX_STEP):
+        self.session = session
+        self.vdd = vdd
+        self.stop = stop
+        self.max_step = max_step
+        self.base = 0.508 * vdd
+        self.cycle = 0
+        self.started = False
+        self.source = LOW_LEVEL / 0.8
+        self.gain = None
+        self.codes = [0] * COMPARATORS
+        self.fingerprint = None
+
+    def start(self):
+        """The first cycle at the low level: the gain from the search source to the hold."""
+        held, _ = self.run_cycles([])
+        self.gain = held[0] / self.source
+        if not 0.5 < self.gain < 1.0:
+            raise MeasurementError(f"gain from the search source to the hold of {self.gain:.3f}")
+
+    def changes(self, levels, codes):
+        """Source steps for the cycles after the present one, then the low level, and trim code
+        steps at the next cycle."""
+        lines = []
+        points = {"p": [], "n": []}
+        source = self.source
+        for index, level in enumerate(list(levels) + [LOW_LEVEL], start=1):
+            at = ((self.cycle + index) * PERIOD + LEVEL_DELAY) * 1e12
+            new = level / (self.gain or 0.8)
+            for side, sign in (("p", 1), ("n", -1)):
+                points[side] += [f"{at:.1f}p {self.base + sign * source / 2:.6f}",
+                                 f"{at + LEVEL_EDGE * 1e12:.1f}p {self.base + sign * new / 2:.6f}"]
+            source = new
+        for side in "pn":
+            lines.append(f"alter vmeas{side} pwl = [ {' '.join(points[side])} ]")
+        if codes is not None and codes != self.codes:
+            at = ((self.cycle + 1) * PERIOD + LEVEL_DELAY) * 1e12
             for j in range(COMPARATORS):
                 for b in range(BITS):
-                    out.append(f"alter vt{j}_{b} dc = {bits[j][b] * vdd}")
-        out.append(search_control(label, SEARCH_STEPS, WINDOW))
-    out += [".endc", ".end", ""]
-    return "\n".join(out)
+                    old = (self.codes[j] & 0x3F) >> b & 1
+                    new = (codes[j] & 0x3F) >> b & 1
+                    lines.append(f"alter vt{j}_{b} pwl = [ {at:.1f}p {old * self.vdd:g} "
+                                 f"{at + TRIM_EDGE * 1e12:.1f}p {new * self.vdd:g} ]")
+            self.codes = list(codes)
+        self.source = source
+        return lines
+
+    def run_cycles(self, levels, codes=None):
+        """Held value and decisions of the present cycle and of one more cycle at each level."""
+        first = self.cycle
+        last = first + len(levels) + 1
+        lines = self.changes(levels, codes)
+        lines += ["delete all", f"stop when time > {(last * PERIOD + STOP_DELAY) * 1e12:.1f}p"]
+        lines.append("resume" if self.started else f"tran 25p {self.stop * 1e12:.1f}p 0 {self.max_step * 1e12:g}p")
+        lines += ["let last = length(time) - 1", "let now_ps = 1e12*time[last]", "echo \"now_ps = $&now_ps\""]
+        for k in range(first, last):
+            held_at = (k * PERIOD + HELD_AT) * 1e12
+            lines += [f"meas tran hp_{k} find v(hp) at={held_at:.1f}p", f"meas tran hn_{k} find v(hn) at={held_at:.1f}p"]
+            read = ((k + 1) * PERIOD + READ_DELAY) * 1e12
+            lines += [f"meas tran d{j}_{k} find v(d{j}) at={read:.1f}p" for j in range(COMPARATORS)]
+        if not self.started:
+            lines += ["let fingerprint_uv = 1e6*(v(xbias.a)[0] - v(xbias.b)[0])",
+                      "echo \"fingerprint_uv = $&fingerprint_uv\""]
+        found = measures(self.session.command(lines))
+        if found["now_ps"] * 1e-12 >= (last + 1) * PERIOD + LEVEL_DELAY - 10e-12:
+            raise MeasurementError(f"the transient stopped past the level change of cycle {last + 1}")
+        if not self.started:
+            self.fingerprint = found["fingerprint_uv"]
+            self.started = True
+        held, decisions = [], []
+        for k in range(first, last):
+            held.append(found[f"hp_{k}"] - found[f"hn_{k}"])
+            row = []
+            for j in range(COMPARATORS):
+                level = found[f"d{j}_{k}"]
+                if abs(level - self.vdd / 2) < 0.3 * self.vdd:
+                    raise MeasurementError(f"comparator {j} output at {level:.3f} V in cycle {k}")
+                row.append(int(level > self.vdd / 2))
+            decisions.append(row)
+        self.cycle = last
+        return held, decisions
+
+    def search(self, centres, window, steps, codes):
+        """Seven thresholds in held volts at the given trim codes, and the cycles they took.
+
+        New codes arrive in an extra cycle at the low level, so that the first trials come
+        after a 0 at those codes."""
+        first = self.cycle
+        switch = codes != self.codes
+        bisection = Bisection(centres, window, steps, LOW_LEVEL)
+        while True:
+            levels = bisection.round_levels()
+            if levels is None:
+                return bisection.thresholds(), self.cycle - first
+            if switch:
+                held, decisions = self.run_cycles([LOW_LEVEL] + levels[1:], codes)
+                held, decisions = held[1:], decisions[1:]
+                switch = False
+            else:
+                held, decisions = self.run_cycles(levels[1:])
+            bisection.record_round(held, decisions)
 
 
 def code_bits(found):
@@ -329,7 +361,12 @@ def two_complement(row):
     return value - 64 if row[BITS - 1] else value
 
 
-def run(rundir, name, text, env):
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_batch(rundir, name, text, env):
     deck = rundir / f"{name}.sp"
     deck.write_text(text)
     log = rundir / f"{name}.log"
@@ -346,14 +383,50 @@ def run(rundir, name, text, env):
     return text
 
 
+def run_searches(rundir, name, text, env, vdd, searches, max_step=MAX_STEP):
+    """One transient for every search in turn, each given as (label, centres, window, steps, codes)."""
+    deck = rundir / f"{name}.sp"
+    deck.write_text(text)
+    session = Session(deck.name, rundir, env, rundir / f"{name}.log")
+    rounds = sum(spec[3] + WIDE_STEPS for spec in searches)
+    try:
+        controller = Controller(session, vdd, (rounds * (COMPARATORS + 2) + 2) * PERIOD, max_step)
+        controller.start()
+        found = {}
+        for label, centres, window, steps, codes in searches:
+            try:
+                values, used = controller.search(centres, window, steps, codes)
+            except EdgeError:
+                if window >= WINDOW:
+                    raise
+                # a threshold outside the narrow window: search again over the full one
+                values, used = controller.search(CENTRES, WINDOW, WIDE_STEPS, codes)
+                found[f"{label}_widened"] = 1
+            found[label] = [value * 1e3 for value in values]
+            found[f"{label}_cycles"] = found.get(f"{label}_cycles", 0) + used
+        found["fingerprint_uv"] = controller.fingerprint
+        found["front_gain"] = controller.gain
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{name}: {error} (log {rundir / name}.log)") from None
+    finally:
+        status = session.close()
+    if status != 0:
+        raise spice.SimulationError(f"{name}: ngspice exit {status} (log {rundir / name}.log)")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed outside signoff")
     parser.add_argument("--rundir")
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
+                        help="largest time step of every transient, for checks of the time step")
     args = parser.parse_args(argv)
+    max_step = args.max_step_ps * 1e-12
 
-    env = spice.Environment(args.corner, args.rundir or ROOT / "build" / "runs" / f"comparator-{args.corner}")
+    rundir = pathlib.Path(args.rundir or ROOT / "build" / "runs" / f"comparator-{args.corner}").resolve()
+    env = spice.Environment(args.corner, rundir)
     rundir = env.rundir
     vdd = env.vdd
     if env.under_signoff:
@@ -382,39 +455,55 @@ def main(argv=None):
     environ["PDK"] = "ihp-sg13g2"
     if not env.under_signoff:
         environ["SPICE_USERINIT_DIR"] = str(rundir)
+    cpu = {}
     try:
-        trim_text = run(rundir, "trim", circuit(sample_header, env.netlist, vdd, True) + trim_control(vdd), environ)
+        start = cpu_seconds()
+        trim_text = run_batch(rundir, "trim", circuit(sample_header, env.netlist, vdd, True) + trim_control(vdd, max_step),
+                              environ)
+        cpu["trim"] = cpu_seconds() - start
         trim_figures = thresholds.figures(trim_text)
         bits = code_bits(trim_figures)
-        sample = run(rundir, "sample", circuit(sample_header, env.netlist, vdd, False)
-                     + search_run_control(vdd, ["raw", "trimmed"], bits), environ)
-        reference = run(rundir, "reference", circuit(reference_header, env.netlist, vdd, False)
-                        + search_run_control(vdd, ["reference"]), environ)
-        sample_figures = thresholds.figures(sample)
-        reference_figures = thresholds.figures(reference)
-        # The two operating points converge by different routes and agree within about 1 uV;
-        # another mismatch draw moves the amplifier offset by hundreds of uV.
-        if abs(trim_figures["fingerprint_uv"] - sample_figures["fingerprint_uv"]) > 20.0:
+        codes = [two_complement(row) for row in bits]
+
+        zeros = [0] * COMPARATORS
+        start = cpu_seconds()
+        reference = run_searches(rundir, "reference", search_deck(reference_header, env.netlist, vdd), environ,
+                                 vdd, [("reference", CENTRES, NARROW_WINDOW, NARROW_STEPS, zeros)], max_step)
+        cpu["reference"] = cpu_seconds() - start
+        start = cpu_seconds()
+        around_reference = [value * 1e-3 for value in reference["reference"]]
+        sample = run_searches(rundir, "sample", search_deck(sample_header, env.netlist, vdd), environ, vdd,
+                              [("raw", CENTRES, WINDOW, WIDE_STEPS, zeros),
+                               ("trimmed", around_reference, NARROW_WINDOW, NARROW_STEPS, codes)], max_step)
+        cpu["sample"] = cpu_seconds() - start
+        # The operating points of the two configurations agree within a few uV; another
+        # mismatch draw moves the amplifier offset by hundreds of uV.
+        if abs(trim_figures["fingerprint_uv"] - sample["fingerprint_uv"]) > 20.0:
             raise MeasurementError("the trim and search runs do not share their mismatch")
-        if abs(sample_figures["fingerprint_uv"] - reference_figures["fingerprint_uv"]) < 1e-3:
+        if abs(sample["fingerprint_uv"] - reference["fingerprint_uv"]) < 1e-3:
             raise MeasurementError("the sample shows no mismatch against the reference")
-        raw = thresholds.thresholds(sample_figures, prefix="raw")
-        trimmed = thresholds.thresholds(sample_figures, prefix="trimmed")
-        mismatch_free = thresholds.thresholds(reference_figures, prefix="reference")
+        raw = sample["raw"]
+        trimmed = sample["trimmed"]
+        mismatch_free = reference["reference"]
     except (spice.SimulationError, MeasurementError, KeyError) as error:
         print(error, file=sys.stderr)
         return 1
 
     for j in range(COMPARATORS):
-        print(f"trim_code{j} = {two_complement(bits[j])}")
+        print(f"trim_code{j} = {codes[j]}")
     for label, values in (("reference", mismatch_free), ("raw", raw), ("trimmed", trimmed)):
         for j, value in enumerate(values):
             print(f"{label}{j}_mv = {value:.3f}")
     print(f"trim_failed = {trim_figures['trim_failed']:.0f}")
+    print(f"fingerprint_difference_uv = {trim_figures['fingerprint_uv'] - sample['fingerprint_uv']:.3f}")
+    for label, found in (("raw", sample), ("trimmed", sample), ("reference", reference)):
+        print(f"{label}_cycles = {found[f'{label}_cycles']}")
+        print(f"{label}_widened = {found.get(f'{label}_widened', 0)}")
     print(f"offset_raw_mv = {abs(thresholds.worst(thresholds.offsets(raw, mismatch_free))):.3f}")
     print(f"offset_trimmed_mv = {abs(thresholds.worst(thresholds.offsets(trimmed, mismatch_free))):.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    for name, seconds in cpu.items():
+        print(f"{name}_cpu_s = {seconds:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 
