@@ -125,22 +125,22 @@ rmeasn measn ctn {source:g}
 * input short and hold-pair short of the track-and-hold in SHORT
 vshort short 0 {on}
 vshortb shortb 0 {off}
-xshortn ctp short ctn 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xshortp ctp shortb ctn vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xholdshortn hp short hn 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xholdshortp hp shortb hn vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xshortn ctp short ctn 0 sg13_lv_nmos w=4u l=0.13u ng=2 ; the size of th_quad's input short
+xshortp ctp shortb ctn vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; the size of th_quad's input short
+xholdshortn hp short hn 0 sg13_lv_nmos w=8u l=0.13u ng=4 ; a few hundred ohm, the hold pair settles within a cycle
+xholdshortp hp shortb hn vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; with xholdshortn, at every common mode
 
 * held input, a bootstrapped-like NMOS switch and a half-size dummy on each side onto 100 fF
 vgate gatedrive 0 pulse(0 {{0.6*{vdd}+{vdd}}} 0 30p 30p 751.25p 1562.5p)
 rgate gatedrive gate 100
 vgateb gatebdrive 0 pulse({{0.6*{vdd}+{vdd}}} 0 0 30p 30p 751.25p 1562.5p)
 rgateb gatebdrive gateb 100
-xswitchp ctp gate hp 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xswitchn ctn gate hn 0 sg13_lv_nmos w=16u l=0.13u ng=8
-xdummyp hp gateb hp 0 sg13_lv_nmos w=9.1u l=0.13u ng=4
-xdummyn hn gateb hn 0 sg13_lv_nmos w=9.1u l=0.13u ng=4
-xholdp hp 0 cap_cmim w=8.2u l=8.2u
-xholdn hn 0 cap_cmim w=8.2u l=8.2u
+xswitchp ctp gate hp 0 sg13_lv_nmos w=16u l=0.13u ng=8 ; th_quad's sampling switch
+xswitchn ctn gate hn 0 sg13_lv_nmos w=16u l=0.13u ng=8 ; th_quad's sampling switch
+xdummyp hp gateb hp 0 sg13_lv_nmos w=9.1u l=0.13u ng=4 ; about half the switch, takes back its channel charge
+xdummyn hn gateb hn 0 sg13_lv_nmos w=9.1u l=0.13u ng=4 ; about half the switch, takes back its channel charge
+xholdp hp 0 cap_cmim w=8.2u l=8.2u ; 100 fF, as the block decks
+xholdn hn 0 cap_cmim w=8.2u l=8.2u ; 100 fF, as the block decks
 cwirep hp 0 10f ; estimated wire load, hold node to its flash
 cwiren hn 0 10f
 
@@ -225,9 +225,27 @@ def trim_control(vdd, max_step=MAX_STEP):
     return "\n".join(out)
 
 
-def search_deck(header, netlist, vdd):
+def search_deck(header, netlist, vdd, options=""):
     saved = ["v(hp)", "v(hn)", "v(xbias.a)", "v(xbias.b)"] + [f"v(d{j})" for j in range(COMPARATORS)]
-    return circuit(header, netlist, vdd, False) + f".save {' '.join(saved)}\n.end\n"
+    extra = f".options {options}\n" if options else ""
+    return circuit(header, netlist, vdd, False) + f".save {' '.join(saved)}\n{extra}.end\n"
+
+
+def run_search_deck(rundir, name, header, netlist, environ, vdd, searches, max_step):
+    """A search run, once more with gear integration if the trapezoidal rule gives up.
+
+    At fast, sample 16 stopped with "timestep too small" at the bandgap's bipolar, 25 ns into
+    its transient. Gear damps the ringing that the trapezoidal rule lets through there."""
+    try:
+        found = run_searches(rundir, name, search_deck(header, netlist, vdd), environ, vdd, searches, max_step)
+        found["gear"] = 0
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        found = run_searches(rundir, f"{name}_gear", search_deck(header, netlist, vdd, "method=gear"), environ,
+                             vdd, searches, max_step)
+        found["gear"] = 1
+    return found
 
 
 class Controller:
@@ -467,14 +485,14 @@ def main(argv=None):
 
         zeros = [0] * COMPARATORS
         start = cpu_seconds()
-        reference = run_searches(rundir, "reference", search_deck(reference_header, env.netlist, vdd), environ,
-                                 vdd, [("reference", CENTRES, NARROW_WINDOW, NARROW_STEPS, zeros)], max_step)
+        reference = run_search_deck(rundir, "reference", reference_header, env.netlist, environ, vdd,
+                                    [("reference", CENTRES, NARROW_WINDOW, NARROW_STEPS, zeros)], max_step)
         cpu["reference"] = cpu_seconds() - start
         start = cpu_seconds()
         around_reference = [value * 1e-3 for value in reference["reference"]]
-        sample = run_searches(rundir, "sample", search_deck(sample_header, env.netlist, vdd), environ, vdd,
-                              [("raw", CENTRES, WINDOW, WIDE_STEPS, zeros),
-                               ("trimmed", around_reference, NARROW_WINDOW, NARROW_STEPS, codes)], max_step)
+        sample = run_search_deck(rundir, "sample", sample_header, env.netlist, environ, vdd,
+                                 [("raw", CENTRES, WINDOW, WIDE_STEPS, zeros),
+                                  ("trimmed", around_reference, NARROW_WINDOW, NARROW_STEPS, codes)], max_step)
         cpu["sample"] = cpu_seconds() - start
         # The operating points of the two configurations agree within a few uV; another
         # mismatch draw moves the amplifier offset by hundreds of uV.
@@ -496,6 +514,8 @@ def main(argv=None):
             print(f"{label}{j}_mv = {value:.3f}")
     print(f"trim_failed = {trim_figures['trim_failed']:.0f}")
     print(f"fingerprint_difference_uv = {trim_figures['fingerprint_uv'] - sample['fingerprint_uv']:.3f}")
+    print(f"reference_gear = {reference['gear']}")
+    print(f"sample_gear = {sample['gear']}")
     for label, found in (("raw", sample), ("trimmed", sample), ("reference", reference)):
         print(f"{label}_cycles = {found[f'{label}_cycles']}")
         print(f"{label}_widened = {found.get(f'{label}_widened', 0)}")

@@ -54,3 +54,11 @@ def test_mismatch_header_uses_the_kit_sections_with_mismatch():
     assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text
     assert "dio_ss_mismatch" not in text and "dio_ss" in text
     assert ".option seed=7" in text
+
+
+def test_search_deck_takes_options_before_its_end():
+    plain = comparator.search_deck("h.spice", "n.spice", 1.2)
+    gear = comparator.search_deck("h.spice", "n.spice", 1.2, "method=gear")
+    assert ".options" not in plain and plain.endswith(".end\n")
+    assert gear.endswith(".options method=gear\n.end\n")
+    assert gear.replace(".options method=gear\n", "") == plain
