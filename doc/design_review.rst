@@ -152,7 +152,9 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - minor
      - Both comparator rows name all three corners.
      - ``adc_trim.sp`` at typical, slow and fast (see L5). ``benches/comparator.py`` runs
-       the comparator rows at each corner; it is not yet run under sign-off with 20 samples.
+       the comparator rows at each corner. Under sign-off with 20 samples a corner the worst
+       offset after trim is 17.6, 16.8 and 14.7 mV at typical, slow and fast, against 12 mV
+       (design note on the flash).
    * - N1
      - The trim encoding and its direction were undefined, so the logic, the model and the
        DAC could disagree on the sign and every search would run to an end code.
@@ -195,6 +197,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
        own reference.
      - ``benches/comparator.py`` releases both shorts after the trim and searches every
        threshold at its own reference, against the same deck without mismatch.
+       Eleven of the twelve samples that miss 12 mV after trim miss at comparator 0 or 6.
    * - N5
      - A slow-corner code sweep that never closes the eye reports its own span as the eye
        width, for both the model and the scope.

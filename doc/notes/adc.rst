@@ -239,70 +239,186 @@ larger than the pedestal left at zero input.
 Comparator bench
 ~~~~~~~~~~~~~~~~
 
-``benches/comparator.py`` is the command bench behind the comparator rows. Each run is one
-mismatch sample of one flash at one corner. The bias block feeds the CTLE and the ladder, the
+``benches/comparator.py`` is the command bench behind the comparator rows. Each invocation
+measures one mismatch sample of one flash at one corner. The bias block feeds the CTLE and the ladder, the
 bench driver sends PRBS7 into the termination and the CTLE, and the CTLE output feeds the
 flash through the same bootstrapped-like hold as the block decks. A transmission gate across
 the CTLE outputs and one across the hold pair stand in for the track-and-hold's input short
 and its hold-pair short.
 
+A sample takes three ngspice runs:
+
+=========  ==============  ========================================================
+Run        Models          What it does
+=========  ==============  ========================================================
+trim       with mismatch   ``rx_trim`` in Icarus trims the flash, one transient
+reference  no mismatch     the seven thresholds at code 0, one transient
+sample     with mismatch   the thresholds at code 0 (raw), then at the trim codes
+                           (trimmed), in one transient
+=========  ==============  ========================================================
+
 The trim comes from ``rx_trim`` itself. Icarus runs it inside ngspice through d_cosim with
-seven comparators, one decision a step and one settling word, clocked 900 ps into every
-comparator cycle, when every decision stands. With SHORT asserted and the CTLE in TRIM, its
-binary search takes about 35 ns. The bench reads the seven codes off the trim pins, releases
-both shorts, and searches every threshold at its own reference, first at code 0 (raw) and then
-at the found code (trimmed), each in nine halving steps over +-64 mV. The CTLE's output swing
-ends near +-200 mV, short of the outer thresholds plus their offsets, so for the searches the
-CTLE is switched off and its outputs are driven through 50 ohm at its normal common mode.
-The same deck without mismatch gives the mismatch-free thresholds. ``offset_raw_mv`` and
-``offset_trimmed_mv`` are the worst deviations from them, and the bench fails when a search
-ends at an edge of its window, when ``rx_trim`` does not finish or when a decision cannot be
-read.
+seven comparators, one decision a step and no settling word. With SHORT asserted, the CTLE in
+TRIM and PRBS7 at the pads, rx_trim is clocked 100 ps into each comparator cycle, where the SR
+latches still hold the last decisions, and d_cosim's output delay is set to 10 ps (its default
+is 1 ns). A new code then reaches the comparators 850 ps before they evaluate again, and the
+decision that counts is the second one at that code. The search takes a start edge and two
+edges a bit, and the transient stops one cycle after the twelfth edge, at 20.4 ns. ngspice
+lowers trtol to 1 for the whole circuit when it finds XSPICE devices, which made this run
+half again as long, so the run sets ``xtrtol=7``, the default that the other runs keep.
+
+For the searches both shorts are released, the CTLE is switched off and its outputs are
+driven through 50 ohm at its normal common mode, because its own swing ends near +-200 mV,
+short of the outer thresholds plus their offsets. A search runs in rounds of eight cycles: a
+cycle at -250 mV held, which every comparator decides as 0, then one trial level for each
+comparator, in rising order. Every comparator therefore meets its trial after a 0, as the
+memory of the last decision requires, and sees the same order of levels in every search and
+every run. Each round halves every comparator's window, and the threshold is the middle of
+the held values of the last trial that gave 0 and the last that gave 1. Where two thresholds
+have crossed, a comparator can decide 1 at a level below its own trial. Only its first 1 in a
+round counts, and its window then ends at that level.
+
+==========  ==================================  =======  ======
+Search      Window                              Rounds   Cycles
+==========  ==================================  =======  ======
+reference   (j - 3) x 50 mV, +-16 mV            5        40
+raw         (j - 3) x 50 mV, +-64 mV            7        56
+trimmed     the reference threshold, +-16 mV    5        41
+==========  ==================================  =======  ======
+
+Every search ends with a bracket of 1 mV, so a threshold is known to 0.5 mV. When a narrow
+search ends at an edge of its window, the same transient searches that label again over
++-64 mV, and ``LABEL_widened = 1`` is printed. When a search over +-64 mV ends at an edge, when
+``rx_trim`` does not finish, when a comparator output is not at a logic level where it is read,
+or when a comparator decides 1 at the low level, the bench fails.
+
+ngspice runs the search decks in pipe mode. The bench starts the transient, stops it in the
+low cycle of every round, reads the held values and decisions of the round with ``meas``, and
+sets the next round's levels with ``alter`` on the search sources before it resumes. A cycle's
+level arrives 300 ps into the cycle, while the hold tracks, its held value is read at 975 ps,
+just before the comparator clock, and its decisions 600 ps into the next cycle. One transient
+serves every step, where the earlier bench started a transient, with its own operating point,
+for each. New trim codes arrive in an extra low cycle. The largest time step is 100 ps, and a
+run's first cycle, at the low level, gives the gain from the search source to the hold.
 
 Icarus hangs when d_cosim is set up a second time in one ngspice run, so the trim is a run of
-its own with one transient, and the searches run without d_cosim, with the codes on plain
-sources. The kit draws the mismatch in netlist order, and the runs of one sample keep every
-device in the same order. Each run prints the bandgap amplifier's offset at its first
-operating point as a fingerprint, and the bench fails unless the trim and search runs agree
-and the sample differs from the run without mismatch.
+its own, and the searches have the codes on plain sources. The kit draws the mismatch in
+netlist order, and the runs of one sample keep every device in the same order. The trim and
+sample runs print the bandgap amplifier's offset at time 0 as a fingerprint, and the bench
+fails unless they agree within 20 uV and the sample differs from the run without mismatch.
+The two configurations agree within 0.1 uV.
 
 Outside sign-off, ``--seed`` picks the mismatch, which the bench takes from the kit's
 ``_mismatch`` model sections (every section but the diodes', which has none). Under sign-off it
-takes the sample's model sections from the header that sign-off writes.
+takes the sample's model sections from the header that sign-off writes. The Icarus bridge
+hangs on any port wider than 32 bits, so the bench's wrapper
+(``benches/comparator/trim_bench.sv``) gives each comparator's code its own port.
 
-A sample costs 600 to 900 CPU seconds, far above the 20 s a sample of the plan,
-mostly the 20 searching transients of the flash and the 10 of the run without mismatch. The Icarus bridge hangs on any port wider than 32 bits, so
-the bench's wrapper (``benches/comparator/trim_bench.sv``) gives each comparator's code its
-own port.
+Cost
+^^^^
 
-Sample 1 (seed 1) at each corner, outside sign-off
-(``python benches/comparator.py --corner C --seed 1``), schematic:
+The bench printed these CPU seconds at typical for seed 1
+(``python benches/comparator.py --corner typical --seed 1``, schematic, three runs side by
+side on a loaded machine):
 
-=============================  ====================  ====================  ====================
-Figure                         Typical               Slow                  Fast
-=============================  ====================  ====================  ====================
-trim codes, comparators 0..6   2 2 -1 8 -1 -5 -1     3 2 0 10 -1 -8 0      1 1 -1 6 -1 -4 0
-offset_raw_mv                  27.3                  25.8                  30.5
-offset_trimmed_mv              3.4                   6.0                   4.3
-CPU seconds                    610                   606                   906
-=============================  ====================  ====================  ====================
+=========================  ===========================  ===================================
+Run                        Before                       Now
+=========================  ===========================  ===================================
+trim                       51 (40 ns, 25 ps step)       20 (20.4 ns, 100 ps step)
+sample, raw and trimmed    223 (an operating point and  90 (1 operating point, 98 cycles)
+                           21 transients, each from
+                           its own operating point)
+reference                  121 (an operating point and  37 (1 operating point, 41 cycles)
+                           11 transients)
+whole sample               395                          147
+=========================  ===========================  ===================================
 
-At typical, comparator by comparator:
+A comparator cycle costs about 0.8 CPU seconds and an operating point about 2.5. Most of it is
+the PSP evaluation of the flash's 273 MOS devices, and the two search runs need 139 cycles at
+one decision of each comparator a cycle. The plan's 20 CPU seconds a sample would not even
+cover the trim.
+
+Under sign-off (below), with three samples at a time on a loaded machine, a sample took 125
+to 275 CPU seconds, and the 59 samples that finished took 171 CPU minutes (54, 56 and 61 at
+typical, slow and fast), more than the CI's whole budget of 180 CPU minutes for every bench.
+
+Seed 1 against the earlier bench
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Both benches at typical, seed 1, on this netlist. The termination's precharge devices came in
+after the sample of the earlier note (3.4 mV trimmed, 27.3 mV raw), and they moved the
+mismatch draw of every later device, so that sample is not this one.
 
 ==================  ======  ======  ======  ======  ======  ======  ======
 Comparator          0       1       2       3       4       5       6
 ==================  ======  ======  ======  ======  ======  ======  ======
-mismatch-free (mV)  -145.2  -97.6   -49.8   -1.6    47.1    96.3    145.5
-raw (mV)            -152.6  -104.8  -48.7   -28.9   48.5    105.7   149.0
-trimmed (mV)        -141.9  -95.6   -52.5   -4.8    43.8    93.6    148.5
+trim code before    -9      -9      -7      0       -6      -1      -1
+trim code now       -9      -10     -7      -1      -7      -3      -1
+reference before    -145.2  -97.6   -49.8   -1.6    47.1    96.3    145.5
+reference now       -145.5  -98.6   -49.7   -1.6    46.4    94.5    140.6
+raw before          -126.5  -72.8   -24.7   -0.7    64.7    99.9    151.9
+raw now             -127.1  -73.0   -24.8   -0.7    64.8    96.8    152.0
+trimmed before      -144.4  -97.4   -46.1   0.0     45.6    95.6    153.6
+trimmed now         -144.7  -101.7  -46.6   -2.3    42.9    90.2    150.5
 ==================  ======  ======  ======  ======  ======  ======  ======
 
-The mismatch-free thresholds here have an LSB of 48.5 mV against 50.8 mV in the thresholds
-deck, because this bench does not move the replica by its hold's pedestal. The offsets are
-taken against this bench's own mismatch-free run, so they do not depend on it.
-``signoff sim signoff/yelma.toml comparator --corner typical --samples 2`` gave sample 1
-the same mismatch (the same fingerprint) and the same figures in 648 CPU seconds. Its sample 2 was stopped by hand to keep two simulations at a time, and the
-20 samples at three corners of the locked rows have not been run.
+``offset_raw_mv`` was 25.07 before and 25.61 now, ``offset_trimmed_mv`` 8.11 and 9.95. The
+trim codes differ by up to two steps. With one decision a step, the last steps of the trim
+are near the comparator's threshold, and the result follows small numerical differences: the
+present bench with a 25 ps step gave -9 -9 -8 -1 -7 -1 -1. At code 0 the thresholds of
+comparators 0 to 4 agree within 1.1 mV, but those of comparators 5 and 6 differ by up to
+5 mV, between the two benches and also between runs of the present bench that differ only in
+the time step (25 or 100 ps) or in when the transient stops.
+
+In scratch runs of the search deck with fixed levels in place of the search (not part of the
+bench), the 25 and 100 ps steps gave the same drain imbalance and decisions within 0.3 mV, so
+this is not an error of the time step. With the levels held at the mismatch-free thresholds
+round after round, the latch imbalance of comparators 0 and 6 moved by as much as 2 mV of
+input would give from round to round, while comparator 3 stayed within 0.1 mV. The outer
+thresholds follow the decisions of the rounds before, most likely through the kickback on
+TAP0 and TAP6, the taps farthest from the buffer on TAP3. Every search of the outer
+comparators therefore carries a few mV of this history (up to 5 mV in the sign-off runs
+below), and ``offset_trimmed_mv`` of one sample moves by about as much from run to run (5.3
+and 9.9 mV at typical for seed 1). The earlier bench started every step from an operating
+point, with no history of kicks, and so measured a different and less representative state.
+
+Sign-off runs
+^^^^^^^^^^^^^
+
+``signoff sim signoff/yelma.toml comparator -j 3 --corner typical,slow,fast --samples 20`` ran
+the locked rows' 20 mismatch samples at each corner, three samples at a time, on the
+schematic. Sample 1 printed the same figures as seed 1 outside sign-off at each corner.
+
+=================================================  ===============  ===============  ===============
+Figure                                             Typical          Slow             Fast
+=================================================  ===============  ===============  ===============
+``offset_trimmed_mv``, worst of 20 (sample)        17.63 (3)        16.81 (13)       14.66 (3)
+comparator with the worst offset after trim        6                0                6
+samples above 12 mV                                3, 11, 13        3, 11, 13, 17    3, 8, 9, 11, 13
+``offset_trimmed_mv``, median                      7.77             8.44             9.92
+``offset_raw_mv``, worst of 20 (sample)            50.08 (14)       51.06 (14)       52.10 (14)
+``offset_raw_mv``, median                          25.5             24.2             27.4
+samples whose trimmed search was widened           3, 11            3, 11, 13        3, 11
+CPU seconds a sample                               125 to 212       153 to 211       153 to 275
+=================================================  ===============  ===============  ===============
+
+At fast, sample 16 stopped in its first run with "timestep too small" at the bandgap's
+bipolar, so the fast column holds 19 samples, and the sign-off table marked both rows as not
+measured. The bench now runs a search run once more with gear integration when that happens
+(``sample_gear`` or ``reference_gear`` is then 1). Outside sign-off, with gear in both search
+runs, sample 16 gave 12.40 mV after trim and 26.51 mV before.
+
+The specification's 12 mV after trim is missed at every corner, in 3 to 5 of the 20 samples,
+and samples 3, 11 and 13 miss it at all three. Of the twelve misses, eleven belong to
+comparator 0 or 6, at the outer references, and so do 13 of the 20 worst offsets after trim
+at typical. There the trim at the shorted ladder leaves the gm imbalance of the
+outer references (second review case N4), and the trim can overshoot. In sample 3, comparator
+6 sits 8.1 mV low at its reference at code 0, the trim at zero input chose code +7, and it
+ends 17.6 mV high at typical. The outer thresholds also depend on the state of the rest of
+the flash. In sample 11, comparator 0 keeps code 0, yet its threshold is 11.0 mV above the
+mismatch-free one in the raw search and 16.0 mV above in the trimmed search at typical (10.2
+and 15.1 mV at slow), where only the other six comparators' codes and the search's history
+differ.
 
 Design failures
 ---------------
@@ -344,6 +460,14 @@ now drive the CTLE outputs directly with the CTLE switched off. The first versio
 the trim and the searches in one ngspice run, and Icarus hung in the second transient; the
 trim now has a run of its own.
 
+The comparator bench stopped with "Too few parameters for subcircuit rx_term" once the
+termination had gained its PRECHARGE pin. The bench now ties PRECHARGE low, since its
+operating point has the pads settled. A first stepped search read the decisions 100 ps into
+the next cycle, and at slow a decision near its threshold was still at 0.37 V there. They are
+now read 600 ps into the next cycle. A search that left finished comparators out of its rounds
+changed the levels that the others saw before their trials, and the outer thresholds moved by
+up to 3 mV. Every round now holds all seven trials.
+
 Open points
 -----------
 
@@ -359,4 +483,9 @@ slice, which would make ``adc_ladder`` depend on the track-and-hold's inner cell
 The trim step at fast is above 3 mV (see Trim). A common mode that does not follow VDD, or a
 seventh trim bit, would close it.
 
-The comparator bench costs far more than the plan's 20 CPU seconds a sample (see above).
+The comparator bench costs 130 to 170 CPU seconds a sample against the plan's 20 (see Cost),
+and 60 samples take about 2.5 CPU hours, which the CI's budget cannot hold.
+
+The thresholds of comparators 0 and 6 follow the flash's recent decisions by about +-2 mV
+(see Seed 1 against the earlier bench). In the lane they will move with the data. Stiffer
+end taps (more decoupling on TAP0 and TAP6, or a lower string impedance) would reduce it.

@@ -148,7 +148,8 @@ give three corners come from `python -m yelma.run_deck benches/blocks/DECK --cor
 | CTLE output offset sigma, 50 mismatch seeds | 1.27 mV | at most 3 mV | `frontend_dc.sp` |
 
 Sign-off benches, from `signoff sim signoff/yelma.toml BENCH --corner C` on the schematic
-(`clock` at typical with the row's 20 mismatch samples):
+(`clock` at typical and `comparator` at all three corners with their rows' 20 mismatch
+samples):
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
@@ -159,11 +160,17 @@ Sign-off benches, from `signoff sim signoff/yelma.toml BENCH --corner C` on the 
 | Interpolator edges gained or lost across 31/32 and 127/0 | 0 | 0 | 0 | 0 | `pi` |
 | Sampling instant spacing error, worst of 20 samples (ps) | 157 (median 69) | | | stretch, at most 10 | `clock` |
 | CK0..CK3 duty error, worst of 20 samples (ps) | 553 (median 124) | | | | `clock` |
-| CPU seconds (a corner, or a sample for `clock`) | 4, 591, 31 to 41 | 4, 563 | 4, 700 | budget 10, 180, 30 | `input`, `pi`, `clock` |
+| Comparator offset after trim, worst of 20 samples (mV) | 17.63 (median 7.77) | 16.81 (median 8.44) | 14.66 of 19 (median 9.92) | at most 12 (missed) | `comparator` |
+| Comparator offset before trim, worst of 20 samples (mV) | 50.08 (median 25.5) | 51.06 (median 24.2) | 52.10 of 19 (median 27.4) | stretch, no limit | `comparator` |
+| CPU seconds (a corner, or a sample for `clock` and `comparator`) | 4, 591, 31 to 41, 125 to 212 | 4, 563, 153 to 211 | 4, 700, 153 to 275 | budget 10, 180, 30, 20 | `input`, `pi`, `clock`, `comparator` |
 
 The `pi` bench takes about 10 CPU minutes a corner against its budget of 3, and with
 mismatch the sampling instants miss the 10 ps stretch goal by far. The design note on the
 interpolator gives the reasons.
+
+The comparator rows miss the 12 mV after trim in 3 to 5 samples a corner, nearly all at the
+outer comparators 0 and 6, and the bench's 60 samples take about 170 CPU minutes against a
+budget of 20 CPU seconds a sample. The flash design note gives both.
 
 The `blocks` bench (`benches/blocks.py`, a command bench of `signoff/yelma.toml`) measures the
 blocks at each corner with the real bias block and next stages and writes the model's
