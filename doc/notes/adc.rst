@@ -483,9 +483,15 @@ slice, which would make ``adc_ladder`` depend on the track-and-hold's inner cell
 The trim step at fast is above 3 mV (see Trim). A common mode that does not follow VDD, or a
 seventh trim bit, would close it.
 
-The comparator bench costs 130 to 170 CPU seconds a sample against the plan's 20 (see Cost),
-and 60 samples take about 2.5 CPU hours, which the CI's budget cannot hold.
+The offset after trim misses the specification's 12 mV in 3 to 5 samples a corner, nearly all
+at comparators 0 and 6 (see Sign-off runs). The trim nulls each comparator with the ladder
+shorted, and the gm imbalance at the outer references comes back once it is released. A trim
+at each comparator's own reference would take it out, but the lane has no way to drive its
+input to each reference in turn.
 
-The thresholds of comparators 0 and 6 follow the flash's recent decisions by about +-2 mV
-(see Seed 1 against the earlier bench). In the lane they will move with the data. Stiffer
-end taps (more decoupling on TAP0 and TAP6, or a lower string impedance) would reduce it.
+The thresholds of comparators 0 and 6 follow the flash's recent decisions by up to 5 mV (see
+Seed 1 against the earlier bench). In the lane they will move with the data. Stiffer end taps
+(more decoupling on TAP0 and TAP6, or a lower string impedance) would reduce it.
+
+The comparator bench costs 125 to 275 CPU seconds a sample against the plan's 20 (see Cost),
+and its 60 samples about 170 CPU minutes, which the CI's budget cannot hold.
