@@ -197,7 +197,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
        own reference.
      - ``benches/comparator.py`` releases both shorts after the trim and searches every
        threshold at its own reference, against the same deck without mismatch.
-       Eleven of the twelve samples that miss 12 mV after trim miss at comparator 0 or 6.
+       Eleven of the thirteen samples that miss 12 mV after trim miss at comparator 0 or 6.
    * - N5
      - A slow-corner code sweep that never closes the eye reports its own span as the eye
        width, for both the model and the scope.

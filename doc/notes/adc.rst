@@ -339,8 +339,8 @@ one decision of each comparator a cycle. The plan's 20 CPU seconds a sample woul
 cover the trim.
 
 Under sign-off (below), with three samples at a time on a loaded machine, a sample took 125
-to 275 CPU seconds, and the 59 samples that finished took 171 CPU minutes (54, 56 and 61 at
-typical, slow and fast), more than the CI's whole budget of 180 CPU minutes for every bench.
+to 252 CPU seconds, and the 60 samples took 167 CPU minutes (54, 56 and 57 at typical, slow
+and fast), nearly the CI's whole budget of 180 CPU minutes for every bench.
 
 Seed 1 against the earlier bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -387,34 +387,33 @@ Sign-off runs
 
 ``signoff sim signoff/yelma.toml comparator -j 3 --corner typical,slow,fast --samples 20`` ran
 the locked rows' 20 mismatch samples at each corner, three samples at a time, on the
-schematic. Sample 1 printed the same figures as seed 1 outside sign-off at each corner.
+schematic. Sample 1 printed the same figures as seed 1 outside sign-off at each corner. At
+fast, sample 16 stopped with "timestep too small" at the bandgap's bipolar, 25 ns into its
+sample run, so the bench now runs a search run once more with gear integration when that
+happens (``sample_gear`` or ``reference_gear`` is then 1). The fast column comes from the
+same command with ``--corner fast``, run again with that change. Its other 19 samples gave
+exactly the figures of the first run, and sample 16 ran its sample run with gear.
 
 =================================================  ===============  ===============  ===============
 Figure                                             Typical          Slow             Fast
 =================================================  ===============  ===============  ===============
 ``offset_trimmed_mv``, worst of 20 (sample)        17.63 (3)        16.81 (13)       14.66 (3)
 comparator with the worst offset after trim        6                0                6
-samples above 12 mV                                3, 11, 13        3, 11, 13, 17    3, 8, 9, 11, 13
-``offset_trimmed_mv``, median                      7.77             8.44             9.92
+samples above 12 mV                                3, 11, 13        3, 11, 13, 17    3, 8, 9, 11, 13, 16
+``offset_trimmed_mv``, median                      7.77             8.44             10.33
 ``offset_raw_mv``, worst of 20 (sample)            50.08 (14)       51.06 (14)       52.10 (14)
-``offset_raw_mv``, median                          25.5             24.2             27.4
+``offset_raw_mv``, median                          25.5             24.2             27.1
 samples whose trimmed search was widened           3, 11            3, 11, 13        3, 11
-CPU seconds a sample                               125 to 212       153 to 211       153 to 275
+CPU seconds a sample                               125 to 212       153 to 211       133 to 252
 =================================================  ===============  ===============  ===============
 
-At fast, sample 16 stopped in its first run with "timestep too small" at the bandgap's
-bipolar, so the fast column holds 19 samples, and the sign-off table marked both rows as not
-measured. The bench now runs a search run once more with gear integration when that happens
-(``sample_gear`` or ``reference_gear`` is then 1). Outside sign-off, with gear in both search
-runs, sample 16 gave 12.40 mV after trim and 26.51 mV before.
-
-The specification's 12 mV after trim is missed at every corner, in 3 to 5 of the 20 samples,
-and samples 3, 11 and 13 miss it at all three. Of the twelve misses, eleven belong to
-comparator 0 or 6, at the outer references, and so do 13 of the 20 worst offsets after trim
-at typical. There the trim at the shorted ladder leaves the gm imbalance of the
-outer references (second review case N4), and the trim can overshoot. In sample 3, comparator
-6 sits 8.1 mV low at its reference at code 0, the trim at zero input chose code +7, and it
-ends 17.6 mV high at typical. The outer thresholds also depend on the state of the rest of
+The specification's 12 mV after trim is missed at every corner, in 3 to 6 of the 20 samples,
+and samples 3, 11 and 13 miss it at all three. Of the thirteen misses, eleven belong to
+comparator 0 or 6, at the outer references, and two to comparator 5 at fast. Comparators 0
+and 6 also hold 13 of the 20 worst offsets after trim at typical. At the outer references the
+trim at the shorted ladder leaves the gm imbalance (second review case N4), and the trim can
+overshoot. In sample 3, comparator 6 sits 8.1 mV low at its reference at code 0, the trim at
+zero input chose code +7, and it ends 17.6 mV high at typical. The outer thresholds also depend on the state of the rest of
 the flash. In sample 11, comparator 0 keeps code 0, yet its threshold is 11.0 mV above the
 mismatch-free one in the raw search and 16.0 mV above in the trimmed search at typical (10.2
 and 15.1 mV at slow), where only the other six comparators' codes and the search's history
@@ -483,7 +482,7 @@ slice, which would make ``adc_ladder`` depend on the track-and-hold's inner cell
 The trim step at fast is above 3 mV (see Trim). A common mode that does not follow VDD, or a
 seventh trim bit, would close it.
 
-The offset after trim misses the specification's 12 mV in 3 to 5 samples a corner, nearly all
+The offset after trim misses the specification's 12 mV in 3 to 6 samples a corner, nearly all
 at comparators 0 and 6 (see Sign-off runs). The trim nulls each comparator with the ladder
 shorted, and the gm imbalance at the outer references comes back once it is released. A trim
 at each comparator's own reference would take it out, but the lane has no way to drive its
@@ -493,5 +492,5 @@ The thresholds of comparators 0 and 6 follow the flash's recent decisions by up 
 Seed 1 against the earlier bench). In the lane they will move with the data. Stiffer end taps
 (more decoupling on TAP0 and TAP6, or a lower string impedance) would reduce it.
 
-The comparator bench costs 125 to 275 CPU seconds a sample against the plan's 20 (see Cost),
+The comparator bench costs 125 to 252 CPU seconds a sample against the plan's 20 (see Cost),
 and its 60 samples about 170 CPU minutes, which the CI's budget cannot hold.

@@ -160,15 +160,15 @@ samples):
 | Interpolator edges gained or lost across 31/32 and 127/0 | 0 | 0 | 0 | 0 | `pi` |
 | Sampling instant spacing error, worst of 20 samples (ps) | 157 (median 69) | | | stretch, at most 10 | `clock` |
 | CK0..CK3 duty error, worst of 20 samples (ps) | 553 (median 124) | | | | `clock` |
-| Comparator offset after trim, worst of 20 samples (mV) | 17.63 (median 7.77) | 16.81 (median 8.44) | 14.66 of 19 (median 9.92) | at most 12 (missed) | `comparator` |
-| Comparator offset before trim, worst of 20 samples (mV) | 50.08 (median 25.5) | 51.06 (median 24.2) | 52.10 of 19 (median 27.4) | stretch, no limit | `comparator` |
-| CPU seconds (a corner, or a sample for `clock` and `comparator`) | 4, 591, 31 to 41, 125 to 212 | 4, 563, 153 to 211 | 4, 700, 153 to 275 | budget 10, 180, 30, 20 | `input`, `pi`, `clock`, `comparator` |
+| Comparator offset after trim, worst of 20 samples (mV) | 17.63 (median 7.77) | 16.81 (median 8.44) | 14.66 (median 10.33) | at most 12 (missed) | `comparator` |
+| Comparator offset before trim, worst of 20 samples (mV) | 50.08 (median 25.5) | 51.06 (median 24.2) | 52.10 (median 27.1) | stretch, no limit | `comparator` |
+| CPU seconds (a corner, or a sample for `clock` and `comparator`) | 4, 591, 31 to 41, 125 to 212 | 4, 563, 153 to 211 | 4, 700, 133 to 252 | budget 10, 180, 30, 20 | `input`, `pi`, `clock`, `comparator` |
 
 The `pi` bench takes about 10 CPU minutes a corner against its budget of 3, and with
 mismatch the sampling instants miss the 10 ps stretch goal by far. The design note on the
 interpolator gives the reasons.
 
-The comparator rows miss the 12 mV after trim in 3 to 5 samples a corner, nearly all at the
+The comparator rows miss the 12 mV after trim in 3 to 6 samples a corner, nearly all at the
 outer comparators 0 and 6, and the bench's 60 samples take about 170 CPU minutes against a
 budget of 20 CPU seconds a sample. The flash design note gives both.
 
