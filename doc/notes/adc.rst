@@ -376,10 +376,13 @@ this is not an error of the time step. With the levels held at the mismatch-free
 round after round, the latch imbalance of comparators 0 and 6 moved by as much as 2 mV of
 input would give from round to round, while comparator 3 stayed within 0.1 mV. The outer
 thresholds follow the decisions of the rounds before, most likely through the kickback on
-TAP0 and TAP6, the taps farthest from the buffer on TAP3. Every search of the outer
-comparators therefore carries a few mV of this history (up to 5 mV in the sign-off runs
-below), and ``offset_trimmed_mv`` of one sample moves by about as much from run to run (5.3
-and 9.9 mV at typical for seed 1). The earlier bench started every step from an operating
+TAP0 and TAP6, the taps farthest from the buffer on TAP3. Three raw searches one after the
+other in one transient (a scratch run at typical, seed 1) gave comparator 0 at -127.1, -125.1
+and -128.1 mV and comparator 6 at 152.0, 149.0 and 149.0 mV, while comparators 2 and 3
+repeated exactly. Three reference searches gave comparator 6 at 140.6, 144.6 and 144.6 mV.
+Every search of the outer comparators therefore carries a few mV of this history (up to 5 mV
+in the sign-off runs below), and ``offset_trimmed_mv`` of one sample moves by about as much
+from run to run (5.3 and 9.9 mV at typical for seed 1). The earlier bench started every step from an operating
 point, with no history of kicks, and so measured a different and less representative state.
 
 Sign-off runs
