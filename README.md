@@ -163,6 +163,18 @@ schematic, `clock` at typical with the row's 20 mismatch samples:
 | CK0..CK3 duty error, worst of 20 samples (ps) | 290 (median 109) | | | | `clock` |
 | CPU seconds (a corner, or a sample for `clock`) | 4, 583, 46 to 59 | 4, 537 | 4, 599 | budget 10, 180, 30 | `input`, `pi`, `clock` |
 
+The `comparator` bench (`benches/comparator.py`) is not in `signoff/yelma.toml`, because its 60
+samples take about 170 CPU minutes. `signoff sim signoff/yelma.toml comparator -j 3 --corner C
+--samples 20`, run with the bench listed, gave on the schematic:
+
+| Figure | Typical | Slow | Fast | Limit | Row |
+|---|---|---|---|---|---|
+| Comparator offset after trim, worst of 20 samples (mV) | 17.63 (median 7.77) | 16.81 (median 8.44) | 14.66 (median 10.33) | at most 12 (missed) | `comparator_offset` |
+| Comparator offset before trim, worst of 20 samples (mV) | 50.08 (median 25.5) | 51.06 (median 24.2) | 52.10 (median 27.1) | | `comparator_offset_raw` |
+| CPU seconds a sample | 125 to 212 | 153 to 211 | 133 to 252 | budget 20 | |
+
+The misses are nearly all at the outer comparators 0 and 6 (design note on the flash).
+
 The `pi` bench takes about 10 CPU minutes a corner against its budget of 3, and with
 mismatch the sampling instants miss the 10 ps stretch goal by far. The design note on the
 interpolator gives the reasons.
