@@ -80,7 +80,7 @@ crossed: $(VENV)/stamp
 model-params: $(VENV)/stamp
 	@for corner in typical slow fast; do \
 		$(PYTHON) benches/blocks.py --corner $$corner --rundir build/runs/blocks/$$corner \
-			--params model/params/$$corner.json || exit 1; \
+			--refresh || exit 1; \
 	done
 
 # hold-node eye of the last lane run at CORNER

@@ -822,8 +822,18 @@ def trim_table(low, high):
     return np.where(codes < 0, low * codes / -32, high * codes / 31)
 
 
+# decimals that the parameter file keeps of each number; ui_ps is exact
+DIGITS = {"launch_ps": 3, "pulse.start_ps": 4, "pulse.step_ps": 10, "pulse.mv": 4, "sampling_ps": 2,
+          "jitter_ps": 4, "hold_noise_mv": 4, "comparator_noise_mv": 4, "ctle_offset_mv": 4,
+          "short_residue_mv": 4, "thresholds_mv": 3, "offsets_mv": 3, "trim_mv": 4, "lsb_mv": 4}
+
+
 def parameters(corner, run_line, pulse, dc, clock, thresholds, noise, short, notes):
     offset = thresholds["thresholds"][3]
+
+    def kept(key, value):
+        return round(value, DIGITS[key])
+
     return {
         "generator": "benches/blocks.py",
         "run": run_line,
@@ -831,21 +841,101 @@ def parameters(corner, run_line, pulse, dc, clock, thresholds, noise, short, not
         "corner": corner,
         "source": "schematic",
         "ui_ps": UI * 1e12,
-        "launch_ps": round(-clock["pin_delay"] * 1e12, 3),
-        "pulse": {"start_ps": round(pulse["offsets"][0] * 1e12, 4), "step_ps": round(GRID * 1e12, 10),
-                  "mv": [round(v * 1e3, 4) for v in pulse["response"]]},
-        "sampling_ps": [[round(v * 1e12, 2) for v in row] for row in sampling_table(clock["instants"])],
-        "jitter_ps": round(noise["jitter"] * 1e12, 4),
-        "hold_noise_mv": round(noise["hold"] * 1e3, 4),
-        "comparator_noise_mv": round(noise["comparator"] * 1e3, 4),
-        "ctle_offset_mv": round(dc["ctle_offset_mv"], 4),
-        "short_residue_mv": [round(v * 1e3, 4) for v in short["mean"] * 2],
-        "thresholds_mv": [[round((t - offset) * 1e3, 3) for t in thresholds["thresholds"]]] * 4,
-        "offsets_mv": [[round(offset * 1e3, 3)] * 7] * 4,
-        "trim_mv": [round(v * 1e3, 4) for v in trim_table(thresholds["trim_low"], thresholds["trim_high"])],
-        "lsb_mv": round(block_figures.ladder_lsb(thresholds["thresholds"]) * 1e3, 4),
+        "launch_ps": kept("launch_ps", -clock["pin_delay"] * 1e12),
+        "pulse": {"start_ps": kept("pulse.start_ps", pulse["offsets"][0] * 1e12),
+                  "step_ps": kept("pulse.step_ps", GRID * 1e12),
+                  "mv": [kept("pulse.mv", v * 1e3) for v in pulse["response"]]},
+        "sampling_ps": [[kept("sampling_ps", v * 1e12) for v in row] for row in sampling_table(clock["instants"])],
+        "jitter_ps": kept("jitter_ps", noise["jitter"] * 1e12),
+        "hold_noise_mv": kept("hold_noise_mv", noise["hold"] * 1e3),
+        "comparator_noise_mv": kept("comparator_noise_mv", noise["comparator"] * 1e3),
+        "ctle_offset_mv": kept("ctle_offset_mv", dc["ctle_offset_mv"]),
+        "short_residue_mv": [kept("short_residue_mv", v * 1e3) for v in short["mean"] * 2],
+        "thresholds_mv": [[kept("thresholds_mv", (t - offset) * 1e3) for t in thresholds["thresholds"]]] * 4,
+        "offsets_mv": [[kept("offsets_mv", offset * 1e3)] * 7] * 4,
+        "trim_mv": [kept("trim_mv", v * 1e3) for v in trim_table(thresholds["trim_low"], thresholds["trim_high"])],
+        "lsb_mv": kept("lsb_mv", block_figures.ladder_lsb(thresholds["thresholds"]) * 1e3),
         "notes": notes,
     }
+
+
+def _numbers(value):
+    """Every number of a value in order, or None where it holds anything else."""
+    if isinstance(value, bool):
+        return None
+    if isinstance(value, (int, float)):
+        return [float(value)]
+    if isinstance(value, list):
+        numbers = []
+        for item in value:
+            inner = _numbers(item)
+            if inner is None:
+                return None
+            numbers.append(inner)
+        return numbers
+    return None
+
+
+def _leaves(data, prefix=""):
+    for key, value in data.items():
+        name = prefix + key
+        if isinstance(value, dict):
+            yield from _leaves(value, name + ".")
+        else:
+            yield name, value
+
+
+def parameter_differences(measured, committed):
+    """Where two parameter files differ by more than one step of the file's own rounding.
+
+    The run key names the command and is left out. A value next to a rounding boundary can
+    round either way on another machine, so one step in the last kept decimal is allowed."""
+    found, theirs = dict(_leaves(measured)), dict(_leaves(committed))
+    differences = []
+    for name in sorted(set(found) | set(theirs)):
+        if name == "run":
+            continue
+        if name not in theirs:
+            differences.append(f"{name} is missing from the committed file")
+            continue
+        if name not in found:
+            differences.append(f"{name} is in the committed file only")
+            continue
+        ours, other = found[name], theirs[name]
+        if isinstance(ours, str) or isinstance(other, str) or name not in DIGITS and name != "ui_ps":
+            if ours != other:
+                differences.append(f"{name} differs")
+            continue
+        left, right = _numbers(ours), _numbers(other)
+        if left is None or right is None:
+            differences.append(f"{name} holds something other than numbers")
+            continue
+        try:
+            left, right = np.array(left, dtype=float), np.array(right, dtype=float)
+        except ValueError:
+            differences.append(f"{name} is not a regular array")
+            continue
+        if left.shape != right.shape:
+            differences.append(f"{name} has shape {right.shape} in the committed file, {left.shape} measured")
+            continue
+        step = 10.0 ** -DIGITS[name] if name in DIGITS else 0.0
+        gap = np.abs(left - right)
+        beyond = ~(gap <= step * (1 + 1e-6)) | ~np.isfinite(left) | ~np.isfinite(right)
+        if np.any(beyond):
+            worst = int(np.nanargmax(np.where(beyond, np.nan_to_num(gap, nan=np.inf), -1.0)))
+            differences.append(f"{name}: {int(np.count_nonzero(beyond))} of {left.size} values differ, "
+                               f"worst {left.flat[worst]:g} measured against {right.flat[worst]:g}")
+    return differences
+
+
+def check_committed(data, path):
+    """Differences between the measured parameters and a committed parameter file, which must exist
+    and pass the model reader."""
+    path = pathlib.Path(path)
+    committed = model_params.load(path)
+    if committed.corner != data["corner"]:
+        raise model_params.ParameterError(f"{path} is for the {committed.corner} corner, not {data['corner']}")
+    return parameter_differences(data, json.loads(path.read_text()))
 
 
 NOTES = ("From the blocks bench on the schematic. The mismatch-free comparators have no offset of "
@@ -875,13 +965,16 @@ def main(argv=None):
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
     parser.add_argument("--reuse", action="store_true",
                         help="analyse the last simulations in the run folder again, running only those missing")
-    parser.add_argument("--no-model", action="store_true",
-                        help="stop after the parameter file, for the lane bench, which runs the model itself")
+    parser.add_argument("--no-model", action="store_true", help="stop after the parameter file")
+    parser.add_argument("--refresh", action="store_true",
+                        help="write the corner's committed parameter file instead of comparing with it")
     args = parser.parse_args(argv)
 
     env = spice.Environment(args.corner, args.rundir or ROOT / "build" / "runs" / "blocks" / args.corner)
     if args.reuse and env.under_signoff:
         parser.error("a sign-off run always simulates")
+    if args.refresh and env.under_signoff:
+        parser.error("a sign-off run compares with the committed parameter file and never writes it")
     if env.under_signoff:
         run_line = f"signoff, bench blocks at the {env.corner} corner"
     else:
@@ -912,6 +1005,18 @@ def main(argv=None):
     write_parameters(data, env.rundir / "params.json")
     if args.params:
         write_parameters(data, args.params)
+
+    # The lane bench takes its parameters from the committed file, so the file must be this
+    # measurement.
+    committed = model_params.corner_file(env.corner)
+    stale = []
+    if args.refresh:
+        write_parameters(data, committed)
+    else:
+        try:
+            stale = [f"{committed.relative_to(ROOT)}: {text}" for text in check_committed(data, committed)]
+        except model_params.ParameterError as error:
+            stale = [str(error)]
 
     # the logic's bring-up on the model with these parameters, from reset to link_up
     bring_up = None
@@ -978,6 +1083,16 @@ def main(argv=None):
     print(f"corner: {env.corner}; parameter file {env.rundir / 'params.json'}")
     for name, value, digits in figures:
         print(f"{name} = {round(value, digits) + 0.0:.{digits}f}")
+    if stale:
+        for text in stale:
+            print(f"blocks: {text}", file=sys.stderr)
+        print(f"blocks: the committed parameter file {committed.relative_to(ROOT)} is not this measurement; "
+              "`make model-params` writes it again", file=sys.stderr)
+        return 1
+    if args.refresh:
+        print(f"parameter file {committed.relative_to(ROOT)} written")
+    else:
+        print(f"parameter file {committed.relative_to(ROOT)} equals this measurement")
     return 0
 
 

@@ -301,31 +301,17 @@ def job_environment(env, name):
     return job
 
 
-def model_parameters(env, given, ledger):
-    """The model's parameter file for this corner, measured by the blocks bench in a folder of its own."""
-    target = (env.rundir / "model_params.json").resolve()
-    if given:
-        path = pathlib.Path(given)
-        target.write_text(path.read_text())
-    else:
-        folder = (env.rundir / "blocks").resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        environment = dict(os.environ)
-        command = [sys.executable, str(ROOT / "benches" / "blocks.py"), "--corner", env.corner, "--params", str(target),
-                   "--no-model"]
-        if env.under_signoff:
-            environment["SIGNOFF_DIR"] = str(folder)
-        else:
-            command += ["--rundir", str(folder)]
-        with open(folder / "blocks.out", "w") as out:
-            process = subprocess.Popen(command, stdout=out, stderr=subprocess.STDOUT, env=environment, cwd=ROOT)
-            _, status, usage = os.wait4(process.pid, 0)
-        ledger.add("blocks", usage.ru_utime + usage.ru_stime)
-        if os.waitstatus_to_exitcode(status) != 0 or not target.exists():
-            raise model_params.ParameterError(f"the blocks bench failed; see {folder / 'blocks.out'}")
-    params = model_params.load(target)
+def model_parameters(env, given=None):
+    """The model's parameter file for this corner, copied into the run folder.
+
+    The committed file is the blocks bench's measurement at this commit: the blocks bench fails
+    wherever its own measurement differs from it."""
+    source = pathlib.Path(given) if given else model_params.corner_file(env.corner)
+    params = model_params.load(source)
     if params.corner != env.corner:
-        raise model_params.ParameterError(f"{given or target} is for the {params.corner} corner, not {env.corner}")
+        raise model_params.ParameterError(f"{source} is for the {params.corner} corner, not {env.corner}")
+    target = (env.rundir / "model_params.json").resolve()
+    target.write_text(source.read_text())
     return target, params
 
 
@@ -457,7 +443,7 @@ def main(argv=None):
     parser.add_argument("--symbols", type=int, default=SYMBOLS)
     parser.add_argument("--standin", default="", help="blocks to run as behavioural stand-ins, comma-separated")
     parser.add_argument("--rundir")
-    parser.add_argument("--params", help="model parameter file to use instead of the corner's")
+    parser.add_argument("--params", help="model parameter file to use instead of the corner's committed one")
     parser.add_argument("--sweep", choices=("auto", "on", "off"), default="auto",
                         help="code sweep: at slow only (auto), always, or never")
     parser.add_argument("--sweep-symbols", type=int, default=SWEEP_SYMBOLS)
@@ -500,9 +486,9 @@ def run(env, args, includes, standins, sweeping, ledger):
         params_path = (env.rundir / "model_params.json").resolve()
         params = model_params.load(params_path)
     else:
-        params_path, params = model_parameters(env, args.params, ledger)
+        params_path, params = model_parameters(env, args.params)
     print(f"model parameters: {params.generator}, source {params.source}, corner {params.corner}, "
-          f"LSB {params.lsb_mv:.2f} mV")
+          f"LSB {params.lsb_mv:.2f} mV, run {params.run!r}")
     before = children_cpu()
     logic_dir = (env.rundir / "logic").resolve()
     logic_dir.mkdir(exist_ok=True)

@@ -1,8 +1,10 @@
 import sys
+import types
 
 import numpy as np
 import pytest
 
+from model import params as model_params
 from yelma import measure, prbs, rawfile, spice
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
@@ -47,3 +49,25 @@ def test_sources_in_ngspice_match_their_formulas(tmp_path):
     t80 = measure.crossings(time, waves["v(ckip)"], 1.02, rising=True)
     widths = [t80[t80 > start][0] - start for start in t20 if np.any(t80 > start)]
     assert np.median(widths) == pytest.approx(60e-12, rel=0.03)
+
+
+def test_lane_takes_the_committed_parameter_file_of_its_corner(tmp_path):
+    for corner in ("typical", "slow", "fast"):
+        env = types.SimpleNamespace(corner=corner, rundir=tmp_path / corner)
+        env.rundir.mkdir()
+        path, params = lane.model_parameters(env)
+        assert params.corner == corner and params.generator == "benches/blocks.py"
+        assert path.read_text() == model_params.corner_file(corner).read_text()
+
+
+def test_lane_refuses_a_parameter_file_of_another_corner_or_none(tmp_path):
+    env = types.SimpleNamespace(corner="slow", rundir=tmp_path)
+    with pytest.raises(model_params.ParameterError, match="typical corner"):
+        lane.model_parameters(env, model_params.corner_file("typical"))
+    with pytest.raises(model_params.ParameterError, match="no parameter file"):
+        lane.model_parameters(env, tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(model_params.corner_file("slow").read_text()[:500])
+    with pytest.raises(model_params.ParameterError, match="not valid JSON"):
+        lane.model_parameters(env, garbled)
+    assert not (tmp_path / "model_params.json").exists()

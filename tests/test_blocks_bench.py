@@ -1,3 +1,4 @@
+import copy
 import sys
 import types
 
@@ -186,3 +187,85 @@ def test_threshold_deck_gets_the_corner_header_and_netlist(own):
 def test_threshold_deck_without_a_title_is_refused():
     with pytest.raises(MeasurementError):
         blocks.threshold_deck_text(".include circuits/adc_flash.sp\n.end\n", "h", "n")
+
+
+def committed_file(tmp_path, data, change=None):
+    committed = copy.deepcopy(data)
+    if change:
+        change(committed)
+    path = tmp_path / f"{data['corner']}.json"
+    blocks.write_parameters(committed, path)
+    return path
+
+
+def measured():
+    return blocks.parameters("typical", "signoff, bench blocks at the typical corner", *synthetic_results(), "notes")
+
+
+def test_committed_file_equal_to_the_measurement_passes_whatever_its_run_line(tmp_path):
+    data = measured()
+    path = committed_file(tmp_path, data, lambda d: d.update(run="make model-params"))
+    assert blocks.check_committed(data, path) == []
+
+
+def test_committed_file_within_one_rounding_step_passes(tmp_path):
+    data = measured()
+
+    def nudge(d):
+        d["lsb_mv"] = round(d["lsb_mv"] + 1e-4, 4)
+        d["pulse"]["mv"][100] = round(d["pulse"]["mv"][100] - 1e-4, 4)
+        d["sampling_ps"][2][7] = round(d["sampling_ps"][2][7] + 0.01, 2)
+    assert blocks.check_committed(data, committed_file(tmp_path, data, nudge)) == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_changed_value_fails_either_way(tmp_path, sign):
+    data = measured()
+    path = committed_file(tmp_path, data, lambda d: d.update(lsb_mv=round(d["lsb_mv"] + sign * 2e-4, 4)))
+    differences = blocks.check_committed(data, path)
+    assert len(differences) == 1 and differences[0].startswith("lsb_mv")
+
+    # the same change made on the measured side
+    data["lsb_mv"] = round(data["lsb_mv"] - sign * 0.5, 4)
+    assert len(blocks.check_committed(data, committed_file(tmp_path, measured()))) == 1
+
+
+def test_differences_name_every_changed_key_and_count_the_values(tmp_path):
+    data = measured()
+
+    def change(d):
+        d["sampling_ps"][1] = [2 * v for v in d["sampling_ps"][1]]
+        d["trim_mv"][-1] = 2 * d["trim_mv"][-1]
+        d["notes"] = "other notes"
+    differences = blocks.check_committed(data, committed_file(tmp_path, data, change))
+    assert [text.split(":")[0].split(" ")[0] for text in differences] == ["notes", "sampling_ps", "trim_mv"]
+    assert "128 of 512 values differ" in differences[1]
+    assert "1 of 64 values differ" in differences[2]
+
+
+def test_a_shorter_pulse_in_the_committed_file_fails(tmp_path):
+    data = measured()
+
+    def shorten(d):
+        d["pulse"]["mv"] = d["pulse"]["mv"][:-1]
+    differences = blocks.check_committed(data, committed_file(tmp_path, data, shorten))
+    assert len(differences) == 1 and differences[0].startswith("pulse.mv has shape")
+
+
+def test_a_missing_garbled_or_wrong_corner_file_fails(tmp_path):
+    data = measured()
+    with pytest.raises(model_params.ParameterError, match="no parameter file"):
+        blocks.check_committed(data, tmp_path / "typical.json")
+
+    path = committed_file(tmp_path, data)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(model_params.ParameterError, match="not valid JSON"):
+        blocks.check_committed(data, path)
+
+    path = committed_file(tmp_path, data, lambda d: d.pop("jitter_ps"))
+    with pytest.raises(model_params.ParameterError, match="missing keys: jitter_ps"):
+        blocks.check_committed(data, path)
+
+    path = committed_file(tmp_path, data, lambda d: d.update(corner="slow"))
+    with pytest.raises(model_params.ParameterError, match="slow corner"):
+        blocks.check_committed(data, path)
