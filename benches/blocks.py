@@ -928,6 +928,30 @@ def parameter_differences(measured, committed):
     return differences
 
 
+def refresh_or_compare(data, path, refresh):
+    """Write the committed parameter file, or else the reasons why it is not this measurement.
+
+    The lane bench takes its parameters from the committed file, so the file must be this
+    measurement."""
+    if refresh:
+        write_parameters(data, path)
+        return []
+    name = shown(path)
+    try:
+        differences = [f"{name}: {text}" for text in check_committed(data, path)]
+    except model_params.ParameterError as error:
+        differences = [str(error)]
+    if differences:
+        differences.append(f"the committed parameter file {name} is not this measurement; "
+                           "`make model-params` writes it again")
+    return differences
+
+
+def shown(path):
+    path = pathlib.Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def check_committed(data, path):
     """Differences between the measured parameters and a committed parameter file, which must exist
     and pass the model reader."""
@@ -1006,17 +1030,8 @@ def main(argv=None):
     if args.params:
         write_parameters(data, args.params)
 
-    # The lane bench takes its parameters from the committed file, so the file must be this
-    # measurement.
     committed = model_params.corner_file(env.corner)
-    stale = []
-    if args.refresh:
-        write_parameters(data, committed)
-    else:
-        try:
-            stale = [f"{committed.relative_to(ROOT)}: {text}" for text in check_committed(data, committed)]
-        except model_params.ParameterError as error:
-            stale = [str(error)]
+    stale = refresh_or_compare(data, committed, args.refresh)
 
     # the logic's bring-up on the model with these parameters, from reset to link_up
     bring_up = None
@@ -1086,13 +1101,8 @@ def main(argv=None):
     if stale:
         for text in stale:
             print(f"blocks: {text}", file=sys.stderr)
-        print(f"blocks: the committed parameter file {committed.relative_to(ROOT)} is not this measurement; "
-              "`make model-params` writes it again", file=sys.stderr)
         return 1
-    if args.refresh:
-        print(f"parameter file {committed.relative_to(ROOT)} written")
-    else:
-        print(f"parameter file {committed.relative_to(ROOT)} equals this measurement")
+    print(f"parameter file {shown(committed)} {'written' if args.refresh else 'equals this measurement'}")
     return 0
 
 

@@ -43,7 +43,12 @@ OUTPUTS = {"i": ("iop", "ion"), "q": ("qop", "qon")}
 
 def next_time(after, phase):
     """The first time from after whose phase in the clock period is phase."""
-    return after + (phase - after) % PERIOD
+    wait = (phase - after) % PERIOD
+    # Rounding leaves a whole period where after already has the phase, which held a third of
+    # the codes a cycle longer than planned.
+    if wait > PERIOD - 1e-18:
+        wait = 0.0
+    return after + wait
 
 
 class Schedule:

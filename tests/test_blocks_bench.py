@@ -269,3 +269,23 @@ def test_a_missing_garbled_or_wrong_corner_file_fails(tmp_path):
     path = committed_file(tmp_path, data, lambda d: d.update(corner="slow"))
     with pytest.raises(model_params.ParameterError, match="slow corner"):
         blocks.check_committed(data, path)
+
+
+def test_refresh_writes_the_file_and_a_later_run_compares_equal(tmp_path):
+    data = measured()
+    path = tmp_path / "typical.json"
+    assert blocks.refresh_or_compare(data, path, refresh=True) == []
+    assert model_params.load(path).lsb_mv == data["lsb_mv"]
+    assert blocks.refresh_or_compare(data, path, refresh=False) == []
+
+
+def test_a_stale_or_missing_file_names_itself_and_the_way_to_refresh_it(tmp_path):
+    data = measured()
+    path = committed_file(tmp_path, data, lambda d: d.update(ctle_offset_mv=d["ctle_offset_mv"] + 1))
+    stale = blocks.refresh_or_compare(data, path, refresh=False)
+    assert len(stale) == 2 and stale[0].startswith(f"{path}: ctle_offset_mv")
+    assert str(path) in stale[1] and "make model-params" in stale[1]
+
+    path.unlink()
+    stale = blocks.refresh_or_compare(data, path, refresh=False)
+    assert len(stale) == 2 and "no parameter file" in stale[0] and "make model-params" in stale[1]

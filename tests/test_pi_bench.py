@@ -115,3 +115,25 @@ def test_a_runt_in_a_read_window_fails():
     _, _, stop = schedule.reads[40]
     with pytest.raises(MeasurementError, match="rising crossings"):
         pi.analyse(synthetic(schedule, DELAY0, runt_at=stop - pi.PERIOD / 8), schedule, VDD)
+
+
+@pytest.mark.parametrize("delay0", [DELAY0, *pi.DELAY_CODE0.values()])
+def test_each_code_is_held_its_planned_cycles_and_no_more(delay0):
+    schedule = pi.plan(delay0)
+    stops = np.array([stop for _, _, stop in schedule.reads])
+    held = np.diff(stops) - pi.STEP
+    codes = [code for code, _, _ in schedule.reads][1:]
+    planned = [pi.EDGE_CYCLES_PER_CODE if code % pi_code.UNITS in pi.EDGE_STEPS else pi.CYCLES_PER_CODE
+               for code in codes]
+    toggled = [index for index, code in enumerate(codes) if code == 32]
+    for index in range(len(codes)):
+        if index not in toggled:
+            assert held[index] == pytest.approx(planned[index] * pi.PERIOD, abs=1e-15), codes[index]
+    assert schedule.stop < 220 * pi.PERIOD
+
+
+def test_next_time_waits_no_period_when_already_on_the_phase():
+    after = 37 * pi.PERIOD + 0.3 * pi.PERIOD
+    assert pi.next_time(after, 0.3 * pi.PERIOD + 5 * pi.STEP - 5 * pi.STEP) == pytest.approx(after, abs=1e-18)
+    assert pi.next_time(after, 0.3 * pi.PERIOD - 1e-12) == pytest.approx(after + pi.PERIOD - 1e-12)
+    assert pi.next_time(after, 0.3 * pi.PERIOD + 1e-12) == pytest.approx(after + 1e-12)
