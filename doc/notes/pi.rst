@@ -161,11 +161,24 @@ loads the outputs more than 20 fF, but the two were not run apart. With no misma
 instance is the I instance shifted by a quarter period, so the quadrature error only shows
 how far a code has settled when it is read (Q is read 0.39 ns later than I).
 
-The run costs about 10 CPU minutes a corner, against 3 in the plan. A cycle of two
-interpolators and the clock buffer costs about 2.3 CPU seconds at 20 ps steps (3.7 Newton
+The run costs 6 to 10 CPU minutes a corner, against 3 in the plan. A cycle of two
+interpolators and the clock buffer costs about 2 CPU seconds at 20 ps steps (3.7 Newton
 iterations a step, nearly all of it in device evaluation, and a 40 ps step limit saves
-nothing), so the 129 reads alone take about 5 minutes. A run with two cycles for every
-code, as in ``pi_sweep.py``, was stopped unfinished after 10 CPU minutes.
+nothing). The transient is 217 cycles long: 4 to settle, 141 for the 129 reads, 64 for the
+two toggles and the rest to finish. A run with two cycles for every code, as in
+``pi_sweep.py``, was stopped unfinished after 10 CPU minutes.
+
+The schedule first held 59 of the 128 code steps two cycles instead of 12, and its run was
+275 cycles long. ``next_time`` finds the next time at a given phase of the clock, and where
+the time already had that phase, rounding left a remainder just short of a whole period
+instead of zero, so the edge waited one more cycle. It now treats a remainder within 1e-18 s
+of a period as zero, and ``tests/test_pi_bench.py`` checks the hold of every code at the
+three corners' delays. ``signoff sim signoff/yelma.toml pi --corner typical`` took 365 CPU
+seconds with the repaired schedule, and the earlier schedule (``benches/pi.py --corner
+typical`` outside signoff, side by side with it) took 452. Every printed figure was the same
+to its last digit, and the I and Q delays of the 129 codes moved by at most 0.04 ps
+(0.01 ps rms), because the codes held two cycles by mistake were not the ones that settle
+slowly.
 
 Clock path with mismatch
 ------------------------
