@@ -127,9 +127,19 @@ Parameter file
 
 The bench writes ``params.json`` in its run folder, in the format of ``model/params_format.md``,
 and the model reader checks it before the bench prints its figures. ``make model-params``
-runs the bench outside signoff at typical, slow and fast and writes
+runs the bench outside signoff at typical, slow and fast with ``--refresh`` and writes
 ``model/params/<corner>.json``, whose ``run`` key is the command. The file is made of fixed
 decks with fixed seeds and rounded figures, so it can be made again exactly.
+
+The lane bench and the logic bench read the committed file of their corner and never run
+this bench themselves. Every run of this bench therefore compares its own measurement with
+the committed file, key by key, and fails when the file is missing, does not pass the model
+reader, or differs. Each number may differ by one step in the last decimal that the file
+keeps (``DIGITS`` in the bench), since a value on a rounding boundary can round either way.
+Strings must be equal, and the ``run`` key is left out. The bench prints every figure first,
+then names the keys that differ with their worst value, the file, and ``make model-params``
+as the way to write it again, and exits non-zero. Since CI runs this bench at every corner,
+a passing run proves that the lane's parameters are this commit's measurement.
 
 Some keys rest on fewer measurements than the format allows. The thresholds of flash 0 are
 given to all four slices, the trim is straight from each end of comparator 3's range to code
@@ -140,17 +150,20 @@ key says the same.
 
 After the parameter file, the bench runs the logic's bring-up on the model with it (rx_top in
 Verilator, as the lane bench does) and prints ``powerup_us``, the time from reset to
-``link_up`` at 6.25 ns a word. The lane bench runs the same bring-up itself, so it calls this
-bench with ``--no-model``. ``scan_margin_ui`` needs the eye scope and is not printed yet.
+``link_up`` at 6.25 ns a word. ``--no-model`` leaves the bring-up out. ``scan_margin_ui``
+needs the eye scope and is not printed yet.
 
 Results
 -------
 
-Figures from the blocks bench inside ``benches/lane.py --corner CORNER --rundir RUN`` (the lane
-bench calls ``benches/blocks.py --corner CORNER --params ... --no-model``), on the schematic with
+Figures from the blocks bench inside ``benches/lane.py --corner CORNER --rundir RUN``, which
+then called ``benches/blocks.py --corner CORNER --params ... --no-model``, on the schematic with
 the bandgap bias, the ladder between its source and sink currents and the kick dummies, the three
 corners side by side with other simulations on the machine. ``powerup_us`` comes from
 ``make model-params``, whose parameter files are the same to the last digit.
+``signoff sim signoff/yelma.toml blocks --corner typical`` printed the typical column again,
+found the committed file equal to its measurement (equal in every key but ``run``), and took
+925 CPU seconds.
 
 =================================================  ========  ========  ========
 Figure                                             Typical   Slow      Fast

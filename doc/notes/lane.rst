@@ -197,11 +197,15 @@ Lane bench with the logic's codes
 
 The ``lane`` bench (``benches/lane.py``) runs the transistor lane with the codes that the logic
 settles on when it brings up the model, and checks the received data through the logic's own
-datapath. Signoff runs it once a corner with every block in ``cell``, and it shares nothing
-with the other benches, so at each corner it does every step itself:
+datapath. Signoff runs it once a corner with every block in ``cell``. At each corner it takes
+these steps:
 
-1. The ``blocks`` bench (``benches/blocks.py``) measures the blocks at the corner in a folder of
-   its own and writes the model's parameter file into the run folder (``model_params.json``).
+1. The model's parameters come from the committed file of the corner
+   (``model/params/<corner>.json``), copied into the run folder as ``model_params.json``. The
+   ``blocks`` bench, which CI runs at every corner too, fails when its own measurement differs
+   from that file (design note on the blocks bench), so a CI run in which both pass has run the
+   lane on this commit's measured parameters. ``--params`` names another file in development
+   runs.
 2. ``rx_top`` is built in Verilator around the logic bench's wrapper, and a cocotb test brings
    it up on the model (``yelma/lane_logic.py``, ``benches/lane_logic/lane_cases.py``). 512
    words after ``link_up`` the bench takes the 28 trim codes, the interpolator code and the
@@ -283,7 +287,9 @@ All from the schematic, 208 symbols (PRBS7 seed 0x7f), 96 symbols a sweep job, 2
 step at reltol 2e-3, with the bandgap bias, the flash with kick dummies and the blocks bench's
 pulse fitted at the CTLE output with every slice sampling. Each corner is
 ``benches/lane.py --corner C --rundir RUN``, with the parameter file that the blocks bench
-measured in the same run, the three corners side by side on a loaded machine.
+measured in the same run, the three corners side by side on a loaded machine. These runs
+came before the lane took the committed file, and the files they measured are the committed
+ones to the last digit.
 
 ===============================================  ===============  ===============  ===============
 Figure                                           typical          slow             fast
@@ -305,6 +311,12 @@ slowest decision to the capture edge (ps)        498              320           
 CPU seconds: blocks, logic, lane, sweep          902, 47, 790     686, 47, 687,    1240, 53, 987
                                                                   1709
 ===============================================  ===============  ===============  ===============
+
+``signoff sim signoff/yelma.toml lane --corner typical`` with the committed parameter file
+gave the typical column again, figure for figure, in 768 CPU seconds (42 for the logic on the
+model and 724 for the transistor lane). The blocks bench inside the lane had cost 686 to 1341
+CPU seconds a corner, the same measurement that CI's own ``blocks`` bench makes at every
+corner.
 
 The trim codes are 0 because the schematic has no mismatch and the trim's search settles on the
 code nearest the shorted input. Every corner is error-free, and at slow the model's eye matches

@@ -164,7 +164,7 @@ how far a code has settled when it is read (Q is read 0.39 ns later than I).
 The run costs 6 to 10 CPU minutes a corner, against 3 in the plan. A cycle of two
 interpolators and the clock buffer costs about 2 CPU seconds at 20 ps steps (3.7 Newton
 iterations a step, nearly all of it in device evaluation, and a 40 ps step limit saves
-nothing). The transient is 217 cycles long: 4 to settle, 141 for the 129 reads, 64 for the
+nothing). The transient is 217 cycles long: 4 to settle, 140 for the 128 code steps, 64 for the
 two toggles and the rest to finish. A run with two cycles for every code, as in
 ``pi_sweep.py``, was stopped unfinished after 10 CPU minutes.
 

@@ -14,8 +14,8 @@ so a code step never passes through a far phase.
 
 The lane carries PRBS7 in transistors at the typical, slow and fast corners with the codes that
 the logic finds when it brings up the model, and the logic's own datapath checks the received
-words. The `blocks` bench measures every block at each corner and writes the model's parameter
-file, and the model with the logic (trim, FFE and DFE, phase loop, PRBS, sequencer, registers)
+words. The `blocks` bench measures every block at each corner and checks that the committed
+parameter file of the model is its measurement, and the model with the logic (trim, FFE and DFE, phase loop, PRBS, sequencer, registers)
 closes its loops in the `logic` bench. The eye scope, the logic's physical flow, the layout of
 the track-and-hold and the planted faults are still to come. `signoff/pending` lists every part
 and row that is not met yet.
@@ -38,9 +38,12 @@ and row that is not met yet.
 
 Every figure below comes from a transistor-level simulation of the schematic in ngspice with
 the kit's models (no extracted layout yet), or from the model where a row says so. The lane
-bench runs the blocks bench first, brings the logic up on the model with the measured
-parameters, runs the transistor lane with the codes found there and replays the demux words
-through the logic (design note on the lane bring-up).
+bench takes the model's parameters of its corner from `model/params/<corner>.json`, brings the
+logic up on the model with them, runs the transistor lane with the codes found there and
+replays the demux words through the logic (design note on the lane bring-up). The `blocks`
+bench fails when its own measurement differs from that file, so a CI run in which both pass
+has run the lane on this commit's measured parameters. The lane runs of the table below still
+ran the blocks bench inside the lane bench, which gave the committed files to the last digit.
 
 Lane runs: `benches/lane.py --corner C --rundir RUN`, PRBS7 seed 0x7f, 208 symbols, largest
 step 20 ps at reltol 2e-3, the three corners side by side with other simulations on the
@@ -110,7 +113,10 @@ value by 1.1 to 1.5 mV from the comparator clock to the hold-pair reset
 (`th_transient.sp`).
 
 `signoff sim signoff/yelma.toml lane --corner typical` ran the same deck and printed the
-same figures, in 740 CPU seconds.
+same figures, in 740 CPU seconds. With the parameters taken from the committed file, the same
+command printed the figures of the typical column of the first table again, in 768 CPU
+seconds (42 for the logic on the model, 724 for the transistor lane), against 1905 in the
+last whole CI run, whose lane bench still ran the blocks bench.
 
 The CPU times were taken with the three corners running side by side on one machine, as
 in a sign-off run, and they move by more than 10 % from run to run with the machine's load.
@@ -181,9 +187,10 @@ interpolator gives the reasons.
 
 The `blocks` bench (`benches/blocks.py`, a command bench of `signoff/yelma.toml`) measures the
 blocks at each corner with the real bias block and next stages, writes the model's parameter
-file and brings the logic up on the model with it; `make model-params` writes
-`model/params/<corner>.json` from it. Schematic, from the blocks bench inside the lane runs
-above (`powerup_us` from `make model-params`, model with the logic):
+file and brings the logic up on the model with it. It fails when `model/params/<corner>.json`
+differs from its measurement by more than one step in the file's last kept decimal, and
+`make model-params` writes the three files again. Schematic, from the blocks bench inside the
+lane runs above (`powerup_us` from `make model-params`, model with the logic):
 
 | Figure | Typical | Slow | Fast | Limit | Row |
 |---|---|---|---|---|---|
@@ -195,6 +202,9 @@ above (`powerup_us` from `make model-params`, model with the logic):
 | `rj_ps`, clock random jitter (ps rms) | 1.62 | 2.65 | 1.21 | none, budget 1.5 | `model_random_jitter` |
 | `powerup_us`, reset to link on the model (us) | 18.47 | 20.07 | 20.87 | stretch 20 (missed at slow and fast) | `powerup_time` |
 | CPU seconds a corner | 902 | 686 | 1240 | budget 300 | |
+
+`signoff sim signoff/yelma.toml blocks --corner typical` printed the same figures, found the
+committed `model/params/typical.json` equal to its measurement, and took 925 CPU seconds.
 
 The design notes under `doc/notes/` give each block's figures at the three corners, and
 `doc/design_review.rst` traces every finding of the design review to its repair and the run
@@ -255,6 +265,23 @@ CPU time by bench:
 The slow lane, with its sweep, sets the wall time. In that run the 20 clock samples gave a
 worst spacing error of 14.2 to 116.7 ps against the stretch goal of 10 ps.
 
+Since that run the lane bench takes its parameters from the committed file instead of running
+the blocks bench again (3095 CPU seconds of the lane's total above), and the `pi` bench's
+schedule no longer holds a third of its codes a cycle too long. Development runs of this
+commit, on the schematic at typical with other simulations on the machine, took:
+
+| Command | CPU seconds |
+|---|---|
+| `signoff sim signoff/yelma.toml blocks --corner typical` | 925 |
+| `signoff sim signoff/yelma.toml lane --corner typical` | 768 |
+| `signoff sim signoff/yelma.toml pi --corner typical` | 365 (452 with the earlier schedule) |
+| `signoff sim signoff/yelma.toml clock --corner typical --samples 2` | 43 and 44 a sample |
+| `.venv/bin/python -m pytest -q tests` | 124 (94 s wall) |
+
+Scaled from the ledger above, a whole CI run should take about 180 CPU minutes under that
+run's load, and about 155 at the load of these development runs. Only the next whole CI run
+can show which.
+
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
 `make rtl-lint`, `make rtl-check` and `make rtl-reset` lint the logic with Verilator, synthesise
@@ -273,7 +300,7 @@ klayout comes with the layout.
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and the lane top (`lane_top.sp`, written by `lane_top.py`) |
 | `channel/` | the channel model and its generator |
-| `benches/lane.py` | the lane bench: blocks bench, codes from the logic on the model, the transistor lane with them, the replay through the logic and the slow-corner code sweep |
+| `benches/lane.py` | the lane bench: codes from the logic on the model with the committed parameters, the transistor lane with them, the replay through the logic and the slow-corner code sweep |
 | `benches/lane_logic/` | the lane bench's cocotb tests: bring-up on the model and the replay of demux words |
 | `benches/plot_sweep.py` | the slow code sweep's equalised eye against the code, transistors and model |
 | `benches/input.sp`, `benches/pi.py`, `benches/clock.py` | the sign-off benches of return loss, the interpolator pair and the sampling instants with mismatch |
