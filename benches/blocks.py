@@ -902,7 +902,7 @@ def parameter_differences(measured, committed):
             differences.append(f"{name} is in the committed file only")
             continue
         ours, other = found[name], theirs[name]
-        if isinstance(ours, str) or isinstance(other, str) or name not in DIGITS and name != "ui_ps":
+        if name not in DIGITS and name != "ui_ps":
             if ours != other:
                 differences.append(f"{name} differs")
             continue
@@ -922,7 +922,7 @@ def parameter_differences(measured, committed):
         gap = np.abs(left - right)
         beyond = ~(gap <= step * (1 + 1e-6)) | ~np.isfinite(left) | ~np.isfinite(right)
         if np.any(beyond):
-            worst = int(np.nanargmax(np.where(beyond, np.nan_to_num(gap, nan=np.inf), -1.0)))
+            worst = int(np.argmax(np.where(beyond, np.nan_to_num(gap, nan=np.inf), -1.0)))
             differences.append(f"{name}: {int(np.count_nonzero(beyond))} of {left.size} values differ, "
                                f"worst {left.flat[worst]:g} measured against {right.flat[worst]:g}")
     return differences

@@ -304,8 +304,8 @@ def job_environment(env, name):
 def model_parameters(env, given=None):
     """The model's parameter file for this corner, copied into the run folder.
 
-    The committed file is the blocks bench's measurement at this commit: the blocks bench fails
-    wherever its own measurement differs from it."""
+    The blocks bench fails wherever its own measurement differs from the committed file, so that
+    file is this commit's measurement."""
     source = pathlib.Path(given) if given else model_params.corner_file(env.corner)
     params = model_params.load(source)
     if params.corner != env.corner:

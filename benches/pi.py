@@ -44,8 +44,8 @@ OUTPUTS = {"i": ("iop", "ion"), "q": ("qop", "qon")}
 def next_time(after, phase):
     """The first time from after whose phase in the clock period is phase."""
     wait = (phase - after) % PERIOD
-    # Rounding leaves a whole period where after already has the phase, which held a third of
-    # the codes a cycle longer than planned.
+    # Where after already has the phase, rounding can leave a whole period in place of zero, and
+    # the code would be held a cycle longer than planned.
     if wait > PERIOD - 1e-18:
         wait = 0.0
     return after + wait

@@ -289,3 +289,10 @@ def test_a_stale_or_missing_file_names_itself_and_the_way_to_refresh_it(tmp_path
     path.unlink()
     stale = blocks.refresh_or_compare(data, path, refresh=False)
     assert len(stale) == 2 and "no parameter file" in stale[0] and "make model-params" in stale[1]
+
+
+def test_a_number_turned_into_text_or_moved_in_an_exact_key_fails():
+    data = measured()
+    garbled = dict(data, offsets_mv=[[str(v) for v in row] for row in data["offsets_mv"]])
+    assert blocks.parameter_differences(garbled, data) == ["offsets_mv holds something other than numbers"]
+    assert blocks.parameter_differences(dict(data, ui_ps=data["ui_ps"] + 1e-9), data)[0].startswith("ui_ps")
