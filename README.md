@@ -15,8 +15,8 @@ so a code step never passes through a far phase.
 The lane carries PRBS7 in transistors at the typical, slow and fast corners with the codes that
 the logic finds when it brings up the model, and the logic's own datapath checks the received
 words. The `blocks` bench measures every block at each corner and checks that the committed
-parameter file of the model is its measurement, and the model with the logic (trim, FFE and DFE, phase loop, PRBS, sequencer, registers)
-closes its loops in the `logic` bench. The eye scope, the logic's physical flow, the layout of
+parameter file of the model is its measurement, and the model with the logic (trim, FFE and
+DFE, phase loop, PRBS, sequencer, registers) closes its loops in the `logic` bench. The eye scope, the logic's physical flow, the layout of
 the track-and-hold and the planted faults are still to come. `signoff/pending` lists every part
 and row that is not met yet.
 
@@ -181,7 +181,7 @@ samples take about 170 CPU minutes. `signoff sim signoff/yelma.toml comparator -
 
 The misses are nearly all at the outer comparators 0 and 6 (design note on the flash).
 
-The `pi` bench takes about 10 CPU minutes a corner against its budget of 3, and with
+The `pi` bench takes 6 to 10 CPU minutes a corner against its budget of 3, and with
 mismatch the sampling instants miss the 10 ps stretch goal by far. The design note on the
 interpolator gives the reasons.
 
