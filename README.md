@@ -16,9 +16,9 @@ The lane carries PRBS7 in transistors at the typical, slow and fast corners with
 the logic finds when it brings up the model, and the logic's own datapath checks the received
 words. The `blocks` bench measures every block at each corner and checks that the committed
 parameter file of the model is its measurement, and the model with the logic (trim, FFE and
-DFE, phase loop, PRBS, sequencer, registers) closes its loops in the `logic` bench. The eye scope, the logic's physical flow, the layout of
-the track-and-hold and the planted faults are still to come. `signoff/pending` lists every part
-and row that is not met yet.
+DFE, phase loop, PRBS, sequencer, registers) closes its loops in the `logic` bench. The eye
+scope, the logic's physical flow, the layout of the track-and-hold and the planted faults are
+still to come. `signoff/pending` lists every part and row that is not met yet.
 
 ## Block diagram
 
