@@ -43,7 +43,12 @@ OUTPUTS = {"i": ("iop", "ion"), "q": ("qop", "qon")}
 
 def next_time(after, phase):
     """The first time from after whose phase in the clock period is phase."""
-    return after + (phase - after) % PERIOD
+    wait = (phase - after) % PERIOD
+    # Where after already has the phase, rounding can leave a whole period in place of zero, and
+    # the code would be held a cycle longer than planned.
+    if wait > PERIOD - 1e-18:
+        wait = 0.0
+    return after + wait
 
 
 class Schedule:
