@@ -3,7 +3,9 @@
 // Equaliser of a word: an FFE with the main tap at 1 and adapted pre- and post-cursor taps,
 // then a 1-tap DFE unrolled into two slicers a symbol and a 16-long select chain, which is the
 // only path that must close in one cycle. Sign-sign LMS adapts the taps and the data level on
-// the error against the level times the decision, with one vote a word per coefficient.
+// the error against the level times the decision, with one vote a word per coefficient. An eye
+// monitor keeps the lowest sample decided 1 and the highest decided 0 since its last clear, so
+// the sequencer can judge candidate taps, which are the LMS taps scaled toward zero.
 module rx_dsp #(
     parameter int FRAC = 10
 ) (
@@ -12,6 +14,9 @@ module rx_dsp #(
     input  logic [47:0]        codes,
     input  logic               hold,
     input  logic               freeze,
+    input  logic               taps_fixed,
+    input  logic [1:0]         candidate,
+    input  logic               eye_clear,
     input  logic [3:0]         adapt_enable,
     input  logic [3:0]         mu_ffe,
     input  logic [3:0]         mu_dfe,
@@ -27,7 +32,8 @@ module rx_dsp #(
     output logic signed [7:0]  tap_pre,
     output logic signed [7:0]  tap_post,
     output logic signed [7:0]  tap_dfe,
-    output logic        [7:0]  level
+    output logic        [7:0]  level,
+    output logic signed [14:0] eye
 );
 
     // FFE taps are in 1/64, the DFE tap and the level in 1/8 of a half-LSB, and samples in
@@ -200,22 +206,24 @@ module rx_dsp #(
         end
     end
 
-    // coefficients
+    // coefficients; the FFE and DFE taps stop once the sequencer has fixed a candidate
     wire adapt = !hold && !freeze;
+    wire adapt_taps = adapt && !taps_fixed;
+    logic signed [7:0] lms_pre, lms_post, lms_dfe;
 
     rx_lms_tap #(.WIDTH(8), .FRAC(FRAC), .MIN(-128), .MAX(127)) u_pre (
-        .clk, .rst_n, .hold, .init(init_pre), .adapt(adapt && adapt_enable[0]), .vote(vote_pre),
-        .shift(mu_ffe), .tap(tap_pre)
+        .clk, .rst_n, .hold, .init(init_pre), .adapt(adapt_taps && adapt_enable[0]),
+        .vote(vote_pre), .shift(mu_ffe), .tap(lms_pre)
     );
 
     rx_lms_tap #(.WIDTH(8), .FRAC(FRAC), .MIN(-128), .MAX(127)) u_post (
-        .clk, .rst_n, .hold, .init(init_post), .adapt(adapt && adapt_enable[1]),
-        .vote(vote_post), .shift(mu_ffe), .tap(tap_post)
+        .clk, .rst_n, .hold, .init(init_post), .adapt(adapt_taps && adapt_enable[1]),
+        .vote(vote_post), .shift(mu_ffe), .tap(lms_post)
     );
 
     rx_lms_tap #(.WIDTH(8), .FRAC(FRAC), .MIN(-128), .MAX(127)) u_dfe (
-        .clk, .rst_n, .hold, .init(init_dfe), .adapt(adapt && adapt_enable[2]), .vote(vote_dfe),
-        .shift(mu_dfe), .tap(tap_dfe)
+        .clk, .rst_n, .hold, .init(init_dfe), .adapt(adapt_taps && adapt_enable[2]),
+        .vote(vote_dfe), .shift(mu_dfe), .tap(lms_dfe)
     );
 
     // the clamp keeps the level's sign bit at zero
@@ -227,5 +235,90 @@ module rx_dsp #(
         .vote(vote_level), .shift(mu_level), .tap(level_tap)
     );
     assign level = level_tap[7:0];
+
+    // candidate taps: 0 the LMS taps, 1 half of them rounded toward zero, 2 and 3 no taps
+    function automatic logic signed [7:0] scaled(input logic signed [7:0] tap,
+                                                 input logic [1:0] which);
+        case (which)
+            2'd0:    return tap;
+            2'd1:    return (tap + 8'(tap < 0)) >>> 1;
+            default: return '0;
+        endcase
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tap_pre  <= '0;
+            tap_post <= '0;
+            tap_dfe  <= '0;
+        end else begin
+            tap_pre  <= scaled(lms_pre, candidate);
+            tap_post <= scaled(lms_post, candidate);
+            tap_dfe  <= scaled(lms_dfe, candidate);
+        end
+    end
+
+    // eye monitor, first over groups of four symbols, then the word, then the window
+    localparam logic signed [13:0] TOP    = 14'sd8191;
+    localparam logic signed [13:0] BOTTOM = -14'sd8192;
+
+    function automatic logic signed [13:0] lowest(input logic [55:0] values,
+                                                  input logic [3:0] valid);
+        logic signed [13:0] low;
+        low = TOP;
+        for (int s = 0; s < 4; s++)
+            if (valid[s] && $signed(values[14*s +: 14]) < low)
+                low = values[14*s +: 14];
+        return low;
+    endfunction
+
+    function automatic logic signed [13:0] highest(input logic [55:0] values,
+                                                   input logic [3:0] valid);
+        logic signed [13:0] high;
+        high = BOTTOM;
+        for (int s = 0; s < 4; s++)
+            if (valid[s] && $signed(values[14*s +: 14]) > high)
+                high = values[14*s +: 14];
+        return high;
+    endfunction
+
+    // flat copy, since Icarus cannot select part of a two-dimensional packed array
+    wire [223:0] equalised_flat = equalised;
+    logic [3:0][13:0] group_low, group_high;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            group_low  <= {4{TOP}};
+            group_high <= {4{BOTTOM}};
+        end else begin
+            for (int g = 0; g < 4; g++) begin
+                group_low[g]  <= lowest(equalised_flat[56*g +: 56], decisions_4[4*g +: 4]);
+                group_high[g] <= highest(equalised_flat[56*g +: 56], ~decisions_4[4*g +: 4]);
+            end
+        end
+    end
+
+    logic signed [13:0] word_low, word_high, window_low, window_high;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            word_low    <= TOP;
+            word_high   <= BOTTOM;
+            window_low  <= TOP;
+            window_high <= BOTTOM;
+            eye         <= '0;
+        end else begin
+            word_low  <= lowest(group_low, 4'b1111);
+            word_high <= highest(group_high, 4'b1111);
+            if (eye_clear) begin
+                window_low  <= TOP;
+                window_high <= BOTTOM;
+            end else begin
+                window_low  <= word_low < window_low ? word_low : window_low;
+                window_high <= word_high > window_high ? word_high : window_high;
+            end
+            // no sample reaches TOP or BOTTOM, so they mark a window without ones or zeros
+            eye <= window_low == TOP || window_high == BOTTOM ? '0
+                 : 15'(window_low) - 15'(window_high);
+        end
+    end
 
 endmodule

@@ -20,6 +20,7 @@ module rx_regs (
     output logic          error_clear,
     output logic          trim_bypass,
     output logic          check_bypass,
+    output logic          choice_bypass,
     output logic          cdr_freeze,
     output logic          taps_freeze,
     output logic          taps_hold,
@@ -51,6 +52,7 @@ module rx_regs (
     output logic [15:0]   timeout_check,
     output logic [15:0]   check_words,
     output logic [15:0]   activity_window,
+    output logic [15:0]   choice_words,
     output logic [167:0]  manual_trim,
 
     // status
@@ -71,7 +73,12 @@ module rx_regs (
     input  logic signed [7:0] tap_pre,
     input  logic signed [7:0] tap_post,
     input  logic signed [7:0] tap_dfe,
-    input  logic [7:0]    level
+    input  logic [7:0]    level,
+    input  logic [1:0]    candidate,
+    input  logic          choosing,
+    input  logic          taps_fixed,
+    input  logic [44:0]   candidate_eyes,
+    input  logic signed [14:0] eye
 );
 
     assign pready = 1'b1;
@@ -100,6 +107,7 @@ module rx_regs (
             error_clear         <= 1'b0;
             trim_bypass         <= 1'b0;
             check_bypass        <= 1'b0;
+            choice_bypass       <= 1'b0;
             cdr_freeze          <= 1'b0;
             taps_freeze         <= 1'b0;
             taps_hold           <= 1'b0;
@@ -131,6 +139,7 @@ module rx_regs (
             timeout_check       <= 16'd2048;
             check_words         <= 16'd256;
             activity_window     <= 16'd256;
+            choice_words        <= 16'd64;
             manual_trim         <= '0;
         end else begin
             restart     <= 1'b0;
@@ -149,6 +158,7 @@ module rx_regs (
                         code_manual  <= pwdata[7];
                         cdr_invert   <= pwdata[8];
                         adapt_enable <= pwdata[12:9];
+                        choice_bypass <= pwdata[13];
                     end
                     8'h01: begin
                         long_pattern        <= pwdata[0];
@@ -188,6 +198,7 @@ module rx_regs (
                     8'h10: activity_window  <= pwdata;
                     8'h11: lock_words       <= pwdata;
                     8'h12: wait_enable      <= pwdata;
+                    8'h13: choice_words     <= pwdata;
                     default: ;
                 endcase
                 for (int i = 0; i < 14; i++) begin
@@ -213,7 +224,7 @@ module rx_regs (
     always_comb begin
         value = '0;
         case (address)
-            8'h00: value = {3'd0, adapt_enable, cdr_invert, code_manual, taps_hold, taps_freeze,
+            8'h00: value = {2'd0, choice_bypass, adapt_enable, cdr_invert, code_manual, taps_hold, taps_freeze,
                             cdr_freeze, check_bypass, trim_bypass, 2'd0};
             8'h01: value = {13'd0, word_from_generator, generate_enable, long_pattern};
             8'h02: value = seed[15:0];
@@ -233,6 +244,7 @@ module rx_regs (
             8'h10: value = activity_window;
             8'h11: value = lock_words;
             8'h12: value = wait_enable;
+            8'h13: value = choice_words;
             8'h40: value = {1'b0, trim_busy, alignment_lost_seen || alignment_lost,
                             seed_rejected_seen || seed_rejected, prbs_locked, trim_failed, link_up,
                             fault, fault_code, 1'b0, state};
@@ -243,6 +255,11 @@ module rx_regs (
             8'h45: value = {{6{detector[9]}}, detector};
             8'h46: value = trim_failed_comparator[15:0];
             8'h47: value = {4'd0, trim_failed_comparator[27:16]};
+            8'h48: value = {10'd0, taps_fixed, choosing, 2'd0, candidate};
+            8'h49: value = {candidate_eyes[14], candidate_eyes[14:0]};
+            8'h4A: value = {candidate_eyes[29], candidate_eyes[29:15]};
+            8'h4B: value = {candidate_eyes[44], candidate_eyes[44:30]};
+            8'h4C: value = {eye[14], eye};
             default: ;
         endcase
         for (int i = 0; i < 14; i++) begin

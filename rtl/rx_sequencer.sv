@@ -3,6 +3,8 @@
 // Bring-up: common-mode wait with the pads precharged, comparator trim, phase acquisition with
 // the taps held, tap adaptation and a PRBS check. The trim runs inside the common-mode wait,
 // since TRIM puts the CTLE's dummy pair on the termination centre tap and not on the pads.
+// Adaptation ends with a choice among candidate taps, each judged by the monitored eye over a
+// window, after which the FFE and DFE taps stay fixed.
 // Each waiting state has a time-out and a fault code, and from acquisition on the lane must
 // show transitions in every activity window. `fault` is set by reset and only the passed check
 // clears it.
@@ -12,6 +14,7 @@ module rx_sequencer (
     input  logic        restart,
     input  logic        trim_bypass,
     input  logic        check_bypass,
+    input  logic        choice_bypass,
     input  logic [15:0] wait_common_mode,
     input  logic [15:0] wait_enable,
     input  logic [15:0] timeout_trim,
@@ -20,12 +23,14 @@ module rx_sequencer (
     input  logic [15:0] timeout_check,
     input  logic [15:0] check_words,
     input  logic [15:0] activity_window,
+    input  logic [15:0] choice_words,
     input  logic        trim_done,
     input  logic        trim_failed,
     input  logic        cdr_locked,
     input  logic [15:0] decisions,
     input  logic        prbs_ok,
     input  logic        prbs_lost,
+    input  logic signed [14:0] eye,
     output logic [2:0]  state,
     output logic [3:0]  fault_code,
     output logic        fault,
@@ -39,7 +44,12 @@ module rx_sequencer (
     output logic        th_short,
     output logic        taps_hold,
     output logic        cdr_enable,
-    output logic        data_valid
+    output logic        data_valid,
+    output logic [1:0]  candidate,
+    output logic        choosing,
+    output logic        taps_fixed,
+    output logic        eye_clear,
+    output logic [44:0] candidate_eyes
 );
 
     typedef enum logic [2:0] {
@@ -88,6 +98,16 @@ module rx_sequencer (
     wire        watching = current == ACQUIRE || current == ADAPT || current == CHECK
                         || current == LINK;
 
+    // tap choice: every candidate settles, then its eye is watched for choice_words words
+    localparam logic [1:0]  LAST_CANDIDATE = 2'd2;
+    localparam logic [15:0] CHOICE_SETTLE  = 16'd16;
+    logic [15:0] choice_timer;
+    logic [1:0]  best;
+    logic signed [14:0] best_eye;
+    wire choice_window_end = choice_timer >= CHOICE_SETTLE + choice_words;
+    wire better = candidate == 2'd0 || eye > best_eye;
+    wire [1:0] winner = better ? candidate : best;
+
     // time in the current state against its limit, read live from the registers
     logic [15:0] limit;
     always_comb begin
@@ -123,8 +143,23 @@ module rx_sequencer (
             enables_settled <= 1'b0;
             trim_started    <= 1'b0;
             trim_expired    <= 1'b0;
+            candidate       <= '0;
+            choosing        <= 1'b0;
+            taps_fixed      <= 1'b0;
+            eye_clear       <= 1'b0;
+            candidate_eyes  <= '0;
+            choice_timer    <= '0;
+            best            <= '0;
+            best_eye        <= '0;
         end else begin
             decision_before <= decisions[15];
+            eye_clear       <= 1'b0;
+            if (current != ADAPT)
+                choosing <= 1'b0;
+            if (current == RESET) begin
+                candidate  <= '0;
+                taps_fixed <= 1'b0;
+            end
             changes_last    <= change_count;
             trim_start      <= 1'b0;
             window_done     <= watching && window_end;
@@ -206,12 +241,35 @@ module rx_sequencer (
                             fault_code <= ACQUIRE_TIMEOUT;
                         end
                     end
-                    ADAPT: if (timed_out) begin
-                        if (check_bypass)
-                            current <= LINK;
-                        else
-                            current <= CHECK;
-                        good_words <= '0;
+                    ADAPT: begin
+                        if (choosing) begin
+                            choice_timer <= choice_timer + 16'd1;
+                            if (choice_timer == CHOICE_SETTLE - 16'd1)
+                                eye_clear <= 1'b1;
+                            if (choice_window_end) begin
+                                choice_timer <= '0;
+                                candidate_eyes[15*candidate +: 15] <= eye;
+                                best     <= winner;
+                                best_eye <= better ? eye : best_eye;
+                                if (candidate == LAST_CANDIDATE) begin
+                                    candidate <= winner;
+                                    choosing  <= 1'b0;
+                                end else begin
+                                    candidate <= candidate + 2'd1;
+                                end
+                            end
+                        end else if (timed_out && !choice_bypass && !taps_fixed) begin
+                            choosing     <= 1'b1;
+                            taps_fixed   <= 1'b1;
+                            candidate    <= '0;
+                            choice_timer <= '0;
+                        end else if (timed_out) begin
+                            if (check_bypass)
+                                current <= LINK;
+                            else
+                                current <= CHECK;
+                            good_words <= '0;
+                        end
                     end
                     CHECK: begin
                         good_words <= prbs_ok ? good_words + 16'd1 : '0;

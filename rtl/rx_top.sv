@@ -52,7 +52,7 @@ module rx_top (
     /* verilator lint_on PINCONNECTEMPTY */
 
     // registers
-    logic restart, error_clear, trim_bypass, check_bypass, cdr_freeze, taps_freeze;
+    logic restart, error_clear, trim_bypass, check_bypass, choice_bypass, cdr_freeze, taps_freeze;
     logic taps_hold_manual, code_manual, cdr_invert, long_pattern, generate_enable;
     logic word_from_generator, seed_load;
     logic [3:0] adapt_enable, gain_proportional, gain_integral, mu_ffe, mu_dfe, mu_level;
@@ -62,7 +62,7 @@ module rx_top (
     logic [6:0] manual_code;
     logic [15:0] wait_common_mode, wait_enable, timeout_trim, timeout_acquire, lock_words;
     logic [15:0] wait_adapt, timeout_check;
-    logic [15:0] check_words, activity_window;
+    logic [15:0] check_words, activity_window, choice_words;
     logic [167:0] manual_trim;
 
     // status
@@ -80,28 +80,36 @@ module rx_top (
     logic cdr_locked;
     logic signed [9:0] detector;
     logic seed_rejected, prbs_locked, word_ok, alignment_lost;
+    logic [1:0] candidate;
+    logic choosing, taps_fixed, eye_clear;
+    logic [44:0] candidate_eyes;
+    logic signed [14:0] eye;
 
     rx_regs u_regs (
         .clk(clk_word), .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-        .restart, .error_clear, .trim_bypass, .check_bypass, .cdr_freeze, .taps_freeze,
+        .restart, .error_clear, .trim_bypass, .check_bypass, .choice_bypass, .cdr_freeze, .taps_freeze,
         .taps_hold(taps_hold_manual), .code_manual, .cdr_invert, .adapt_enable, .long_pattern,
         .generate_enable, .word_from_generator, .seed, .seed_load, .gain_proportional,
         .gain_integral, .lock_offset, .manual_code, .mu_ffe, .mu_dfe, .mu_level, .init_pre,
         .init_post, .init_dfe, .init_level, .wait_common_mode, .wait_enable, .timeout_trim,
-        .timeout_acquire, .lock_words, .wait_adapt, .timeout_check, .check_words, .activity_window, .manual_trim,
+        .timeout_acquire, .lock_words, .wait_adapt, .timeout_check, .check_words, .activity_window,
+        .choice_words, .manual_trim,
         .state, .fault_code, .fault, .link_up, .trim_busy, .trim_failed, .trim_failed_comparator,
         .trim_code, .prbs_locked, .seed_rejected, .alignment_lost, .error_count, .code,
-        .detector, .tap_pre, .tap_post, .tap_dfe, .level
+        .detector, .tap_pre, .tap_post, .tap_dfe, .level, .candidate, .choosing, .taps_fixed,
+        .candidate_eyes, .eye
     );
 
-    // sequencer
+    // sequencer; with the taps held or frozen by hand there is nothing to choose from
     rx_sequencer u_sequencer (
-        .clk(clk_word), .rst_n, .restart, .trim_bypass, .check_bypass, .wait_common_mode,
+        .clk(clk_word), .rst_n, .restart, .trim_bypass, .check_bypass,
+        .choice_bypass(choice_bypass || taps_hold_manual || taps_freeze), .wait_common_mode,
         .wait_enable, .timeout_trim, .timeout_acquire, .wait_adapt, .timeout_check, .check_words,
-        .activity_window, .trim_done, .trim_failed, .cdr_locked, .decisions,
-        .prbs_ok(word_ok), .prbs_lost(alignment_lost), .state, .fault_code, .fault, .link_up,
-        .trim_start, .trim_active, .term_precharge, .ctle_en, .adc_en, .ctle_trim, .th_short,
-        .taps_hold, .cdr_enable, .data_valid
+        .activity_window, .choice_words, .trim_done, .trim_failed, .cdr_locked, .decisions,
+        .prbs_ok(word_ok), .prbs_lost(alignment_lost), .eye, .state, .fault_code, .fault,
+        .link_up, .trim_start, .trim_active, .term_precharge, .ctle_en, .adc_en, .ctle_trim,
+        .th_short, .taps_hold, .cdr_enable, .data_valid, .candidate, .choosing, .taps_fixed,
+        .eye_clear, .candidate_eyes
     );
 
     // trim
@@ -121,9 +129,10 @@ module rx_top (
     // equaliser
     rx_dsp u_dsp (
         .clk(clk_word), .rst_n, .codes, .hold(taps_hold || taps_hold_manual),
-        .freeze(taps_freeze), .adapt_enable, .mu_ffe, .mu_dfe, .mu_level, .init_pre, .init_post,
+        .freeze(taps_freeze), .taps_fixed, .candidate, .eye_clear(eye_clear || error_clear),
+        .adapt_enable, .mu_ffe, .mu_dfe, .mu_level, .init_pre, .init_post,
         .init_dfe, .init_level, .decisions, .raw, .sample(dbg_sample),
-        .sample_fine(dbg_sample_fine), .tap_pre, .tap_post, .tap_dfe, .level
+        .sample_fine(dbg_sample_fine), .tap_pre, .tap_post, .tap_dfe, .level, .eye
     );
 
     // phase loop and interpolator code
