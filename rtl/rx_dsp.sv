@@ -241,7 +241,7 @@ module rx_dsp #(
                                                  input logic [1:0] which);
         case (which)
             2'd0:    return tap;
-            2'd1:    return (tap + 8'(tap < 0)) >>> 1;
+            2'd1:    return $signed(tap + 8'(tap < 0)) >>> 1;
             default: return '0;
         endcase
     endfunction
