@@ -167,3 +167,35 @@ def test_absolute_labels_pick_the_symbol_sent_within_a_period():
     assert labels[0] == 140 and labels[-1] == 179
     with pytest.raises(MeasurementError):
         lane_eye.absolute_labels([], 0, 127, ui)
+
+
+def test_align_bits_finds_a_known_shift():
+    pattern = np.tile(prbs.prbs7(127), 3)
+    search = 16
+    for shift in (0, 5, 15):
+        sent = pattern[search - shift:search - shift + 200]
+        values = 3.0 * (2 * sent - 1)
+        aligned, found, misses = lane_eye.align_bits(values, pattern, search, window=64)
+        assert found == shift and misses == 0
+        assert np.array_equal(aligned, sent)
+
+
+def test_align_bits_counts_wrong_signs():
+    pattern = np.tile(prbs.prbs7(127), 3)
+    values = 2.0 * pattern[9:209] - 1.0
+    values[150] = -values[150]
+    values[20] = -values[20]
+    _, found, misses = lane_eye.align_bits(values, pattern, 16, window=64)
+    assert found == 7 and misses == 2
+
+
+def test_align_bits_refuses_garbled_input():
+    pattern = np.tile(prbs.prbs7(127), 2)
+    with pytest.raises(MeasurementError):
+        lane_eye.align_bits(np.ones(250), pattern, 16)
+    with pytest.raises(MeasurementError):
+        lane_eye.align_bits(np.ones(10), pattern * 2, 4)
+    with pytest.raises(MeasurementError):
+        lane_eye.align_bits(np.ones((2, 5)), pattern, 4)
+    with pytest.raises(MeasurementError):
+        lane_eye.align_bits([], pattern, 4)

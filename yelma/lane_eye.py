@@ -50,6 +50,30 @@ def inner_height(values, sent):
     return float(ones.min() - zeros.max())
 
 
+def align_bits(values, bits, search, window=256):
+    """Sent bit of each sample, from a pattern that starts `search` symbols before the first.
+
+    Sample i is taken as symbol i - shift of the pattern, with the shift in 0 .. search - 1 that
+    best matches the signs of the first `window` samples. Returns the aligned bits, the shift
+    and the sign mismatches over every sample."""
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits)
+    if values.ndim != 1 or bits.ndim != 1 or values.size == 0:
+        raise MeasurementError("samples and pattern must be two nonempty arrays")
+    if bits.size < values.size + search or search < 1:
+        raise MeasurementError(f"{bits.size} pattern bits do not cover {values.size} samples "
+                               f"and a search of {search}")
+    if not set(np.unique(bits)) <= {0, 1}:
+        raise MeasurementError("pattern bits must be 0 or 1")
+    signs = values > 0
+    span = min(window, values.size)
+    misses = [int(np.sum(signs[:span] != bits[search - shift:search - shift + span]))
+              for shift in range(search)]
+    shift = int(np.argmin(misses))
+    sent = bits[search - shift:search - shift + values.size].astype(np.int8)
+    return sent, shift, int(np.sum(signs != sent))
+
+
 def logic_eye_lsb(fine, sent):
     """Inner eye of the logic's equalised samples (1/64 half-LSB) in LSB."""
     return inner_height(np.asarray(fine, dtype=float) / FINE_SCALE, sent) / 2.0

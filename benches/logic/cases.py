@@ -12,9 +12,9 @@ from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer
 
 from checks import circular_distance, code_span, mean_code, prbs_mismatches
 from model import params as model_params
-from model.lane import Lane, trim_from_bus
+from model.lane import Lane, thermometer_value, trim_from_bus
 from model.symbols import Flipped, Prbs
-from yelma import pi_code
+from yelma import lane_eye, pi_code
 
 WORD = 16
 SLICES = 4
@@ -33,12 +33,13 @@ VALID_BIT, LINK_BIT, FAULT_BIT, CODE_SHIFT, STATE_SHIFT, FAULT_CODE_SHIFT, CHANG
 CONTROL, PATTERN, SEED_LOW, SEED_HIGH, GAINS, LOCK_OFFSET, MANUAL_CODE = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05, 0x06
 STEPS, INIT_FFE, INIT_DFE = 0x07, 0x08, 0x09
 WAIT_COMMON_MODE, TIMEOUT_TRIM, TIMEOUT_ACQUIRE, WAIT_ADAPT, TIMEOUT_CHECK = 0x0A, 0x0B, 0x0C, 0x0D, 0x0E
-CHECK_WORDS, ACTIVITY_WINDOW, LOCK_WORDS, WAIT_ENABLE = 0x0F, 0x10, 0x11, 0x12
+CHECK_WORDS, ACTIVITY_WINDOW, LOCK_WORDS, WAIT_ENABLE, CHOICE_WORDS = 0x0F, 0x10, 0x11, 0x12, 0x13
 MANUAL_TRIM = 0x20
 STATUS, ERROR_COUNT, CODE, TAPS, LEVEL, DETECTOR, FAILED_LOW, FAILED_HIGH = 0x40, 0x41, 0x42, 0x43, 0x44, 0x45, 0x46, 0x47
+CHOICE, CANDIDATE_EYES, EYE = 0x48, 0x49, 0x4C
 TRIM_READ = 0x50
 ADAPT_ALL = 0xF << 9
-RESTART, ERROR_CLEAR, TRIM_BYPASS, TAPS_HOLD = 1, 1 << 1, 1 << 2, 1 << 6
+RESTART, ERROR_CLEAR, TRIM_BYPASS, TAPS_HOLD, CHOICE_BYPASS = 1, 1 << 1, 1 << 2, 1 << 6, 1 << 13
 LONG_PATTERN = 1
 
 # sequencer
@@ -548,11 +549,11 @@ async def counted_errors(dut):
 
 
 # writable bits of each control register
-REGISTER_MASKS = {CONTROL: 0x1FFC, PATTERN: 0x0007, SEED_LOW: 0xFFFF, SEED_HIGH: 0x7FFF, GAINS: 0x00FF,
+REGISTER_MASKS = {CONTROL: 0x3FFC, PATTERN: 0x0007, SEED_LOW: 0xFFFF, SEED_HIGH: 0x7FFF, GAINS: 0x00FF,
                   LOCK_OFFSET: 0x00FF, MANUAL_CODE: 0x007F, STEPS: 0x0FFF, INIT_FFE: 0xFFFF,
                   INIT_DFE: 0xFFFF, WAIT_COMMON_MODE: 0xFFFF, TIMEOUT_TRIM: 0xFFFF, TIMEOUT_ACQUIRE: 0xFFFF,
                   WAIT_ADAPT: 0xFFFF, TIMEOUT_CHECK: 0xFFFF, CHECK_WORDS: 0xFFFF, ACTIVITY_WINDOW: 0xFFFF,
-                  LOCK_WORDS: 0xFFFF, WAIT_ENABLE: 0xFFFF}
+                  LOCK_WORDS: 0xFFFF, WAIT_ENABLE: 0xFFFF, CHOICE_WORDS: 0xFFFF}
 REGISTER_MASKS.update({MANUAL_TRIM + index: 0x3F3F for index in range(14)})
 
 
@@ -571,7 +572,7 @@ async def registers(dut):
                 read = await bench.read(address)
                 if read != value & mask:
                     wrong.append(f"0x{address:02x}: wrote 0x{value:04x}, read 0x{read:04x}")
-        for address in (0x13, 0x1F, 0x2E, 0x30, 0x80, 0xFF):
+        for address in (0x14, 0x1F, 0x2E, 0x30, 0x4D, 0x80, 0xFF):
             await bench.write(address, 0xFFFF)
             if await bench.read(address):
                 wrong.append(f"0x{address:02x} reads nonzero")
@@ -611,6 +612,76 @@ async def registers(dut):
         figures["wrong_registers"] = len(wrong)
         assert not wrong, "; ".join(wrong[:6])
     await case("registers", body)
+
+
+EYE_WORDS = 4096
+ALIGN_SEARCH = 64
+LSB_FINE = 128
+
+
+def signed16(value):
+    return value - (1 << 16) if value & 0x8000 else value
+
+
+def code_eye_lsb(params, code, trims, taps, words=EYE_WORDS):
+    """Inner eye on the model's codes at one interpolator code, equalised with the given taps
+    as the logic does it, against the sent bits."""
+    lane = Lane(params, Prbs("prbs7"), seed=SEED)
+    values, labels = [], []
+    for _ in range(words):
+        held, indices = lane.samples(code)
+        values.append(thermometer_value(lane.decide(held, trims)))
+        labels.append(indices)
+    values, labels = np.concatenate(values), np.concatenate(labels)
+    bits = Prbs("prbs7").bits_at(int(labels[0]) - ALIGN_SEARCH, len(values) + ALIGN_SEARCH)
+    sent, _, misses = lane_eye.align_bits(values, bits, ALIGN_SEARCH)
+    equalised = lane_eye.equalise(values, sent, taps["pre"], taps["post"], taps["dfe"])
+    return lane_eye.inner_height(equalised, sent[1:-1]) / 2, misses
+
+
+async def chosen_taps(dut, params, control):
+    bench = Bench(dut, params=params)
+    await bench.start([(CONTROL, control)])
+    link = await bench.until_settled()
+    assert link is not None, (f"no link: state {bench.last(STATE_SHIFT, 3)}, "
+                              f"fault code {bench.last(FAULT_CODE_SHIFT, 4)}")
+    taps = int(dut.taps.value.to_unsigned())
+    fields = {"pre": taps & 0xFF, "post": taps >> 8 & 0xFF, "dfe": taps >> 16 & 0xFF}
+    result = {name: value - 256 if value & 0x80 else value for name, value in fields.items()}
+    choice = await bench.read(CHOICE)
+    result.update(link=link, code=int(bench.code), trims=bench.trims.copy(), candidate=choice & 0x3,
+                  choosing=choice >> 4 & 1, fixed=choice >> 5 & 1,
+                  eyes=[signed16(await bench.read(CANDIDATE_EYES + index)) for index in range(3)])
+    bench.stop()
+    return result
+
+
+@cocotb.test()
+async def tap_choice_slow(dut):
+    async def body(figures):
+        params = model_params.load(model_params.corner_file("slow"))
+        chosen = await chosen_taps(dut, params, ADAPT_ALL)
+        lms = await chosen_taps(dut, params, ADAPT_ALL | CHOICE_BYPASS)
+
+        # both tap sets judged on the same codes, those of the chosen run
+        chosen_eye, misses = code_eye_lsb(params, chosen["code"], chosen["trims"], chosen)
+        lms_eye, _ = code_eye_lsb(params, chosen["code"], chosen["trims"], lms)
+        eyes = chosen["eyes"]
+        best = int(np.argmax(eyes))
+        figures.update(code=chosen["code"], taps=[chosen[name] for name in ("pre", "post", "dfe")],
+                       lms_taps=[lms[name] for name in ("pre", "post", "dfe")],
+                       candidate=chosen["candidate"],
+                       candidate_eyes_lsb=[round(eye / LSB_FINE, 2) for eye in eyes],
+                       eye_chosen_lsb=round(chosen_eye, 2), eye_lms_lsb=round(lms_eye, 2),
+                       raw_sign_misses=misses, link_words=chosen["link"], link_words_lms=lms["link"])
+        assert misses == 0, f"{misses} raw codes of the wrong sign in the eye's record"
+        assert chosen["fixed"] == 1 and chosen["choosing"] == 0, "the choice did not finish"
+        assert lms["fixed"] == 0, "the choice ran with CHOICE_BYPASS set"
+        assert chosen["candidate"] == best, f"candidate {chosen['candidate']} kept, {best} had the larger eye"
+        assert min(eyes) > 0, "a candidate's window saw no ones or no zeros"
+        assert chosen_eye >= lms_eye, f"the chosen taps give {chosen_eye:.2f} LSB, the LMS taps {lms_eye:.2f}"
+        assert chosen_eye >= 2.0, f"the chosen taps give {chosen_eye:.2f} LSB on the model's codes"
+    await case("tap_choice_slow", body)
 
 
 @cocotb.test()

@@ -22,7 +22,7 @@ CASES = ["no_interpolator_clock",
          "bringup_prbs7_typical", "bringup_prbs31_typical", "bringup_prbs7_slow",
          "bringup_prbs31_slow", "bringup_prbs7_fast", "bringup_prbs31_fast",
          "trim_out_of_range", "dead_input", "both_loops_million_symbols", "lock_wander", "phase_wrap",
-         "frequency_offset",
+         "frequency_offset", "tap_choice_slow",
          "trim_timeout", "acquire_timeout", "check_timeout", "link_lost", "restart", "counted_errors",
          "registers"]
 
