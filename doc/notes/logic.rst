@@ -90,6 +90,19 @@ While ``hold`` is high the coefficients are loaded from their ``init`` registers
 ``freeze`` is high they keep their values. The sequencer holds them until the phase has been
 acquired.
 
+The FFE and the DFE do not use the LMS coefficients directly but a candidate made from them,
+registered once a word. Candidate 0 is the LMS taps as they are, candidate 1 is half of each
+rounded toward zero (-11 becomes -5, -1 becomes 0), and candidates 2 and 3 are no taps at all.
+The data level always comes straight from its LMS loop. ``TAPS_FFE`` and ``TAPS_DFE`` read the
+taps in use, so they show the candidate.
+
+An eye monitor watches the equalised samples of every word. It keeps the lowest sample decided
+1 and the highest decided 0 since its last clear, in 1/64 half-LSB, and reads their difference
+as the eye (15 bits signed). Both come from the decisions, so the eye reads positive even when
+some decisions are wrong, and it is only meant to compare candidates on a working link. A
+window that has seen no ones or no zeros reads 0. The minimum and maximum are taken in three
+registered steps (four symbols, the word, the window), and the sequencer or a CLEAR clears it.
+
 ``rx_cdr`` runs a baud-rate Mueller-Muller detector on the raw values x (before the FFE) and the
 decisions: x[n] d[n-1] - x[n-1] d[n], summed over each word. Because it sees raw values, the
 taps cannot pull its lock point. The sign of the sum plus a programmable lock offset drives a
@@ -182,8 +195,8 @@ flag stays low.
      - lock flag of ``rx_cdr``, or ACQUIRE_TIMEOUT
    * - 4
      - ADAPT
-     - taps adapt
-     - after ``WAIT_ADAPT``
+     - taps adapt for ``WAIT_ADAPT``, then the tap choice
+     - after the tap choice
    * - 5
      - CHECK
      - PRBS checker must pass ``CHECK_WORDS`` error-free words in a row
@@ -225,6 +238,25 @@ flag stays low.
    * - 6
      - LINK_LOST
      - the checker lost alignment after the link came up
+
+ADAPT ends with a choice among the three candidates. The LMS loops of c_pre, c_post and h1
+stop, and each candidate in turn drives the equaliser for 16 words to flush the pipeline, after
+which the monitor is cleared and watches ``CHOICE_WORDS`` words (64 by default). A later
+candidate replaces the best one so far only if its eye is strictly larger, so the LMS taps stay
+unless a smaller set opens the eye. The winner stays in use and the three taps stay fixed until
+the next restart, while the level keeps adapting. The choice takes 3 x (16 + ``CHOICE_WORDS``)
+words, 240 with the defaults (1.5 us), and a fixed number of words, so it cannot hang and needs
+no time-out of its own. Every candidate's eye and the winner can be read back (``CHOICE`` and
+``CANDIDATE_EYE``). ``CHOICE_BYPASS`` skips the choice and leaves the LMS loops running as
+before, and so do ``TAPS_HOLD`` and ``TAPS_FREEZE``, since there is nothing to choose among with
+the taps held by hand.
+
+We need the choice because sign-sign LMS minimises the error of the equalised sample on
+average, while on 3-bit codes the inner eye is set by the worst few samples. At the slow corner
+the raw codes are already 3 LSB apart, and the taps only mix the neighbours' quantisation error
+into the inner eye. On the slow model the LMS taps (-9, -3, 2) give 2.2 LSB in the monitor
+against 2.67 for half of them and 3.0 with no taps, so the choice ends on no taps
+(``tap_choice_slow``, below).
 
 ``fault`` is set by reset and only the passed check clears it. The lane's clock comes from the
 interpolators, so a lane whose clock never starts still shows ``fault`` high and ``link_up`` low
@@ -406,7 +438,7 @@ and 0x80 to 0xFF is left to the eye scope.
      - 0x1E00
      - 0 RESTART (pulse), 1 CLEAR errors and sticky flags (pulse), 2 TRIM_BYPASS, 3 CHECK_BYPASS,
        4 CDR_FREEZE, 5 TAPS_FREEZE, 6 TAPS_HOLD, 7 CODE_MANUAL, 8 CDR_INVERT, adaptation
-       enables 9 c_pre, 10 c_post, 11 h1, 12 level
+       enables 9 c_pre, 10 c_post, 11 h1, 12 level, 13 CHOICE_BYPASS
    * - 0x01
      - PRBS
      - 0x0000
@@ -479,6 +511,10 @@ and 0x80 to 0xFF is left to the eye scope.
      - WAIT_ENABLE
      - 256
      - clk_word cycles from the enables to the trim's start (1.6 us)
+   * - 0x13
+     - CHOICE_WORDS
+     - 64
+     - words that the eye monitor watches each candidate
    * - 0x20 - 0x2D
      - MANUAL_TRIM
      - 0
@@ -512,15 +548,27 @@ and 0x80 to 0xFF is left to the eye scope.
      - TRIM_FAILED
      - read
      - failed comparators 15:0 and 27:16
+   * - 0x48
+     - CHOICE
+     - read
+     - 1:0 candidate in use, 4 choice running, 5 taps fixed by the choice
+   * - 0x49 - 0x4B
+     - CANDIDATE_EYE
+     - read
+     - eye of candidate i = address - 0x49 in its window, 1/64 half-LSB, signed
+   * - 0x4C
+     - EYE
+     - read
+     - the monitor's eye since its last clear (a CLEAR or a candidate's window), as above
    * - 0x50 - 0x5D
      - TRIM_CODE
      - read
      - codes in use, packed as MANUAL_TRIM
 
-With the defaults, the behavioural lane below reaches LINK 3339 words (20.9 us) after reset
+With the defaults, the behavioural lane below reaches LINK 3455 words (21.6 us) after reset
 (``test_bring_up_with_the_default_registers`` in ``tests/rtl/test_rtl_lane.py``), of which
-1925 words are the common-mode wait with the trim inside it. Its acquisition runs from code 0
-down through the wrap to code 116.
+1925 words are the common-mode wait with the trim inside it and 240 the tap choice. Its
+acquisition runs from code 0 down through the wrap to code 116.
 
 Checks
 ------
@@ -550,8 +598,9 @@ Checks
    * - ``tests/rtl``
      - Icarus testbenches under pytest: trim against stand-in comparators, PRBS against the
        reference sequences, the encoder against ``yelma/pi_code.py`` for every code and step,
-       the gearbox order, the registers, the reset test and a behavioural lane; also the lint
-       and a Yosys latch check after ``proc``
+       the gearbox order, the registers, the reset test and a behavioural lane; the eye monitor
+       and the candidates against the equaliser's reference in Python (``tb_dsp.sv``); also the
+       lint and a Yosys latch check after ``proc``
 
 The behavioural lane (``tests/rtl/tb_lane.sv``) runs rx_top on a Gaussian pulse of 150 mV whose
 sampling phase follows the code, with 28 comparators of 12 mV offset sigma, a 1.75 mV trim step
@@ -618,7 +667,21 @@ A restart of the sequencer during the trim started no new search, because ``rx_t
 ``start`` while busy, and the sequencer then took the old search's result. A start now always
 begins the search again.
 
+The eye height row missed at slow with the taps that the LMS settled on. The transistor lane
+gave 1.83 LSB on the logic's equalised samples with c_pre -11, c_post -3 and h1 2, although the
+same demux words replayed with every tap at 0 gave 3.00 LSB. Sign-sign LMS drives the mean
+error to zero, which on 3-bit codes pays for a smaller inner eye, since a tap moves every sample
+by a fraction of its neighbours' quantised values. The taps are now chosen by the monitored
+eye at the end of ADAPT (see Bring-up).
+
+The first cut of the half candidate added the rounding bit as an unsigned number, which made the
+sum unsigned and the shift logical, so -4 became 126. The behavioural lane saw up to 19 errors in the
+half candidate's window and still linked, because the LMS candidate won. The sum is now cast to
+signed before the shift, and ``tb_dsp.sv`` checks every candidate's taps.
+
 Icarus 13 accepts neither unpacked array parameters nor automatic variables inside
 ``always`` blocks, and it does not assign whole unpacked arrays. The RTL therefore uses packed
-arrays, generate loops and functions where the natural code would use those.
+arrays, generate loops and functions where the natural code would use those. It also aborts
+on a part-select of a two-dimensional packed array, so the eye monitor selects its groups of
+four samples from a flat copy of the equalised word.
 

@@ -121,6 +121,12 @@ counted_errors              seven isolated symbols flipped at the driver give an
 registers                   every control register reads back its writable bits, unmapped
                             addresses read 0, manual trims reach the pins, an all-zero seed
                             is refused, and the status read right after the write shows it
+tap_choice_slow             on the slow file the tap choice finishes, keeps the candidate
+                            with the largest monitored eye, and its taps give an inner eye
+                            on the model's codes of at least 2 LSB and at least that of the
+                            LMS taps (a second bring-up with ``CHOICE_BYPASS``), both judged
+                            on 4096 words of the chosen run's code and trims against the
+                            sent bits
 reset_icarus                the Icarus reset test: no unknown output, ``fault`` 1 at reset
 ==========================  ================================================================
 
@@ -157,8 +163,11 @@ pads' settling (10.9 us at slow, logic note), so the typical lane stays just abo
 stretch goal. With the old defaults the power-up was 17.3 us at typical, with a 3 us wait that
 did not cover the pads.
 
-The whole bench (21 cases) reports ``failures = 0``, ``cases = 21`` and ``unknown_outputs = 0``,
-and takes 138 CPU seconds, the Verilator build included (``signoff sim signoff/yelma.toml
+With the tap choice the bench has 22 cases and reports ``failures = 0``, ``cases = 22`` and
+``unknown_outputs = 0`` on the committed parameter files (``.venv/bin/python
+benches/logic/run.py``). In ``tap_choice_slow`` the slow file's LMS taps (-9, -3, 2) give
+1.95 LSB on the model's codes and the chosen taps (none) 3.00 LSB. Before the choice the bench
+had 21 cases, and it took 138 CPU seconds, the Verilator build included (``signoff sim signoff/yelma.toml
 logic``, 2 min 5 s of wall time at a load average of about 10 on 8 cores). ``make model-speed``
 runs 20,000 words with the loops closed. It printed 55,000 to 81,000 symbols a CPU second on a
 loaded machine (load average 8 to 12 on 8 cores), against the 50,000 that the plan asks for, and

@@ -208,17 +208,18 @@ the misses listed on `signoff/pending` (design note on the crossed corners). The
 outside CI, with `python -m yelma.crossed DECK --crossing NAME`.
 
 The logic bench (`signoff sim signoff/yelma.toml logic`, or `make logic`) runs rx_top in
-Verilator with its loops closed around the model and gives `failures = 0`, `cases = 21` and
+Verilator with its loops closed around the model and gives `failures = 0`, `cases = 22` and
 `unknown_outputs = 0`. Its model reads the blocks bench's parameter files
 (`model/params/<corner>.json`, schematic). The rows below come from the model and the RTL
 (`make logic`):
 
 | Figure | Typical | Slow | Fast | Limit | Source, case |
 |---|---|---|---|---|---|
-| Power-up to link, PRBS7 and PRBS31 (us) | 18.47, 18.45 | 20.07, 20.05 | 20.87, 21.65 | stretch 20 | model, `bringup_*` |
+| Power-up to link, PRBS7 and PRBS31 (us) | 19.99, 19.98 | 21.59, 21.58 | 22.39, 23.18 | stretch 20 | model, `bringup_*` |
 | Span of the locked code over 24,576 words (codes) | 1 | 2 | 0 | at most 2 | model, `lock_wander` |
 | Mismatches in 65,536 symbols after the link | 0 | 0 | 0 | 0 | model, `bringup_prbs7_*` |
-| Noise-free inner eye at the locked code, at the best code (LSB) | 2.74, 2.89 | 2.78, 2.83 | 2.61, 2.83 | | model, `bringup_prbs7_*` |
+| Noise-free inner eye at the locked code, at the best code (LSB) | 2.74, 2.89 | 2.70, 2.83 | 2.61, 2.83 | | model, `bringup_prbs7_*` |
+| Inner eye on the model's codes with the chosen taps, with the LMS taps (LSB) | | 3.00, 1.95 | | | model, `tap_choice_slow` |
 
 ## Set-up and use
 
