@@ -262,28 +262,24 @@ module rx_dsp #(
     localparam logic signed [13:0] TOP    = 14'sd8191;
     localparam logic signed [13:0] BOTTOM = -14'sd8192;
 
-    function automatic logic signed [13:0] lowest(input logic [55:0] values,
-                                                  input logic [3:0] valid);
-        logic signed [13:0] low;
-        low = TOP;
-        for (int s = 0; s < 4; s++)
-            if (valid[s] && $signed(values[14*s +: 14]) < low)
-                low = values[14*s +: 14];
-        return low;
+    function automatic logic signed [13:0] lower(input logic signed [13:0] a,
+                                                 input logic signed [13:0] b);
+        return a < b ? a : b;
     endfunction
 
-    function automatic logic signed [13:0] highest(input logic [55:0] values,
-                                                   input logic [3:0] valid);
-        logic signed [13:0] high;
-        high = BOTTOM;
-        for (int s = 0; s < 4; s++)
-            if (valid[s] && $signed(values[14*s +: 14]) > high)
-                high = values[14*s +: 14];
-        return high;
+    function automatic logic signed [13:0] higher(input logic signed [13:0] a,
+                                                  input logic signed [13:0] b);
+        return a > b ? a : b;
     endfunction
 
-    // flat copy, since Icarus cannot select part of a two-dimensional packed array
-    wire [223:0] equalised_flat = equalised;
+    // samples of the other decision are parked at TOP or BOTTOM, and each step is a tree two
+    // comparisons deep to keep it within a cycle
+    logic [15:0][13:0] one_value, zero_value;
+    for (genvar s = 0; s < 16; s++) begin : g_parked
+        assign one_value[s]  = decisions_4[s] ? equalised[s] : TOP;
+        assign zero_value[s] = decisions_4[s] ? BOTTOM : equalised[s];
+    end
+
     logic [3:0][13:0] group_low, group_high;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -291,8 +287,10 @@ module rx_dsp #(
             group_high <= {4{BOTTOM}};
         end else begin
             for (int g = 0; g < 4; g++) begin
-                group_low[g]  <= lowest(equalised_flat[56*g +: 56], decisions_4[4*g +: 4]);
-                group_high[g] <= highest(equalised_flat[56*g +: 56], ~decisions_4[4*g +: 4]);
+                group_low[g]  <= lower(lower(one_value[4*g], one_value[4*g + 1]),
+                                       lower(one_value[4*g + 2], one_value[4*g + 3]));
+                group_high[g] <= higher(higher(zero_value[4*g], zero_value[4*g + 1]),
+                                        higher(zero_value[4*g + 2], zero_value[4*g + 3]));
             end
         end
     end
@@ -306,8 +304,9 @@ module rx_dsp #(
             window_high <= BOTTOM;
             eye         <= '0;
         end else begin
-            word_low  <= lowest(group_low, 4'b1111);
-            word_high <= highest(group_high, 4'b1111);
+            word_low  <= lower(lower(group_low[0], group_low[1]), lower(group_low[2], group_low[3]));
+            word_high <= higher(higher(group_high[0], group_high[1]),
+                                higher(group_high[2], group_high[3]));
             if (eye_clear) begin
                 window_low  <= TOP;
                 window_high <= BOTTOM;

@@ -611,9 +611,12 @@ phase loop locks at code 125 both with the taps adapting and with them held, bec
 detector reads raw values. The bench checks the logic's sequences and is not a model of the
 lane.
 
-``make rtl-timing`` gives a setup slack of 0.037 ns on the current RTL (estimate, synthesised
-netlist before placement), on a path of the PRBS checker from ``long_pattern`` into its count
-of good words. It was 0.215 ns before the phase loop's repair, which first cost 0.6 ns. Every
+``make rtl-timing`` gives a setup slack of -0.153 ns on the current RTL (estimate, synthesised
+netlist before placement), on a path of the phase loop from its count of quiet words into the
+integral. The tap choice does not touch that logic, and the RTL before the choice gives
+0.014 ns in the same session on another path, so the estimate moves by a few tenths of a
+nanosecond with the mapping of the whole design. It gave 0.037 ns earlier, on a path of the PRBS
+checker from ``long_pattern`` into its count of good words. It was 0.215 ns before the phase loop's repair, which first cost 0.6 ns. Every
 branch of the integral's update is now worked out from registers, the gains are decoded into
 registers and the lock window counts down to zero, so the phase loop's own paths are no longer
 the worst.
@@ -674,6 +677,10 @@ error to zero, which on 3-bit codes pays for a smaller inner eye, since a tap mo
 by a fraction of its neighbours' quantised values. The taps are now chosen by the monitored
 eye at the end of ADAPT (see Bring-up).
 
+The first cut of the eye monitor took the lowest sample of four in a chain of four comparisons,
+and ``make rtl-timing`` gave -0.97 ns on it. Every step of the monitor is now a tree two
+comparisons deep.
+
 The first cut of the half candidate added the rounding bit as an unsigned number, which made the
 sum unsigned and the shift logical, so -4 became 126. The behavioural lane saw up to 19 errors in the
 half candidate's window and still linked, because the LMS candidate won. The sum is now cast to
@@ -682,6 +689,6 @@ signed before the shift, and ``tb_dsp.sv`` checks every candidate's taps.
 Icarus 13 accepts neither unpacked array parameters nor automatic variables inside
 ``always`` blocks, and it does not assign whole unpacked arrays. The RTL therefore uses packed
 arrays, generate loops and functions where the natural code would use those. It also aborts
-on a part-select of a two-dimensional packed array, so the eye monitor selects its groups of
-four samples from a flat copy of the equalised word.
+on a part-select of a two-dimensional packed array (``x[4*g +: 4]`` of ``logic [15:0][13:0]``),
+so the RTL selects single elements instead.
 
