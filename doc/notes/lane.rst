@@ -283,35 +283,40 @@ All from the schematic, 208 symbols (PRBS7 seed 0x7f), 96 symbols a sweep job, 2
 step at reltol 2e-3, with the bandgap bias, the flash with kick dummies and the blocks bench's
 pulse fitted at the CTLE output with every slice sampling. Each corner is
 ``benches/lane.py --corner C --rundir RUN``, with the parameter file that the blocks bench
-measured in the same run, the three corners side by side on a loaded machine.
+measured in the same run, on a loaded machine (slow first, then typical and fast side by
+side), with the tap choice in the logic.
 
 ===============================================  ===============  ===============  ===============
 Figure                                           typical          slow             fast
 ===============================================  ===============  ===============  ===============
-interpolator code, taps pre, post, DFE           2; 0, -1, 0      14; -11, -3, 2   114; 0, 0, -1
+interpolator code, taps pre, post, DFE           2; 0, 0, 0       15; 0, 0, 0      114; 0, 0, 0
 trim codes                                       0                0                0
 errors, bits compared, alignment mismatches      0, 143, 0        0, 143, 0        0, 143, 0
-eye on the logic's samples (LSB)                 2.92             1.83             2.88
-equalised held eye, transistors / model (LSB)    3.24 / 3.05      2.93 / 3.02      2.67 / 2.73
-model height error (%)                           5.9              2.9              2.4
-sweep jobs beside the one at the lock                             7
-sweep edges, transistors (codes from the lock)                    -16.00, +11.24
-sweep edges, model                                                -15.43, +10.69
-eye width, transistors / model (codes)                            27.23 / 26.12
-model width error (%)                                             4.1
-eye centre offset (codes)                                         0.01
+eye on the logic's samples (LSB)                 3.00             3.00             3.00
+equalised held eye, transistors / model (LSB)    3.18 / 2.99      2.60 / 2.91      2.80 / 2.86
+model height error (%)                           5.9              11.9             2.3
+sweep jobs beside the one at the lock                             8
+sweep edges, transistors (codes from the lock)                    -18.64, +11.05
+sweep edges, model                                                -18.26, +10.17
+eye width, transistors / model (codes)                            29.70 / 28.43
+model width error (%)                                             4.3
+eye centre offset (codes)                                         0.25
 energy (pJ/bit)                                  6.14             5.20             7.37
-slowest decision to the capture edge (ps)        498              320              669
-CPU seconds: blocks, logic, lane, sweep          902, 47, 790     686, 47, 687,    1240, 53, 987
-                                                                  1709
+slowest decision to the capture edge (ps)        498              307              669
+CPU seconds: blocks, logic, lane, sweep          793, 35, 830     676, 51, 647,    1088, 59, 982
+                                                                  1781
 ===============================================  ===============  ===============  ===============
 
 The trim codes are 0 because the schematic has no mismatch and the trim's search settles on the
 code nearest the shorted input. Every corner is error-free, and at slow the model's eye matches
-the transistors' in height within 3 % and in width within 5 %, with the two centres 0.01 codes
-apart. The slow eye on codes is 1.83 LSB, short of the 2 LSB of ``eye_height_slow``, while the
-unquantised equalised eye is 2.93 LSB. Replaying the slow demux words through ``rx_top`` with
-other taps shows that the taps themselves cost the quantised eye:
+the transistors' in height within 12 % and in width within 5 %, with the two centres 0.25 codes
+apart. The logic chooses no taps at every corner, and the eye on codes is 3.00 LSB at all three,
+the full distance between the levels of two neighbouring codes.
+
+Before the tap choice the logic used the taps that its LMS settled on, and the slow eye on codes
+was 1.83 LSB, short of the 2 LSB of ``eye_height_slow``, while the unquantised equalised eye was
+2.93 LSB (code 14). Replaying those slow demux words through ``rx_top`` with other taps showed
+that the taps themselves cost the quantised eye:
 
 =======================  =======  =======  =======  =======  =======  =======
 taps pre, post, DFE      -11,-3,2 -8,-3,2  -11,0,2  -11,-3,0 -6,0,0   0,0,0
@@ -319,8 +324,12 @@ eye on codes (LSB)       1.83     2.02     2.06     2.08     2.53     3.00
 =======================  =======  =======  =======  =======  =======  =======
 
 The logic's LMS minimises the error of each sample against its level, which on the model's
-unquantised samples favours a stronger pre tap than the 3-bit codes can carry. A tap search
-that judges the quantised eye, or a smaller adaptation target, is the next step.
+unquantised samples favours a stronger pre tap than the 3-bit codes can carry. The logic now
+ends its adaptation with a choice among the LMS taps, half of them and none, judged by the inner
+eye of its own equalised samples (logic note, Bring-up). With the choice the code found at slow
+is 15 rather than 14, within the lock's wander of one code. The model's height error at slow
+rose from 2.9 to 11.9 % with it, since the two unquantised eyes with no taps at code 15 are
+2.60 and 2.91 LSB.
 
 With the earlier pulse (a lone symbol at slice 0's tracking hold node), the same flash gave
 0 errors at every corner too, but the model's height was 27.5 % off at typical and 26.5 % at

@@ -675,7 +675,9 @@ gave 1.83 LSB on the logic's equalised samples with c_pre -11, c_post -3 and h1 
 same demux words replayed with every tap at 0 gave 3.00 LSB. Sign-sign LMS drives the mean
 error to zero, which on 3-bit codes pays for a smaller inner eye, since a tap moves every sample
 by a fraction of its neighbours' quantised values. The taps are now chosen by the monitored
-eye at the end of ADAPT (see Bring-up).
+eye at the end of ADAPT (see Bring-up). The logic then chooses no taps on the model at every
+corner, and the transistor lane gives 3.00 LSB on codes at typical, slow and fast with 0 errors
+(``benches/lane.py --corner C``, schematic, lane note).
 
 The first cut of the eye monitor took the lowest sample of four in a chain of four comparisons,
 and ``make rtl-timing`` gave -0.97 ns on it. Every step of the monitor is now a tree two

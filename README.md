@@ -50,29 +50,31 @@ machine. The bench is the one that `signoff sim signoff/yelma.toml lane --corner
 |---|---|---|---|---|---|
 | PRBS7 bit errors, through the logic's datapath | 0 | 0 | 0 | 0 | `prbs7_errors_typical`, `prbs7_errors` |
 | PRBS7 bits compared, mismatches in the alignment window | 143, 0 | 143, 0 | 143, 0 | at least 127 | `prbs7_bits` |
-| Interpolator code, taps pre, post, DFE (found on the model) | 2; 0, -1, 0 | 14; -11, -3, 2 | 114; 0, 0, -1 | | |
-| Inner eye of the logic's equalised samples (LSB) | 2.92 | 1.83 | 2.88 | at least 2 at slow (missed) | `eye_height_slow` |
-| Equalised eye of the held values, transistors / model (LSB) | 3.24 / 3.05 | 2.93 / 3.02 | 2.67 / 2.73 | | |
-| Model against transistors: height (%) | 5.9 | 2.9 | 2.4 | at most 20 at slow | `model_height_agreement` |
+| Interpolator code, taps pre, post, DFE (found on the model) | 2; 0, 0, 0 | 15; 0, 0, 0 | 114; 0, 0, 0 | | |
+| Inner eye of the logic's equalised samples (LSB) | 3.00 | 3.00 | 3.00 | at least 2 at slow | `eye_height_slow` |
+| Equalised eye of the held values, transistors / model (LSB) | 3.18 / 2.99 | 2.60 / 2.91 | 2.80 / 2.86 | | |
+| Model against transistors: height (%) | 5.9 | 11.9 | 2.3 | at most 20 at slow | `model_height_agreement` |
 | Energy, analog and clock (pJ/bit) | 6.14 | 5.20 | 7.37 | at most 12.5 at typical (stretch 8) | `energy` |
-| Slowest decision to the demux capture edge (ps) | 498 | 320 | 669 | at least 150 | |
+| Slowest decision to the demux capture edge (ps) | 498 | 307 | 669 | at least 150 | |
 | Held movement from the comparator clock to the slowest decision, largest (mV) | 17.9 | 17.8 | 17.4 | budget 5 (missed, comparator kickback) | |
-| CPU seconds: blocks bench, logic on the model, transistor lane, sweep | 902, 47, 790 | 686, 47, 687, 1709 | 1240, 53, 987 | | |
+| CPU seconds: blocks bench, logic on the model, transistor lane, sweep | 793, 35, 830 | 676, 51, 647, 1781 | 1088, 59, 982 | | |
 
 At slow the bench also swept the interpolator code in jobs of 96 symbols without the demuxes,
 and compared the transistors' equalised eye with the model's:
 
 | Figure at slow | Transistors | Model | Limit | Row |
 |---|---|---|---|---|
-| Eye edges (codes from the lock), from 7 jobs | -16.00, +11.24 | -15.43, +10.69 | bracketed | |
-| Eye width (codes), error (%) | 27.23 | 26.12, 4.1 | at most 20 % | `model_width_agreement` |
-| Eye centre offset (codes) | 0.01 | | at most 2 (stretch) | `model_phase_agreement` |
+| Eye edges (codes from the lock), from 8 jobs | -18.64, +11.05 | -18.26, +10.17 | bracketed | |
+| Eye width (codes), error (%) | 29.70 | 28.43, 4.3 | at most 20 % | `model_width_agreement` |
+| Eye centre offset (codes) | 0.25 | | at most 2 (stretch) | `model_phase_agreement` |
 
-The slow eye on codes misses its 2 LSB although the unquantised equalised eye is 2.93 LSB. The
-taps that the logic's LMS settles on with the model cost the quantised eye: replaying the same
-slow demux words through the logic with the taps at 0 gives 3.00 LSB, with the post tap at 0
-2.06 LSB and with the DFE at 0 2.08 LSB (`rx_top` in Verilator, the slow run above). The
-model's pulse response now comes from PRBS7 at the CTLE output with every slice sampling
+The logic now ends its tap adaptation with a choice among the LMS taps, half of them and none,
+judged by the inner eye of its own equalised samples on codes (logic note, Bring-up). On the
+model it chooses no taps at every corner, and the lane's eye on codes is 3.00 LSB at all three.
+With the LMS taps alone (c_pre -11, c_post -3, h1 2 at slow) the slow eye was 1.83 LSB, short
+of its 2 LSB, although the unquantised equalised eye was 2.93 LSB. The code found at slow is
+now 15 rather than 14, inside the lock's wander of one code, since the bring-up runs 240 words
+longer. The model's pulse response now comes from PRBS7 at the CTLE output with every slice sampling
 (design note on the blocks bench). With the earlier pulse, a lone symbol at a tracking hold
 node, the model's height was 26.5 % off at slow and its eye 2.8 codes from the transistors'.
 
@@ -240,7 +242,8 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 The last whole `.ci/run`, on a clean clone of 814f18e with an empty HOME, took 45 min 24 s
 and 237 CPU minutes on the 8-core development machine, over the 45 minutes and 180 CPU minutes
 that CI may take (`signoff/pending`, row `ci_cpu_budget`), and ended SIGNOFF OPEN with 15 of the
-25 binding rows met. Its lane and blocks figures equal those of the development runs above. Its
+25 binding rows met. Its blocks figures equal those of the development runs above, and its lane
+figures those of the lane runs before the tap choice. Its
 CPU time by bench:
 
 | Bench | Typical | Slow | Fast | Samples | Total (CPU min) |
