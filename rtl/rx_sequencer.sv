@@ -100,11 +100,11 @@ module rx_sequencer (
 
     // tap choice: every candidate settles, then its eye is watched for choice_words words
     localparam logic [1:0]  LAST_CANDIDATE = 2'd2;
-    localparam logic [15:0] CHOICE_SETTLE  = 16'd16;
-    logic [15:0] choice_timer;
+    localparam logic [16:0] CHOICE_SETTLE  = 17'd16;
+    logic [16:0] choice_timer;
     logic [1:0]  best;
     logic signed [14:0] best_eye;
-    wire choice_window_end = choice_timer >= CHOICE_SETTLE + choice_words;
+    wire choice_window_end = choice_timer >= CHOICE_SETTLE + {1'b0, choice_words};
     wire better = candidate == 2'd0 || eye > best_eye;
     wire [1:0] winner = better ? candidate : best;
 
@@ -243,8 +243,8 @@ module rx_sequencer (
                     end
                     ADAPT: begin
                         if (choosing) begin
-                            choice_timer <= choice_timer + 16'd1;
-                            if (choice_timer == CHOICE_SETTLE - 16'd1)
+                            choice_timer <= choice_timer + 17'd1;
+                            if (choice_timer == CHOICE_SETTLE - 17'd1)
                                 eye_clear <= 1'b1;
                             if (choice_window_end) begin
                                 choice_timer <= '0;
