@@ -611,11 +611,12 @@ phase loop locks at code 125 both with the taps adapting and with them held, bec
 detector reads raw values. The bench checks the logic's sequences and is not a model of the
 lane.
 
-``make rtl-timing`` gives a setup slack of -0.153 ns on the current RTL (estimate, synthesised
+``make rtl-timing`` gives a setup slack of -0.139 ns on the current RTL (estimate, synthesised
 netlist before placement), on a path of the phase loop from its count of quiet words into the
 integral. The tap choice does not touch that logic, and the RTL before the choice gives
 0.014 ns in the same session on another path, so the estimate moves by a few tenths of a
-nanosecond with the mapping of the whole design. It gave 0.037 ns earlier, on a path of the PRBS
+nanosecond with the mapping of the whole design. The tap choice adds 13 % to the cell area of
+that estimate (370,600 against 328,700 um2). It gave 0.037 ns earlier, on a path of the PRBS
 checker from ``long_pattern`` into its count of good words. It was 0.215 ns before the phase loop's repair, which first cost 0.6 ns. Every
 branch of the integral's update is now worked out from registers, the gains are decoded into
 registers and the lock window counts down to zero, so the phase loop's own paths are no longer
