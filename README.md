@@ -43,8 +43,8 @@ parameters, runs the transistor lane with the codes found there and replays the 
 through the logic (design note on the lane bring-up).
 
 Lane runs: `benches/lane.py --corner C --rundir RUN`, PRBS7 seed 0x7f, 208 symbols, largest
-step 20 ps at reltol 2e-3, the three corners side by side with other simulations on the
-machine. The bench is the one that `signoff sim signoff/yelma.toml lane --corner C` runs.
+step 20 ps at reltol 2e-3, with other simulations on the machine (slow first, then typical and
+fast side by side). The bench is the one that `signoff sim signoff/yelma.toml lane --corner C` runs.
 
 | Figure | Typical | Slow | Fast | Limit | Row |
 |---|---|---|---|---|---|
