@@ -18,7 +18,9 @@ from yelma import clock_measure, pi_code, rawfile, spice  # noqa: E402
 
 PERIOD = pi.PERIOD
 UI = PERIOD / 4
-CYCLES = 7
+# The AC-coupled buffer inputs settle to within a picosecond of their last spacing by the
+# third cycle, and the last two and a half cycles are read.
+CYCLES = 6
 READ_CYCLES = 2
 MAX_STEP = 20e-12
 # Code 16 has equal weights on both pairs, so the interpolator output is at its smallest and

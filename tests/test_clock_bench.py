@@ -38,9 +38,9 @@ def square(time, fall, sharpness=8.0):
     return 0.5 - 0.5 * np.tanh(sharpness * np.sin(2 * np.pi * (time - fall) / PERIOD))
 
 
-def synthetic(offsets, interpolator_offsets=(0, 0, 0, 0), vdd=1.2):
+def synthetic(offsets, interpolator_offsets=(0, 0, 0, 0), vdd=1.2, cycles=6):
     """Slice k samples at 300 ps + k UI + its offset, and its clock and interpolator output match."""
-    time = np.arange(0, 6 * PERIOD, 1e-12)
+    time = np.arange(0, cycles * PERIOD, 1e-12)
     waves = {"time": time, "v(ctp)": np.full_like(time, 0.7)}
     for k in range(4):
         fall = 300e-12 + k * UI + offsets[k]
@@ -69,3 +69,12 @@ def test_a_missing_slice_fails():
     waves["v(xth.xslice2.xswitch_p.gate)"] = np.full_like(waves["time"], 1.9)
     with pytest.raises(MeasurementError, match="no sampling instant"):
         clock.analyse(waves, 1.2, 2 * PERIOD)
+
+
+def test_the_bench_window_reads_whole_periods_of_its_own_run():
+    offsets = [0, -5e-12, 2e-12, 0]
+    waves = synthetic(offsets, cycles=clock.CYCLES)
+    start = clock.CYCLES * PERIOD - clock.READ_CYCLES * PERIOD - PERIOD / 2
+    result = clock.analyse(waves, 1.2, start)
+    assert np.allclose(result["switch"], [-5e-12, 7e-12, -2e-12, 0], atol=0.05e-12)
+    assert np.allclose(result["duty"], 0, atol=0.05e-12)

@@ -192,7 +192,7 @@ weights on both pairs, where the interpolator output is smallest and slowest, so
 in the clock buffer costs the most time there. Slice k samples when the gate of its switch
 falls to 0.4 V above the CTLE output (about its threshold). ``skew_ps`` is the worst deviation
 of the four spacings from one UI, and ``duty_error_ps`` the worst deviation of the CK0..CK3
-high time from half a period. The run is seven cycles long and reads the last two and a half.
+high time from half a period. The run is six cycles long and reads the last two and a half.
 The same spacings are also printed at the clock buffer outputs (``buffer_skew_ps``) and at the
 interpolator outputs, where each side falls through its own mean as the AC-coupled buffer
 input sees it (``interpolator_skew_ps``).
@@ -202,8 +202,10 @@ Under signoff the row's 20 samples come with the kit's mismatch sections
 ``$SIGNOFF_HEADER``. With those sections the kit draws every device's own offsets with
 ``agauss`` from the seed, and the bench prints whether its header has them. Outside signoff
 ``--seed N`` writes the same sections and seed into the run's header, and gives the same
-figures as signoff's sample N. A sample took 31 to 41 CPU seconds on a loaded machine,
-against 30 in the plan, because the run must be seven cycles long to settle.
+figures as signoff's sample N. A sample takes 30 to 50 CPU seconds, depending on the
+machine's load, against 30 in the plan. About 3.5 s of it go to reading the kit's mismatch
+sections, 5.4 s to the operating point (gmin stepping) and the rest to the transient, whose
+steps stay at the 20 ps limit with about 4.4 Newton iterations each.
 
 The samples come from ``signoff sim signoff/yelma.toml clock --corner typical`` and the
 mismatch-free column from ``.venv/bin/python benches/clock.py --corner typical``, both on the
@@ -235,12 +237,33 @@ Figure                            typical   slow      fast
 CPU seconds                       47        53        56
 ================================  ========  ========  ========
 
-The 20 samples have not been run again on those loads with the single-ended buffer. The
+On those loads the 20 samples give a ``skew_ps`` of 14.3 to 116.6 ps (median 46.7) and a
+``duty_error_ps`` of up to 290 ps (``benches/clock.py --seed N`` for N = 1 to 20 with seven
+cycles, whose samples 1 and 2 equal signoff's to the last digit). The
 ``pi`` bench on the new port lists (``benches/pi.py --corner C``) gives the same rows as the
 table above at typical and slow (no reversals, steps 0.913 to 1.312 and 0.840 to 1.333, no
 glitch edges), and the interpolators and the clock buffer draw 3.38 mA at typical and
 2.68 mA at slow now that the comparator clock drivers have left the buffer. Fast was not run
 again.
+
+Run length
+----------
+
+The run was seven cycles long until the 20 samples above showed that six are enough. The
+clock buffer's AC-coupled inputs settle to within about a picosecond of their final spacing by
+the third cycle. Read as if they had stopped after six cycles, the same 20 runs moved
+``skew_ps`` by at most 0.51 ps, any single spacing by at most 0.91 ps and ``duty_error_ps`` by
+at most 0.59 ps, and gave 14.6 to 116.8 ps (median 46.9). The numerical noise of a spacing is
+about as large: reltol 2e-3 instead of the default 1e-3 moves the spacings of seed 1 by up to
+1.1 ps, and a 30 ps step limit by up to 2.3 ps. Stopping after 5.5 cycles moved ``skew_ps`` by
+up to 1.9 ps, so the bench keeps six.
+
+``signoff sim signoff/yelma.toml clock --corner typical --samples 2`` then printed a
+``skew_ps`` of 50.28 and 43.10 ps, against 50.52 and 42.95 with seven cycles. Seed 1 took 46
+and 47 CPU seconds with six cycles against 52 and 53 with seven, the two lengths run side by
+side on a loaded machine, so the cut saves about 11 % of a sample. Reltol 2e-3 saves only 2 %
+of the Newton iterations, and skipping the direct Newton attempt ahead of gmin stepping
+(``noopiter``) about 3 % of the CPU time, so neither is used.
 
 Design notes
 ------------
