@@ -33,9 +33,12 @@ def build(rundir):
     runner = get_runner("verilator")
     # the logic bench's own wrapper; the equalised samples are read inside rx_top, hence public signals
     sources = sorted((ROOT / "rtl").glob("*.sv")) + [LOGIC_BENCH / "tb_rx_top.sv"]
+    # The C++ is compiled without optimisation. The runs here last a few thousand words, and -O0
+    # saves about 10 CPU seconds of the build against about 1 more in the bring-up.
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=rundir / "verilator",
-                     build_args=["-Wno-fatal", "-Wno-lint", "-Wno-style", "-O3", "--public-flat-rw"],
+                     build_args=["-Wno-fatal", "-Wno-lint", "-Wno-style", "-O3", "--public-flat-rw",
+                                 "-CFLAGS", "-O0"],
                      timescale=("1ns", "1ps"), log_file=rundir / "verilator_build.log", always=True)
     except SystemExit as error:
         raise LogicError(f"the Verilator build failed ({error}); see {rundir / 'verilator_build.log'}") from None

@@ -209,7 +209,11 @@ these steps:
 2. ``rx_top`` is built in Verilator around the logic bench's wrapper, and a cocotb test brings
    it up on the model (``yelma/lane_logic.py``, ``benches/lane_logic/lane_cases.py``). 512
    words after ``link_up`` the bench takes the 28 trim codes, the interpolator code and the
-   FFE and DFE taps.
+   FFE and DFE taps. The C++ of this build is compiled with ``-O0``, because the build costs
+   far more than the few thousand words that it runs. In repeated builds on a loaded machine
+   (``build`` and ``find_codes`` of ``yelma/lane_logic.py`` on ``model/params/typical.json``),
+   ``-O0`` took 35 to 41 CPU seconds against 42 to 57 with Verilator's default ``-Os``, and the
+   bring-up 3.6 to 4.3 against 2.3 to 3.0, with the same code and link word.
 3. The transistor lane runs with those codes: each comparator gets its own six trim bits, and
    the interpolators get the 32 weights and two signs of ``yelma/pi_code.py``.
 4. The 56 demux bits are read at each CLKHALF edge after two frames, put into the 112-bit words
