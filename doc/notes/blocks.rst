@@ -223,8 +223,56 @@ slice.
 The currents come from the run that uses each block in its lane configuration: pads,
 termination, bias and CTLE from the pulse run, th_quad, the interpolators and the clock buffer
 from the clock run (four slices clocked, one flash), and the flash from the threshold runs
-(one flash clocked at 640 MHz). The clock run and the two threshold runs cost most, and the
-bench stays above the 5 CPU minutes that the plan gives it.
+(one flash clocked at 640 MHz).
+
+CPU time
+--------
+
+The bench stays far above the 5 CPU minutes that the plan gives it. At typical,
+``signoff sim signoff/yelma.toml blocks --corner typical`` took 988 CPU seconds with other
+simulations on the machine, and its runs cost as below (each transient's own ``rusage``; the
+decks without it were run again alone with ``/usr/bin/time``):
+
+=====================================  ===========  ==========================
+Run                                    CPU seconds  Time points, rejected
+=====================================  ===========  ==========================
+``pulse``                              385          5266, 629
+``clock``                              142          2696, 708
+``thresholds_deck``                    112
+``thresholds_fine``                    108          4672, 0
+``thresholds_coarse``                  43           1983, 0
+``short``                              33           593, 85
+``noise``                              31
+``dc``                                 25
+``comparator_clock``, ``_noise``       1
+Verilator build and bring-up           about 45
+=====================================  ===========  ==========================
+
+Every run but the bring-up feeds the parameter file, which keeps 0.1 uV of the pulse and
+0.01 ps of the sampling instants. Any change to a deck's length, step or tolerance therefore
+moves the file, and with it the codes that the lane bench finds on the model, so it needs
+``make model-params`` and the lane at three corners. The bring-up's build now compiles its
+C++ at ``-O0`` (design note on the lane bring-up), and the same command then took 900 CPU
+seconds with every figure and the parameter file unchanged.
+
+A looser tolerance in the pulse run is not free either. With reltol 2e-3 instead of 1e-3 it
+took 235 CPU seconds with 2 rejected points instead of 385 with 629, but the cursors moved,
+and with 5e-4 they moved the other way (same deck at typical, analysed with ``--reuse``):
+
+===================================  ========  ========  ========
+Figure                               2e-3      1e-3      5e-4
+===================================  ========  ========  ========
+``main_cursor_mv``                   97.54     97.10     96.87
+``pre_cursor_mv``                    0.68      0.60      0.56
+``post_cursor_mv``                   26.52     27.36     29.25
+``main_cursor_after_launch_ps``      5212.4    5209.4    5203.2
+Largest change of the pulse (mV)     1.45                 3.0
+CPU seconds                          235       385       444
+===================================  ========  ========  ========
+
+The post cursor is not settled at the bench's reltol of 1e-3, and the model's pulse carries
+about 2 mV of the simulator's error there. This is left open until a run at 2.5e-4 shows
+where it converges.
 
 Linear interpolation between every 16th code departs from a full sweep of the
 I interpolator alone (``pi_sweep.py``, typical) by at most 6.5 ps, half a code step.

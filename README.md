@@ -272,15 +272,26 @@ commit, on the schematic at typical with other simulations on the machine, took:
 
 | Command | CPU seconds |
 |---|---|
-| `signoff sim signoff/yelma.toml blocks --corner typical` | 925 |
+| `signoff sim signoff/yelma.toml blocks --corner typical` | 900 (925 and 988 before the logic build at `-O0`) |
 | `signoff sim signoff/yelma.toml lane --corner typical` | 768 |
 | `signoff sim signoff/yelma.toml pi --corner typical` | 365 (452 with the earlier schedule) |
-| `signoff sim signoff/yelma.toml clock --corner typical --samples 2` | 43 and 44 a sample |
+| `signoff sim signoff/yelma.toml clock --corner typical --samples 2` | 45 and 40 a sample (six cycles) |
 | `.venv/bin/python -m pytest -q tests` | 124 (94 s wall) |
 
-Scaled from the ledger above, a whole CI run should take about 180 CPU minutes under that
-run's load, and about 155 at the load of these development runs. Only the next whole CI run
-can show which.
+The clock bench now runs six cycles instead of seven. Its two samples above ran on a busier
+machine than the 36 and 37 CPU seconds of the seven-cycle run of the same command, and
+side by side the two lengths took 46 and 47 against 52 and 53 CPU seconds for sample 1
+(design note on the interpolator, Run length). The Verilator build of `rx_top` in the blocks
+and lane benches now compiles its C++ at `-O0`, about 10 CPU seconds less a build (design
+note on the lane bring-up). Every figure of the blocks bench stayed the same to the last
+digit, and over the 20 samples the clock bench's spacings and duty errors moved by at most
+0.91 ps (`skew_ps` by at most 0.51 ps). Every run of the blocks bench but the bring-up feeds
+the committed parameter file, so it keeps its decks (design note on the blocks bench, CPU
+time).
+
+Scaled from the ledger above, with about 3 CPU minutes saved by these two changes, a whole CI
+run should take about 177 CPU minutes under that run's load, and about 152 at the load of
+these development runs. Only the next whole CI run can show which.
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
