@@ -19,7 +19,7 @@ from yelma import clock_measure, pi_code, rawfile, spice  # noqa: E402
 PERIOD = pi.PERIOD
 UI = PERIOD / 4
 # The AC-coupled buffer inputs settle to within a picosecond of their last spacing by the
-# third cycle, and the last two and a half cycles are read.
+# fourth cycle, and the last two and a half cycles are read.
 CYCLES = 6
 READ_CYCLES = 2
 MAX_STEP = 20e-12

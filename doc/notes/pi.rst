@@ -251,7 +251,7 @@ Run length
 
 The run was seven cycles long until the 20 samples above showed that six are enough. The
 clock buffer's AC-coupled inputs settle to within about a picosecond of their final spacing by
-the third cycle. Read as if they had stopped after six cycles, the same 20 runs moved
+the fourth cycle. Read as if they had stopped after six cycles, the same 20 runs moved
 ``skew_ps`` by at most 0.51 ps, any single spacing by at most 0.91 ps and ``duty_error_ps`` by
 at most 0.59 ps, and gave 14.6 to 116.8 ps (median 46.9). The numerical noise of a spacing is
 about as large: reltol 2e-3 instead of the default 1e-3 moves the spacings of seed 1 by up to
