@@ -256,7 +256,10 @@ the fourth cycle. Read as if they had stopped after six cycles, the same 20 runs
 at most 0.59 ps, and gave 14.6 to 116.8 ps (median 46.9). The numerical noise of a spacing is
 about as large: reltol 2e-3 instead of the default 1e-3 moves the spacings of seed 1 by up to
 1.1 ps, and a 30 ps step limit by up to 2.3 ps. Stopping after 5.5 cycles moved ``skew_ps`` by
-up to 1.9 ps, so the bench keeps six.
+up to 1.9 ps, so the bench keeps six. Without mismatch at typical (``benches/clock.py
+--corner typical``, and ``--cycles 7``), six cycles give a ``skew_ps`` of 1.01, a
+``buffer_skew_ps`` of 0.99, an ``interpolator_skew_ps`` of 0.03 and a ``duty_error_ps`` of
+5.46, against 1.07, 1.00, 0.03 and 5.74 with seven.
 
 ``signoff sim signoff/yelma.toml clock --corner typical --samples 2`` then printed a
 ``skew_ps`` of 50.28 and 43.10 ps, against 50.52 and 42.95 with seven cycles. Seed 1 took 46
