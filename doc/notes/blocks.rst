@@ -257,22 +257,31 @@ seconds with every figure and the parameter file unchanged.
 
 A looser tolerance in the pulse run is not free either. With reltol 2e-3 instead of 1e-3 it
 took 235 CPU seconds with 2 rejected points instead of 385 with 629, but the cursors moved,
-and with 5e-4 they moved the other way (same deck at typical, analysed with ``--reuse``):
+and with tighter tolerances they moved the other way (same deck at typical, analysed with
+``--reuse``):
 
-===================================  ========  ========  ========
-Figure                               2e-3      1e-3      5e-4
-===================================  ========  ========  ========
-``main_cursor_mv``                   97.54     97.10     96.87
-``pre_cursor_mv``                    0.68      0.60      0.56
-``post_cursor_mv``                   26.52     27.36     29.25
-``main_cursor_after_launch_ps``      5212.4    5209.4    5203.2
-Largest change of the pulse (mV)     1.45                 3.0
-CPU seconds                          235       385       444
-===================================  ========  ========  ========
+===================================  ========  ========  ========  ========
+Figure                               2e-3      1e-3      5e-4      2.5e-4
+===================================  ========  ========  ========  ========
+``main_cursor_mv``                   97.54     97.10     96.87     96.65
+``pre_cursor_mv``                    0.68      0.60      0.56      0.55
+``post_cursor_mv``                   26.52     27.36     29.25     29.16
+``main_cursor_after_launch_ps``      5212.4    5209.4    5203.2    5203.2
+Largest change of the pulse (mV)     1.45                3.0       3.0
+Time points                          4325      5266      6886      8699
+Rejected time points                 2         629       1285      1838
+CPU seconds                          235       385       444       517
+===================================  ========  ========  ========  ========
 
-The post cursor is not settled at the bench's reltol of 1e-3, and the model's pulse carries
-about 2 mV of the simulator's error there. This is left open until a run at 2.5e-4 shows
-where it converges.
+The pulse settles from 5e-4 on, and at the bench's 1e-3 its post cursor is 1.8 mV (6 %) low
+and its largest error 3 mV. Reltol 5e-4 would cost about 30 % more points and Newton
+iterations in the pulse run, about 2 CPU minutes a corner, and would move the committed
+parameter files, so it is left for the next refresh of the parameters (``signoff/pending``).
+
+The clock run behaves alike. At reltol 2e-3 it took 115 CPU seconds with 1739 points (133
+rejected) instead of 142 with 2696 (708 rejected), but the sampling instants of the parameter
+file moved by up to 2.75 ps, ``sampling_code0_ps`` from 187.7 to 189.8 ps and ``rj_ps`` from
+1.619 to 1.667 ps.
 
 Linear interpolation between every 16th code departs from a full sweep of the
 I interpolator alone (``pi_sweep.py``, typical) by at most 6.5 ps, half a code step.
