@@ -261,10 +261,12 @@ up to 1.9 ps, so the bench keeps six. Without mismatch at typical (``benches/clo
 ``buffer_skew_ps`` of 0.99, an ``interpolator_skew_ps`` of 0.03 and a ``duty_error_ps`` of
 5.46, against 1.07, 1.00, 0.03 and 5.74 with seven.
 
-``signoff sim signoff/yelma.toml clock --corner typical --samples 2`` then printed a
-``skew_ps`` of 50.28 and 43.10 ps, against 50.52 and 42.95 with seven cycles. Seed 1 took 46
-and 47 CPU seconds with six cycles against 52 and 53 with seven, the two lengths run side by
-side on a loaded machine, so the cut saves about 11 % of a sample. Reltol 2e-3 saves only 2 %
+``signoff sim signoff/yelma.toml clock --corner typical`` then gave the row's 20 samples a
+``skew_ps`` of 14.65 to 116.84 ps (median 46.7) and a ``duty_error_ps`` of up to 290.47 ps,
+the figures that the shortened reads had given, in 33.6 to 48.3 CPU seconds a sample with
+two samples at a time. The run has 477 time points instead of 556. Seed 1 took 46 and 47 CPU
+seconds with six cycles against 52 and 53 with seven, the two lengths run side by side on a
+loaded machine, so the cut saves about 11 % of a sample. Reltol 2e-3 saves only 2 %
 of the Newton iterations, and skipping the direct Newton attempt ahead of gmin stepping
 (``noopiter``) about 3 % of the CPU time, so neither is used.
 
