@@ -276,6 +276,7 @@ commit, on the schematic at typical with other simulations on the machine, took:
 | `signoff sim signoff/yelma.toml lane --corner typical` | 768 |
 | `signoff sim signoff/yelma.toml pi --corner typical` | 365 (452 with the earlier schedule) |
 | `signoff sim signoff/yelma.toml clock --corner typical --samples 2` | 45 and 40 a sample (six cycles) |
+| `signoff sim signoff/yelma.toml clock --corner typical -j 2` | 33.6 to 48.3 a sample, 800 for the 20 |
 | `.venv/bin/python -m pytest -q tests` | 124 (94 s wall) |
 
 The clock bench now runs six cycles instead of seven. Its two samples above ran on a busier
