@@ -165,44 +165,44 @@ corners side by side with other simulations on the machine. ``powerup_us`` comes
 found the committed file equal to its measurement (equal in every key but ``run``), and took
 925 CPU seconds.
 
-=================================================  ========  ========  ========
-Figure                                             Typical   Slow      Fast
-=================================================  ========  ========  ========
-Main cursor of the held value (mV)                 97.1      108.1     97.3
-Pre and post cursor (mV)                           0.6, 27.4 1.4, 23.4  10.5, 1.2
-CTLE DC gain (dB)                                  -7.28     -7.86     -7.16
-CTLE gain at 1.28 GHz over DC gain, real load (dB) 7.57      7.35      7.58
-CTLE output common mode (V)                        0.723     0.681     0.763
-th_quad delay from CKk falling to the sample (ps)  155       218       116
-CKk falling in the pulse run, into a UI (ps)       145       82        184
-Clock buffer delay, interpolator to CKk (ps)       279       464       141
-Slice spacing at code 0 (ps)                       389-393   388-398   390-391
-Thresholds t0 .. t6 (mV), ``thresholds.sp``        -152.9,   -150.8,   -156.1,
-                                                   -102.7,   -101.4,   -104.1,
-                                                   -52.3,    -51.2,    -53.4,
-                                                   -1.5,     -0.8,     -2.2,
-                                                   49.8,     50.0,     49.4,
-                                                   101.4,    100.8,    104.7,
-                                                   151.9     152.1     153.1
-``ladder_lsb_mv``, limit 47.5 to 52.5              50.78     50.49     51.54
-LSB of the flash in place (mV)                     54.35     56.66     57.69
-Ladder tap step (mV)                               25.32     25.32     25.34
-Threshold gain, LSB over two tap steps             1.003     0.997     1.017
-Trim at codes -32 and 31, comparator 3 (mV)        -100.9,   -77.2,    -134.9,
-                                                   76.2      49.2      106.4
-Trim step, mean (mV)                               2.81      2.01      3.83
-``noise_mv`` (mV rms)                              1.04      1.20      0.99
-``rj_ps`` (ps rms)                                 1.62      2.65      1.21
-Supply current (uA): termination, bias, CTLE       40,       34,       47,
-                                                   346,      313,      384,
-                                                   4712      4079      5433
-Supply current (uA): th_quad, one flash,           1976,     1755,     2150,
-interpolators, clock buffer                        378,      353,      419,
-                                                   2899,     2531,     3364,
-                                                   456       383       587
-``powerup_us``, model with the logic (us)          18.47     20.07     20.87
-CPU seconds                                        902       686       1240
-=================================================  ========  ========  ========
+==================================================  =========  =========  =========
+Figure                                              Typical    Slow       Fast
+==================================================  =========  =========  =========
+Main cursor of the held value (mV)                  97.1       108.1      97.3
+Pre and post cursor (mV)                            0.6, 27.4  1.4, 23.4  10.5, 1.2
+CTLE DC gain (dB)                                   -7.28      -7.86      -7.16
+CTLE gain at 1.28 GHz over DC gain, real load (dB)  7.57       7.35       7.58
+CTLE output common mode (V)                         0.723      0.681      0.763
+th_quad delay from CKk falling to the sample (ps)   155        218        116
+CKk falling in the pulse run, into a UI (ps)        145        82         184
+Clock buffer delay, interpolator to CKk (ps)        279        464        141
+Slice spacing at code 0 (ps)                        389-393    388-398    390-391
+Thresholds t0 .. t6 (mV), ``thresholds.sp``         -152.9,    -150.8,    -156.1,
+                                                    -102.7,    -101.4,    -104.1,
+                                                    -52.3,     -51.2,     -53.4,
+                                                    -1.5,      -0.8,      -2.2,
+                                                    49.8,      50.0,      49.4,
+                                                    101.4,     100.8,     104.7,
+                                                    151.9      152.1      153.1
+``ladder_lsb_mv``, limit 47.5 to 52.5               50.78      50.49      51.54
+LSB of the flash in place (mV)                      54.35      56.66      57.69
+Ladder tap step (mV)                                25.32      25.32      25.34
+Threshold gain, LSB over two tap steps              1.003      0.997      1.017
+Trim at codes -32 and 31, comparator 3 (mV)         -100.9,    -77.2,     -134.9,
+                                                    76.2       49.2       106.4
+Trim step, mean (mV)                                2.81       2.01       3.83
+``noise_mv`` (mV rms)                               1.04       1.20       0.99
+``rj_ps`` (ps rms)                                  1.62       2.65       1.21
+Supply current (uA): termination, bias, CTLE        40,        34,        47,
+                                                    346,       313,       384,
+                                                    4712       4079       5433
+Supply current (uA): th_quad, one flash,            1976,      1755,      2150,
+interpolators, clock buffer                         378,       353,       419,
+                                                    2899,      2531,      3364,
+                                                    456        383        587
+``powerup_us``, model with the logic (us)           18.47      20.07      20.87
+CPU seconds                                         902        686        1240
+==================================================  =========  =========  =========
 
 The LSB now meets the specification's 50 mV within 5 % at every corner, where the flash before
 the bandgap bias gave 40.5, 36.4 and 48.5 mV. The trim misses the review's +-60 mV at slow

@@ -333,10 +333,10 @@ was 1.83 LSB, short of the 2 LSB of ``eye_height_slow``, while the unquantised e
 2.93 LSB (code 14). Replaying those slow demux words through ``rx_top`` with other taps showed
 that the taps themselves cost the quantised eye:
 
-=======================  =======  =======  =======  =======  =======  =======
-taps pre, post, DFE      -11,-3,2 -8,-3,2  -11,0,2  -11,-3,0 -6,0,0   0,0,0
-eye on codes (LSB)       1.83     2.02     2.06     2.08     2.53     3.00
-=======================  =======  =======  =======  =======  =======  =======
+=======================  ========  ========  ========  ========  ========  ========
+taps pre, post, DFE      -11,-3,2  -8,-3,2   -11,0,2   -11,-3,0  -6,0,0    0,0,0
+eye on codes (LSB)       1.83      2.02      2.06      2.08      2.53      3.00
+=======================  ========  ========  ========  ========  ========  ========
 
 The logic's LMS minimises the error of each sample against its level, which on the model's
 unquantised samples favours a stronger pre tap than the 3-bit codes can carry. The logic now

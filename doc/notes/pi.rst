@@ -61,18 +61,18 @@ the interpolators.
 Ports
 -----
 
-=========  ======  =================================================================
-Port       Dir     Level and timing
-=========  ======  =================================================================
-IP, IN     in      I clock, 640 MHz, 0.7 to 1.1 V a side, 60 ps edges, 50 ohm source
-QP, QN     in      Q clock, lags IP by 390.6 ps, same levels
-W0..W31    in      thermometer weights, CMOS, from a register (1 = unit on the Q pair)
-SI, SQ     in      quadrant signs, CMOS, registered with the weights (1 = straight)
-OUTP, OUTN out     near-sine at 640 MHz, common mode 1.0 V, 570 ohm a side
-IBIAS      in      50 uA sourced into the diode, pin at 0.41 to 0.50 V over corners
-EN         in      CMOS, 1 enables
-VDD, VSS   supply  1.2 V
-=========  ======  =================================================================
+==========  ======  =================================================================
+Port        Dir     Level and timing
+==========  ======  =================================================================
+IP, IN      in      I clock, 640 MHz, 0.7 to 1.1 V a side, 60 ps edges, 50 ohm source
+QP, QN      in      Q clock, lags IP by 390.6 ps, same levels
+W0..W31     in      thermometer weights, CMOS, from a register (1 = unit on the Q pair)
+SI, SQ      in      quadrant signs, CMOS, registered with the weights (1 = straight)
+OUTP, OUTN  out     near-sine at 640 MHz, common mode 1.0 V, 570 ohm a side
+IBIAS       in      50 uA sourced into the diode, pin at 0.41 to 0.50 V over corners
+EN          in      CMOS, 1 enables
+VDD, VSS    supply  1.2 V
+==========  ======  =================================================================
 
 At typical the differential output peaks at 168 to 215 mV depending on the code, and
 the output rising edge follows the IP rising edge by 535 ps at code 0. The block has 199

@@ -135,22 +135,22 @@ have their own compensation capacitor. VCMS follows the slices' held common mode
 Ports
 -----
 
-=========================  =====  ========================================================
-Port                       Dir    Level and timing
-=========================  =====  ========================================================
-INP, INN                   in     0.6 to 0.75 V common mode, +-200 mV differential, about
-                                  250 ohm source, 58 fF a side with every slice holding
-SHORT                      in     CMOS, static during the trim
-CK0 .. CK3                 in     CMOS 640 MHz, 50 % duty, 90 degrees apart, about 11 fF
-H0P .. H3N                 out    held pair of slice k, valid from about 340 ps after CKk
-                                  falls (474 ps at slow) until RESET, about 200 ps after
-                                  CKk rises (280 ps at slow)
-CKC0 .. CKC3               out    comparator clock of slice k, rising 373, 525 and 276 ps
-                                  after CKk falls (typical, slow, fast) and falling after
-                                  CKk rises, for a flash of about 190 fF
-VCMS                       out    held common mode, only while SHORT is asserted
-VDD, VSS                   supply 1.2 V
-=========================  =====  ========================================================
+=========================  ======  ========================================================
+Port                       Dir     Level and timing
+=========================  ======  ========================================================
+INP, INN                   in      0.6 to 0.75 V common mode, +-200 mV differential, about
+                                   250 ohm source, 58 fF a side with every slice holding
+SHORT                      in      CMOS, static during the trim
+CK0 .. CK3                 in      CMOS 640 MHz, 50 % duty, 90 degrees apart, about 11 fF
+H0P .. H3N                 out     held pair of slice k, valid from about 340 ps after CKk
+                                   falls (474 ps at slow) until RESET, about 200 ps after
+                                   CKk rises (280 ps at slow)
+CKC0 .. CKC3               out     comparator clock of slice k, rising 373, 525 and 276 ps
+                                   after CKk falls (typical, slow, fast) and falling after
+                                   CKk rises, for a flash of about 190 fF
+VCMS                       out     held common mode, only while SHORT is asserted
+VDD, VSS                   supply  1.2 V
+=========================  ======  ========================================================
 
 The slices draw about 210 uA of average current from each input, because the charge that
 lifts the bottom plate, the gate and the compensation at each start of track is dumped to
