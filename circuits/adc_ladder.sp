@@ -50,7 +50,7 @@ xb_tail btail ingate VSS VSS sg13_lv_nmos w=4u l=2u ng=2 ; 2/10 of IBIAS, about 
 xb_out TAP3 bx VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ; eight loads at eight times their current
 xb_sink dbsink ingate VSS VSS sg13_lv_nmos w=16u l=2u ng=8 ; 8/10 of IBIAS, about 40 uA
 xb_csink TAP3 IBIAS dbsink VSS sg13_lv_nmos w=16u l=0.5u ng=8 ; cascode, so the source copies the sink exactly
-xb_comp bx TAP3 cap_cmim w=5u l=5u ; about 38 fF of Miller capacitance
+xb_comp bx TAP3 cap_cmim w=26u l=26u ; about 1 pF, well above bx's 0.6 pF of output gates, so the loop settles in one undershoot
 
 * tap decoupling
 xc_0 TAP0 VSS cap_cmim w=18u l=18u ; 0.49 pF keeps the reference kickback below 1 mV
