@@ -2,7 +2,7 @@
 
 .subckt adc_flash INP INN CLK SHORT CMP CMN IBIAS T0_0 T0_1 T0_2 T0_3 T0_4 T0_5 T1_0 T1_1 T1_2 T1_3
 + T1_4 T1_5 T2_0 T2_1 T2_2 T2_3 T2_4 T2_5 T3_0 T3_1 T3_2 T3_3 T3_4 T3_5 T4_0 T4_1 T4_2 T4_3 T4_4
-+ T4_5 T5_0 T5_1 T5_2 T5_3 T5_4 T5_5 T6_0 T6_1 T6_2 T6_3 T6_4 T6_5 D0 D1 D2 D3 D4 D5 D6 VDD VSS kickw=24.4u
++ T4_5 T5_0 T5_1 T5_2 T5_3 T5_4 T5_5 T6_0 T6_1 T6_2 T6_3 T6_4 T6_5 D0 D1 D2 D3 D4 D5 D6 VDD VSS kickw=12.3u
 
 xladder SHORT TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 CMP CMN IBIAS VDD VSS adc_ladder
 
@@ -22,7 +22,7 @@ xcomp6 INP INN TAP6 TAP0 CLK T6_0 T6_1 T6_2 T6_3 T6_4 T6_5 D6 outn6 VDD VSS stro
 * carries seven gates and each tap two, so the tap dummies are 2/7 of the hold-node dummies,
 * and the signal and reference pairs see the same kick. kickw is the hold-node dummy width in
 * all; at 12.3u the threshold gain against the taps is 1.003, 0.997 and 1.017 at typical, slow
-* and fast (thresholds.sp) with 3u/0.13u input devices; 4.5u/0.2u ones need 24.4u.
+* and fast (thresholds.sp).
 xkickp CLK INP CLK VSS sg13_lv_nmos w={kickw} l=0.13u ng=7
 xkickn CLK INN CLK VSS sg13_lv_nmos w={kickw} l=0.13u ng=7
 xkick0 CLK TAP0 CLK VSS sg13_lv_nmos w={kickw*2/7} l=0.13u ng=2

@@ -4,10 +4,10 @@
 
 * tail and input pairs
 xm_tail tail CLK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; holds the tail near 30 mV so the inputs keep their overdrive
-xm_inp drainp INP tail VSS sg13_lv_nmos w=4.5u l=0.2u ng=3 ; 2.3 times the area of 3u/0.13u and less gm change over +-75 mV, for the outer comparators
-xm_inn drainn INN tail VSS sg13_lv_nmos w=4.5u l=0.2u ng=3 ; matches xm_inp
-xm_refp drainn REFP tail VSS sg13_lv_nmos w=4.5u l=0.2u ng=3 ; same gm as the signal pair, so thresholds follow the taps
-xm_refn drainp REFN tail VSS sg13_lv_nmos w=4.5u l=0.2u ng=3 ; same gm as the signal pair
+xm_inp drainp INP tail VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; about 9 mV pair offset, kickback grows with area
+xm_inn drainn INN tail VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; matches xm_inp
+xm_refp drainn REFP tail VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; same gm as the signal pair, so thresholds follow the taps
+xm_refn drainp REFN tail VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; same gm as the signal pair
 
 * regenerative latch
 xm_latchnp latchp latchn drainp VSS sg13_lv_nmos w=1u l=0.13u ; wider devices load the latch more than they help
