@@ -21,7 +21,7 @@ xcomp6 INP INN TAP6 TAP0 CLK T6_0 T6_1 T6_2 T6_3 T6_4 T6_5 D6 outn6 VDD VSS stro
 * cancellation follows the corner and the level as the input devices do. Each hold node
 * carries seven gates and each tap two, so the tap dummies are 2/7 of the hold-node dummies,
 * and the signal and reference pairs see the same kick. kickw is the hold-node dummy width in
-* all; at 12.3u the threshold gain against the taps is 1.003, 0.997 and 1.017 at typical, slow
+* all; at 12.3u the threshold gain against the taps is 1.012, 1.000 and 1.021 at typical, slow
 * and fast (thresholds.sp).
 xkickp CLK INP CLK VSS sg13_lv_nmos w={kickw} l=0.13u ng=7
 xkickn CLK INN CLK VSS sg13_lv_nmos w={kickw} l=0.13u ng=7

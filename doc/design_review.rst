@@ -199,6 +199,9 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - ``benches/comparator.py`` releases both shorts after the trim and searches every
        threshold at its own reference, against the same deck without mismatch.
        Eleven of the thirteen samples that miss 12 mV after trim miss at comparator 0 or 6.
+       The residue there is 0.38 of the two pairs' summed threshold mismatch at typical, and
+       the present flash still misses in three samples at typical (15.99 mV, flash design
+       note, Outer comparators).
    * - N5
      - A slow-corner code sweep that never closes the eye reports its own span as the eye
        width, for both the model and the scope.

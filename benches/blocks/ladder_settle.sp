@@ -23,7 +23,7 @@ rshort shortdrive short 100
 xladder short tap0 tap1 tap2 tap3 tap4 tap5 tap6 cmp cmn ibladder vddladder 0 adc_ladder
 
 * kick on TAP0 at 120 ns
-* About 60 fC, the charge of a few comparators' reference gates, through 40 fF of cap_cmim.
+* About 50 fC, the charge of a few comparators' reference gates, through 40 fF of cap_cmim.
 vkick kickdrive 0 pwl(0 0 120n 0 120.03n {vdd})
 rkick kickdrive kick 100
 xkick kick tap0 cap_cmim w=5.2u l=5.2u

@@ -103,8 +103,10 @@ the source ends up equal to the sink and the buffer only holds TAP3 in place. Th
 then 104 uA times 244 ohm, a ratio of the bandgap voltage.
 
 The buffer is a two-stage amplifier: an NMOS pair with a PMOS mirror, then the PMOS output
-device with a 50 fF Miller capacitor. It keeps TAP3 within 0.3 mV of its input at every
-corner and common mode.
+device with a 1 pF Miller capacitor. Its output node bx also drives the gate of the string
+source, and the two gates add about 0.6 pF there, so the Miller capacitor must be well above
+that for the loop to settle (see Design failures). It keeps TAP3 within 0.3 mV of its input
+at every corner and common mode.
 
 The replica of the held common mode is the midpoint of the CTLE outputs (CMP and CMN) through
 two 100 kohm rppd resistors, filtered by about 0.26 pF. It does not carry the pedestal of the
@@ -170,7 +172,12 @@ edge with 30 ps edges through 100 ohm, and the bias block feeds IBIAS. Threshold
 differential levels just before CLK, searched after an OUTP=0 decision.
 
 Run with ``python -m yelma.run_deck benches/blocks/adc_trim.sp --corner C`` and the same for
-``adc_ladder.sp``. Decision times are from CLK at VDD/2 to OUTP at VDD/2 with 5 mV of
+``adc_ladder.sp`` and ``ladder_settle.sp`` (the last three rows, TAP3 within 0.5 mV of its
+final level against the replica). The release time of ``adc_ladder.sp`` is the last time
+TAP0 or TAP6 is 0.5 mV away from its level at the end of a 60 ns transient, so it cannot see
+a longer settling. The SHORT rows and the release are from the compensated buffer, and the
+trim and comparator rows from ``adc_trim.sp`` were not run again, since both references of
+its comparator sit on TAP3. Decision times are from CLK at VDD/2 to OUTP at VDD/2 with 5 mV of
 overdrive.
 
 =============================================  ============  ============  ============
@@ -193,9 +200,12 @@ tap step at 0.6 and 0.75 V common mode (mV)    25.29, 25.33  25.30, 25.32  25.30
 TAP3 against the replica (mV)                  0.26          0.24          0.33
 ladder supply, string and buffer (uA)          157           141           174
 SHORT: taps against the replica (mV)           0.29          0.27          0.36
-SHORT: tap pair residue, comparators on (uV)   39            34            46
-SHORT: TAP3 dip while they decide (mV)         -10.8         -9.0          -12.6
-release from SHORT to within 0.5 mV (ns)       52            52            52
+SHORT: tap pair residue, comparators on (uV)   36            32            43
+SHORT: TAP3 dip while they decide (mV)         -8.1          -6.9          -9.5
+release from SHORT, taps 0 and 6 (ns)          49.8          51.0          49.6
+TAP3 settled after the release (ns)            63.3          85.5          62.7
+TAP3 settled after a kick on TAP0 (ns)         33.8          45.7          27.5
+TAP3 ripple 80 to 120 ns after the kick (mV)   0.02          0.08          0.00
 =============================================  ============  ============  ============
 
 
@@ -222,16 +232,20 @@ The gain is the LSB over twice the tap step.
 =============================================  ========  ========  ========
 Figure                                         Typical   Slow      Fast
 =============================================  ========  ========  ========
-LSB, (t6 - t0) / 6 (mV)                        50.78     50.49     51.54
-gain against the taps                          1.003     0.997     1.017
-worst threshold against (j - 3) LSB (mV)       -1.55     -0.80     -2.17
+LSB, (t6 - t0) / 6 (mV)                        51.24     50.65     51.76
+gain against the taps                          1.012     1.000     1.021
+worst threshold against (j - 3) LSB (mV)       -1.81     -0.90     -3.37
 hold pedestal, moved into the replica (mV)     -3.1      -0.7      -7.4
-held minus tap common mode, worst level (mV)   -6.0      -1.5      -9.7
+held minus tap common mode, worst level (mV)   -3.9      -1.3      -5.0
 =============================================  ========  ========  ========
 
-The thresholds are -152.8, -102.7, -52.3, -1.4, 49.8, 101.4 and 151.8 mV at typical,
--150.8, -101.4, -51.2, -0.8, 50.0, 100.8 and 152.1 mV at slow, and -156.1, -104.1, -53.4,
--2.2, 49.4, 104.7 and 153.1 mV at fast. The held common mode moves with the level because
+The thresholds are -154.5, -103.3, -52.3, -1.4, 49.4, 100.7 and 152.9 mV at typical,
+-152.4, -102.1, -51.6, -0.8, 50.0, 100.8 and 151.5 mV at slow, and -157.8, -104.8, -53.4,
+-2.2, 49.0, 100.1 and 152.8 mV at fast. With the ladder buffer oscillating (see Design
+failures) the same deck gave an LSB of 50.78, 50.49 and 51.54 mV and a gain of 1.003, 0.997
+and 1.017. The gain at fast is now just outside the plan's 2 % share for the kick
+cancellation, while the LSB stays within the specification's 5 %. The held common mode moves
+with the level because
 the bench switch's charge depends on it, which is why the worst held-to-tap difference is
 larger than the pedestal left at zero input.
 
@@ -385,12 +399,20 @@ in the sign-off runs below), and ``offset_trimmed_mv`` of one sample moves by ab
 from run to run (5.3 and 9.9 mV at typical for seed 1). The earlier bench started every step from an operating
 point, with no history of kicks, and so measured a different and less representative state.
 
+Most of this was not a history of decisions. The ladder's TAP3 buffer oscillated near 28 MHz,
+and its output also sets the string source, so TAP3 and the tap step moved with the phase of
+the oscillation at each search (see Design failures). The tables in this section and the next
+were measured with that buffer. With the buffer compensated, what remains of the outer
+comparators' movement follows the trim codes of the other comparators (see Outer comparators).
+
 Sign-off runs
 ^^^^^^^^^^^^^
 
 ``signoff sim signoff/yelma.toml comparator -j 3 --corner typical,slow,fast --samples 20`` ran
 the locked rows' 20 mismatch samples at each corner, three samples at a time, on the
-schematic. Sample 1 printed the same figures as seed 1 outside sign-off at each corner. At
+schematic of the earlier flash, with 3u/0.13u input devices and the 38 fF ladder buffer
+compensation (see Outer comparators for the present one). Sample 1 printed the same
+figures as seed 1 outside sign-off at each corner. At
 fast, sample 16 stopped with "timestep too small" at the bandgap's bipolar, 25 ns into its
 sample run, so the bench now runs a search run once more with gear integration when that
 happens (``sample_gear`` or ``reference_gear`` is then 1). The fast column comes from the
@@ -421,6 +443,88 @@ the flash. In sample 11, comparator 0 keeps code 0, yet its threshold is 11.0 mV
 mismatch-free one in the raw search and 16.0 mV above in the trimmed search at typical (10.2
 and 15.1 mV at slow), where only the other six comparators' codes and the search's history
 differ.
+
+Outer comparators
+^^^^^^^^^^^^^^^^^
+
+The offsets after trim of the three samples that missed at every corner were taken apart at
+typical, with the ladder buffer already compensated (the first change below). For the
+worst comparator of each sample, the table gives its offset at the shorted ladder, where the
+trim works, and at its own reference, each at code 0 and at the trim codes. The shorted-ladder
+values come from scratch runs of the bench's search deck with SHORT asserted on the flash
+alone and all seven windows around zero, against the mismatch-free centre threshold of
+-1.6 mV. The others are the bench's own (``benches/comparator.py --corner typical --seed N``).
+
+======================================  =========  =========  =========
+Sample, comparator, trim code           3, 6, +7   11, 0, 0   13, 0, -1
+======================================  =========  =========  =========
+shorted ladder, code 0 (mV)             -24.4      0.0        +5.7
+shorted ladder, trim codes (mV)         +1.5       0.0        +0.7
+own reference, code 0 (mV)              -12.1      +11.0      -3.0
+own reference, trim codes (mV)          +14.7      +16.0      -12.3
+======================================  =========  =========  =========
+
+The trim does its job at the shorted ladder. At the outer references the offset at code 0 moves
+by +12.3, +11.0 and -8.7 mV from its value at the shorted ladder, and that is the largest part
+of every miss. At comparator 6's threshold INP and REFP sit 75 mV above the common mode and
+INN and REFN 75 mV below, so the high devices have more gm than the low ones and the four
+threshold mismatches no longer weigh the same as at the trim. What comes back is
+r (dVT(INP) + dVT(INN) - dVT(REFP) - dVT(REFN)), with r the relative gm change over 75 mV, and
+the same with the other sign at comparator 0. It is a mismatch of the comparator's gain
+against the taps between its two pairs, so it grows with the distance from the middle. In a
+scratch run of one strongarm without mismatch, with a 10 mV source in series with one input
+gate at a time, each gate moved the threshold by 9.6 to 10.5 mV at the centre and by 13.4 and
+14.2 mV (high side) or 5.6 and 6.6 mV (low side) at comparator 6's references, so r is 0.38 for
+3u/0.13u devices at typical. With 6.2 mV a device, the residue has a sigma of 4.7 mV at
+comparators 0 and 6, and the worst of 40 such comparators is near 12 mV before anything else
+is added. The latch counts for little here: 10 mV on the gate of a latch NMOS moved the
+threshold by 4.5 mV at the centre and by 5.1 mV at both outer references, and on a latch PMOS
+by 0.6 mV.
+
+Two smaller parts come on top. The other comparators' trim codes move an outer threshold: in
+sample 11, searches in one transient with the other six at code 0 and at their trim codes, twice
+each, put comparator 0 at -135.5 and -130.6 mV, repeated within 0.01 mV, while at the shorted
+ladder the same codes moved it by 0.03 mV. Most likely their drain nodes fall at different
+rates with their trim capacitance, and the difference couples into the hold nodes and taps
+while comparator 0 integrates. And the trim step at an outer reference is not the step at the
+centre: in sample 13, code -1 moves comparator 0 by -10.0 mV at its reference and by -5.0 mV
+at the shorted ladder.
+
+Two changes were made, each screened on samples 3, 11 and 13 at typical
+(``benches/comparator.py --corner typical --seed N``, schematic):
+
+1. The ladder buffer's Miller capacitor went from 38 fF to 1 pF (see Design failures). It
+   is a fix of an oscillating loop and is kept. ``offset_trimmed_mv`` went from 17.63, 15.98
+   and 13.30 mV to 14.65, 15.99 and 12.30 mV. It does not touch the gm residue.
+2. The four input devices went from 3u/0.13u to 4.5u/0.2u, with the kick dummies scaled to
+   match (``kickw`` from 12.3u to 24.4u). The area is 2.3 times larger, so a device's
+   mismatch falls to 4.1 mV, and the longer device changes its gm less over 75 mV (r = 0.30
+   in the same scratch run, made with a 12u tail), so the residue's sigma falls from 4.7 to
+   2.5 mV. The mismatch draws change with the device sizes, so the screen samples are no
+   longer the worst ones. With ``kickw`` at 28.4u (the area ratio) the LSB fell to 46.9 mV
+   in ``thresholds.sp``, and 24.4u brought it back to 50.15 mV at typical and 50.56 mV at
+   fast. The screen at 28.4u gave 4.45, 14.93 and 8.29 mV. The 20 samples at 24.4u missed
+   (below), so the change was taken out again (see Design failures).
+
+``signoff sim signoff/yelma.toml comparator --corner typical --samples 20 -j 3``, with the bench
+entry added to the configuration for the run and not committed, schematic:
+
+=================================================  ===============  ===============  ===============
+Figure at typical                                  Earlier flash    Change 1         Changes 1 and 2
+=================================================  ===============  ===============  ===============
+``offset_trimmed_mv``, worst of 20 (sample)        17.63 (3)        15.99 (11)       17.06 (11)
+comparator with the worst offset after trim        6                0                6
+samples above 12 mV                                3, 11, 13        3, 11, 13        9, 11
+``offset_trimmed_mv``, median                      7.77             7.67             8.00
+``offset_raw_mv``, worst of 20 (sample)            50.08 (14)       50.08 (14)       38.91 (12)
+``offset_raw_mv``, median                          25.5             25.2             24.7
+CPU seconds a sample                               125 to 212       125 to 306       129 to 498
+=================================================  ===============  ===============  ===============
+
+With the buffer compensated, the misses at typical are in the same three samples, at 14.65,
+15.99 and 12.30 mV, and comparators 0 and 6 hold 8 of the 20 worst offsets after trim (13
+before). Sample 6 ran its sample run with gear at typical. The earlier column is the run in
+Sign-off runs. Slow and fast were not run again on the present flash.
 
 Design failures
 ---------------
@@ -470,6 +574,19 @@ gave about -62 and +48 mV, still short of +60 mV, and ``adc_trim.sp`` was not ru
 version. In place at slow, every trim tried so far also leaves the code-0 threshold 7 to 14 mV
 above the middle of the two end codes.
 
+Larger input pairs (4.5u/0.2u in place of 3u/0.13u, with the kick dummies at 24.4u) were
+tried against the offset after trim at the outer comparators (see Outer comparators). They left
+17.06 mV at typical in sample 11 and 15.86 mV in sample 9, against 17.63 mV before. The median
+raw offset only fell from 25.5 to 24.7 mV, so the pairs' threshold mismatch is not the main
+part of the raw offset, and the residue at the outer references was not the only large part.
+In sample 11, with the dummies at 28.4u, the trim left comparator 6 at -6.1 mV at the shorted
+ladder (code +1 where about +3 would have nulled it), and its own reference added -8.6 mV. The
+larger pairs also raised the memory of the last decision from 2.7 to 4.0 mV, the supply from
+46.4 to 54.9 uA and the common-mode kick of one comparator from -20.8 to -36.9 mV at typical
+(``adc_trim.sp``), and doubled the gate area of pairs and dummies on the hold nodes and of the
+dummies on CKC, beyond the estimated loads of the track-and-hold decks. The pairs went back to
+3u/0.13u and the dummies to 12.3u.
+
 Fixed 11 fF kick capacitors from CLK to the hold nodes gave a threshold gain of 0.96 to
 1.07 over the corners. The MOS dummies bring it within 0.3 % of 1 at every corner.
 
@@ -480,6 +597,21 @@ hold the step within 0.4 %.
 
 A one-stage buffer on TAP3 left 3 to 8 mV between TAP3 and the replica, because its balanced
 output level follows the supply and not its load. The two-stage buffer leaves 0.3 mV.
+
+The two-stage buffer first had a 38 fF Miller capacitor. Its output node bx carries about
+0.6 pF of gates (the output device and the string source), so the second pole sat a few MHz
+up, far below the loop's unity-gain frequency, and the loop oscillated near 28 MHz. After a
+kick it never settled, and the release from SHORT ended in a limit cycle: in
+``ladder_settle.sp`` at typical, TAP3 swung by 121 mV peak to peak around the replica and the
+tap step between 21.7 and 29.3 mV, 80 to 120 ns after a kick. The static figures of
+``adc_ladder.sp`` come from an operating point and did not show it, and its release time of
+52 ns read a crossing of the oscillation. In the comparator bench the flash's kicks kept it
+going at a smaller amplitude. A scratch run of the bench's search deck without mismatch, with
+the levels held in blocks of twelve cycles, showed TAP3 swinging from -1.5 to +4.5 mV around
+the replica and TAP6 - TAP0 by 2.3 mV with a period of about 21 comparator cycles, whatever the
+levels. With 1 pF the loop settles after one undershoot, and the same run held TAP3 and
+TAP6 - TAP0 within 0.1 mV once settled. Part of what Seed 1 against the earlier bench calls the
+history of the outer thresholds was this oscillation.
 
 Benches that fed IBIAS from an ideal 50 uA source or from the first, VDD-referred bias block
 moved the ladder step with the corner. The decks use the bias block.
@@ -519,15 +651,21 @@ it. A trim pair with more range on units of the input devices' own finger width 
 failures), a faster comparator clock, a common mode that does not follow VDD, or a seventh trim
 bit could close it.
 
-The offset after trim misses the specification's 12 mV in 3 to 6 samples a corner, nearly all
-at comparators 0 and 6 (see Sign-off runs). The trim nulls each comparator with the ladder
-shorted, and the gm imbalance at the outer references comes back once it is released. A trim
-at each comparator's own reference would take it out, but the lane has no way to drive its
-input to each reference in turn.
+The offset after trim misses the specification's 12 mV (see Outer comparators). Its largest
+part is the gain mismatch between the two pairs at the outer references, about 0.38 of their
+summed threshold mismatch, which the trim at the shorted ladder cannot see. Larger pairs did
+not close it (see Design failures). A trim at each comparator's own reference would take the
+residue out, but the lane has no way to drive its input to each reference in turn. Input
+devices whose gm changes less over 75 mV (source degeneration, for example) would shrink it,
+at the cost of a larger trim step.
 
-The thresholds of comparators 0 and 6 follow the flash's recent decisions by up to 5 mV (see
-Seed 1 against the earlier bench). In the lane they will move with the data. Stiffer end taps
-(more decoupling on TAP0 and TAP6, or a lower string impedance) would reduce it.
+The other comparators' trim codes move an outer threshold by up to 5 mV at its reference, and
+the trim does not see it (comparator 0 of sample 11 moved by 5.0 mV at its reference and by
+0.03 mV at the shorted ladder).
+
+After the release from SHORT, TAP3 settles within 0.5 mV in 63, 85 and 63 ns at typical, slow
+and fast (``ladder_settle.sp``), and the lane's decisions in that time see taps that are still
+moving.
 
 The comparator bench costs 125 to 252 CPU seconds a sample against the plan's 20 (see Cost),
 and its 60 samples about 170 CPU minutes, which the CI's budget cannot hold.

@@ -134,8 +134,8 @@ give three corners come from `python -m yelma.run_deck benches/blocks/DECK --cor
 | Residue at the CTLE outputs in TRIM, PRBS7 at the pads | 2.7 uV | | `frontend_trim.sp` |
 | Track bandwidth over +-200 mV, from the pins / from the 250 ohm CTLE output | 8.09 / 1.73 GHz | 3 GHz from the source (missed, open) | `th_bandwidth.sp` |
 | Bias reference at typical, slow, fast; slow at 0 C, fast at 100 C and 1.14 V | 0.5154, 0.5164, 0.5143 V; 0.5197, 0.5137 V | one reference within 2 % | `bias.sp` |
-| Ladder LSB, (t6 - t0) / 6 of the mismatch-free thresholds, typical / slow / fast | 50.78 / 50.49 / 51.54 mV | 47.5 to 52.5 mV (locked `ladder_lsb`, met by the `blocks` bench) | `thresholds.sp` |
-| Worst threshold against (j - 3) LSB, typical / slow / fast | -1.55 / -0.80 / -2.17 mV | within 5 mV | `thresholds.sp` |
+| Ladder LSB, (t6 - t0) / 6 of the mismatch-free thresholds, typical / slow / fast | 51.24 / 50.65 / 51.76 mV | 47.5 to 52.5 mV (locked `ladder_lsb`, met by the `blocks` bench) | `thresholds.sp` |
+| Worst threshold against (j - 3) LSB, typical / slow / fast | -1.81 / -0.90 / -3.37 mV | within 5 mV | `thresholds.sp` |
 | Ladder tap step, TAP3 against the replica, typical / slow / fast | 25.32 / 25.32 / 25.35 mV; 0.26 / 0.24 / 0.33 mV | | `adc_ladder.sp` |
 | Comparator trim step (mean), typical / slow / fast | 2.66 / 2.00 / 3.53 mV | at most 3 mV (missed at fast, open) | `adc_trim.sp` |
 | Comparator trim range, codes -32 and 31, typical / slow / fast | -84.7 to +82.6 / -63.6 to +62.3 / -112.6 to +110.0 mV | at least +-60 mV | `adc_trim.sp` |
@@ -173,7 +173,11 @@ samples take about 170 CPU minutes. `signoff sim signoff/yelma.toml comparator -
 | Comparator offset before trim, worst of 20 samples (mV) | 50.08 (median 25.5) | 51.06 (median 24.2) | 52.10 (median 27.1) | | `comparator_offset_raw` |
 | CPU seconds a sample | 125 to 212 | 153 to 211 | 133 to 252 | budget 20 | |
 
-The misses are nearly all at the outer comparators 0 and 6 (design note on the flash).
+The misses are nearly all at the outer comparators 0 and 6 (design note on the flash). Those
+runs were made before the ladder's TAP3 buffer was compensated (it oscillated near 28 MHz). On
+the present flash the same command at typical gave 15.99 mV after trim (median 7.67) and
+50.08 mV before (median 25.2), missing in samples 3, 11 and 13. Slow and fast were not run
+again.
 
 The `pi` bench takes about 10 CPU minutes a corner against its budget of 3, and with
 mismatch the sampling instants miss the 10 ps stretch goal by far. The design note on the
