@@ -524,7 +524,18 @@ CPU seconds a sample                               125 to 212       125 to 306  
 With the buffer compensated, the misses at typical are in the same three samples, at 14.65,
 15.99 and 12.30 mV, and comparators 0 and 6 hold 8 of the 20 worst offsets after trim (13
 before). Sample 6 ran its sample run with gear at typical. The earlier column is the run in
-Sign-off runs. Slow and fast were not run again on the present flash.
+Sign-off runs. The 20 samples were not run again at slow and fast. Samples 3, 11 and 13 alone
+(``benches/comparator.py --corner C --seed N``) gave 14.39, 16.07 and 13.51 mV at slow and
+13.60, 17.10 and 12.16 mV at fast, so at fast sample 11 is now above the earlier flash's worst
+of 20 (14.66 mV), and the compensated buffer is not a gain at every corner.
+
+``benches/blocks.py --corner typical --no-model`` on the present flash gave
+``ladder_lsb_in_place_mv`` = 59.25 mV (54.35 mV in the last CI run, with the oscillating
+buffer), ``ladder_lsb_mv`` = 51.24 mV, a threshold gain of 1.012 and a trim in place of
+-109.4 and +76.3 mV with a mean step of 2.95 mV (-100.9, +76.2 and 2.81 mV before). Why the
+LSB in place rose is not known yet. One candidate is the slower buffer: after the operating
+point the taps need some 20 comparator cycles to take up the comparators' kick, and the
+in-place search may start before that.
 
 Design failures
 ---------------
