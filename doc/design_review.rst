@@ -269,8 +269,10 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - MOS dummies switched with CLK on the hold nodes and on the taps, in the ratio of the
        gates that each node carries. The ladder hangs between equal source and sink
        currents, with its midpoint buffered from the CTLE output midpoint.
-     - ``thresholds.sp``: gain against the taps 1.003, 0.997 and 1.017, every threshold
-       within 2.2 mV of (j - 3) times the LSB at typical, slow and fast.
+     - ``thresholds.sp``: gain against the taps 1.012, 1.000 and 1.021, every threshold
+       within 3.4 mV of (j - 3) times the LSB at typical, slow and fast, with the ladder's
+       buffer compensated. The gain at fast is just outside 2 % (pending row
+       ``threshold_gain_fast``).
    * - L7
      - Single-ended CML-to-CMOS inverters with a few mV of trip mismatch may give tens of ps
        of skew.

@@ -211,6 +211,15 @@ comparator's integration. The logic's bring-up on the model reaches ``link_up`` 
 (20.07 us) at slow (``powerup_us``, stretch goal 20 us), of which 1920 words are the common-mode
 wait.
 
+The ladder's TAP3 buffer was later compensated with 1 pF, because the earlier 38 fF left its
+loop oscillating near 28 MHz (design note on the flash). ``make model-params`` on that ladder
+gave an LSB of 51.24, 50.65 and 51.76 mV, a threshold gain of 1.012, 1.000 and 1.021, an LSB in
+place of 59.25, 59.02 and 59.41 mV, and a trim in place from -109.4 to +76.3, -92.5 to +76.3 and
+-136.0 to +119.8 mV in mean steps of 2.95, 2.68 and 4.06 mV at typical, slow and fast. The
+cursors, noise and jitter moved by less than 1 %. With the logic's tap choice, which adds 240
+words to the bring-up, ``powerup_us`` became 19.99, 21.59 and 22.39 us. Those runs wrote the
+committed parameter files, and the README's blocks table gives their figures.
+
 The thresholds of the flash in place, searched with one level a period in the bench's own runs,
 depend on the history of the held input. A large step ahead of a segment moves the held common
 mode, which the outer comparators follow. With one coarse level beyond each outer threshold the

@@ -195,22 +195,25 @@ The `blocks` bench (`benches/blocks.py`, a command bench of `signoff/yelma.toml`
 blocks at each corner with the real bias block and next stages, writes the model's parameter
 file and brings the logic up on the model with it. It fails when `model/params/<corner>.json`
 differs from its measurement by more than one step in the file's last kept decimal, and
-`make model-params` writes the three files again. Schematic, from the blocks bench inside the
-lane runs above (`powerup_us` from `make model-params`, model with the logic):
+`make model-params` writes the three files again. Schematic, from `make model-params` on the
+compensated ladder, which wrote the committed files (`powerup_us` from the model with the
+logic):
 
 | Figure | Typical | Slow | Fast | Limit | Row |
 |---|---|---|---|---|---|
-| `ladder_lsb_mv` | 50.78 | 50.49 | 51.54 | 47.5 to 52.5 | `ladder_lsb` |
-| Threshold gain against the ladder taps | 1.003 | 0.997 | 1.017 | within 2 % | |
-| Comparator trim in place, codes -32 and 31 (mV), mean step (mV) | -100.9, +76.2, 2.81 | -77.2, +49.2, 2.01 | -134.9, +106.4, 3.83 | +-60, at most 3 (missed at slow and fast) | |
-| Main cursor of the held value (mV), CTLE peaking with the real load (dB) | 97.1, 7.57 | 108.1, 7.35 | 97.3, 7.58 | | |
-| `noise_mv`, hold and comparator noise (mV rms) | 1.04 | 1.20 | 0.99 | none, budget 2 | `model_random_noise` |
+| `ladder_lsb_mv` | 51.24 | 50.65 | 51.76 | 47.5 to 52.5 | `ladder_lsb` |
+| Threshold gain against the ladder taps | 1.012 | 1.000 | 1.021 | within 2 % (missed at fast) | |
+| LSB of flash 0 in place behind th_quad (mV) | 59.25 | 59.02 | 59.41 | | |
+| Comparator trim in place, codes -32 and 31 (mV), mean step (mV) | -109.4, +76.3, 2.95 | -92.5, +76.3, 2.68 | -136.0, +119.8, 4.06 | +-60, at most 3 (step missed at fast) | |
+| Main cursor of the held value (mV), CTLE peaking with the real load (dB) | 96.9, 7.58 | 108.1, 7.35 | 97.3, 7.58 | | |
+| `noise_mv`, hold and comparator noise (mV rms) | 1.05 | 1.21 | 0.99 | none, budget 2 | `model_random_noise` |
 | `rj_ps`, clock random jitter (ps rms) | 1.62 | 2.65 | 1.21 | none, budget 1.5 | `model_random_jitter` |
-| `powerup_us`, reset to link on the model (us) | 18.47 | 20.07 | 20.87 | stretch 20 (missed at slow and fast) | `powerup_time` |
-| CPU seconds a corner | 902 | 686 | 1240 | budget 300 | |
+| `powerup_us`, reset to link on the model (us) | 19.99 | 21.59 | 22.39 | stretch 20 (missed at slow and fast) | `powerup_time` |
+| CPU seconds a corner | 823 | 706 | 1154 | budget 300 | |
 
-`signoff sim signoff/yelma.toml blocks --corner typical` printed the same figures, found the
-committed `model/params/typical.json` equal to its measurement, and took 925 CPU seconds.
+The three corners ran side by side on an otherwise idle machine. Before the ladder's buffer was
+compensated, `signoff sim signoff/yelma.toml blocks --corner typical` found the committed file of
+that time equal to its measurement in 925 CPU seconds.
 
 The design notes under `doc/notes/` give each block's figures at the three corners, and
 `doc/design_review.rst` traces every finding of the design review to its repair and the run
