@@ -349,9 +349,10 @@ and each names the deck that made it. The lane figures come from ``make lane``
    * - P4
      - The lane cost too much CPU time for the CI budget.
      - serious
-     - Largest step 20 ps at reltol 2e-3, checked against the held values, and a CPU ledger
-       by bench in the README.
-     - The README's ledger from the last whole CI run.
+     - Largest step 20 ps at reltol 2e-3, checked against the held values, the lane on the
+       committed parameter files that the ``blocks`` bench checks, and a CPU ledger by bench
+       in the README.
+     - The README's ledger from the last whole CI run: 155 CPU minutes and 24 min 19 s.
    * - P5
      - A precharge through the legs could not settle 100 nF within the power-up goal.
      - moderate

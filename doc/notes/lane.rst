@@ -293,7 +293,7 @@ pulse fitted at the CTLE output with every slice sampling. Each corner is
 ``benches/lane.py --corner C --rundir RUN``, with the parameter file that the blocks bench
 measured in the same run, on a loaded machine (slow first, then typical and fast side by
 side), with the tap choice in the logic. These runs came before the lane took the committed
-file, and the files they measured are the committed ones to the last digit.
+file and before the ladder's buffer was compensated.
 
 ===============================================  ===============  ===============  ===============
 Figure                                           typical          slow             fast
@@ -315,6 +315,13 @@ slowest decision to the capture edge (ps)        498              307           
 CPU seconds: blocks, logic, lane, sweep          793, 35, 830     676, 51, 647,    1088, 59, 982
                                                                   1781
 ===============================================  ===============  ===============  ===============
+
+The whole CI run on the compensated ladder (``signoff run signoff/yelma.toml``, README ledger)
+found the same codes and no taps, 0 errors in 143 bits and an eye on codes of 3.00 LSB at every
+corner. The model's height error was 5.8, 11.9 and 2.7 % and the slow sweep's edges -18.67 and
++11.05 codes (model -18.26 and +10.17, width error 4.3 %). At slow one decision ended 1272 ps
+after its slice clock fell, after the hold had ended, so the held value had moved 105.9 mV by
+then and the capture margin was 160 ps. The decision was still right.
 
 ``signoff sim signoff/yelma.toml lane --corner typical`` with the committed parameter file
 gave the typical column again, figure for figure, in 768 CPU seconds (42 for the logic on the

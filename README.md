@@ -42,12 +42,11 @@ bench takes the model's parameters of its corner from `model/params/<corner>.jso
 logic up on the model with them, runs the transistor lane with the codes found there and
 replays the demux words through the logic (design note on the lane bring-up). The `blocks`
 bench fails when its own measurement differs from that file, so a CI run in which both pass
-has run the lane on this commit's measured parameters. The lane runs of the table below still
-ran the blocks bench inside the lane bench, which gave the committed files to the last digit.
+has run the lane on this commit's measured parameters.
 
-Lane runs: `benches/lane.py --corner C --rundir RUN`, PRBS7 seed 0x7f, 208 symbols, largest
-step 20 ps at reltol 2e-3, with other simulations on the machine (slow first, then typical and
-fast side by side). The bench is the one that `signoff sim signoff/yelma.toml lane --corner C` runs.
+Lane runs: the last whole CI run below (`signoff run signoff/yelma.toml`, bench `lane`, which runs
+`benches/lane.py --corner C`), PRBS7 seed 0x7f, 208 symbols, largest step 20 ps at reltol 2e-3,
+on the compensated ladder with the logic's tap choice.
 
 | Figure | Typical | Slow | Fast | Limit | Row |
 |---|---|---|---|---|---|
@@ -55,21 +54,25 @@ fast side by side). The bench is the one that `signoff sim signoff/yelma.toml la
 | PRBS7 bits compared, mismatches in the alignment window | 143, 0 | 143, 0 | 143, 0 | at least 127 | `prbs7_bits` |
 | Interpolator code, taps pre, post, DFE (found on the model) | 2; 0, 0, 0 | 15; 0, 0, 0 | 114; 0, 0, 0 | | |
 | Inner eye of the logic's equalised samples (LSB) | 3.00 | 3.00 | 3.00 | at least 2 at slow | `eye_height_slow` |
-| Equalised eye of the held values, transistors / model (LSB) | 3.18 / 2.99 | 2.60 / 2.91 | 2.80 / 2.86 | | |
-| Model against transistors: height (%) | 5.9 | 11.9 | 2.3 | at most 20 at slow | `model_height_agreement` |
-| Energy, analog and clock (pJ/bit) | 6.14 | 5.20 | 7.37 | at most 12.5 at typical (stretch 8) | `energy` |
-| Slowest decision to the demux capture edge (ps) | 498 | 307 | 669 | at least 150 | |
-| Held movement from the comparator clock to the slowest decision, largest (mV) | 17.9 | 17.8 | 17.4 | budget 5 (missed, comparator kickback) | |
-| CPU seconds: blocks bench, logic on the model, transistor lane, sweep | 793, 35, 830 | 676, 51, 647, 1781 | 1088, 59, 982 | | |
+| Equalised eye of the held values, transistors / model (LSB) | 3.16 / 2.97 | 2.59 / 2.90 | 2.77 / 2.85 | | |
+| Model against transistors: height (%) | 5.8 | 11.9 | 2.7 | at most 20 at slow | `model_height_agreement` |
+| Energy, analog and clock (pJ/bit) | 6.13 | 5.19 | 7.37 | at most 12.5 at typical (stretch 8) | `energy` |
+| Slowest decision to the demux capture edge (ps) | 515 | 160 | 717 | at least 150 | |
+| Held movement from the comparator clock to the slowest decision, largest, median (mV) | 17.5, 14.8 | 105.9, 14.2 | 17.6, 14.7 | budget 5 (missed, comparator kickback) | |
+| CPU seconds: logic on the model, transistor lane, sweep | 39, 737 | 40, 682, 1813 | 39, 940 | | |
+
+At slow one decision ended 1272 ps after its slice clock fell, after the hold had ended, so the
+held value had moved 105.9 mV by then. It was still right, 160 ps before the capture edge. The
+earlier ladder, whose buffer oscillated, gave 1155 ps and 307 ps there in the development run.
 
 At slow the bench also swept the interpolator code in jobs of 96 symbols without the demuxes,
 and compared the transistors' equalised eye with the model's:
 
 | Figure at slow | Transistors | Model | Limit | Row |
 |---|---|---|---|---|
-| Eye edges (codes from the lock), from 8 jobs | -18.64, +11.05 | -18.26, +10.17 | bracketed | |
-| Eye width (codes), error (%) | 29.70 | 28.43, 4.3 | at most 20 % | `model_width_agreement` |
-| Eye centre offset (codes) | 0.25 | | at most 2 (stretch) | `model_phase_agreement` |
+| Eye edges (codes from the lock), from 8 jobs | -18.67, +11.05 | -18.26, +10.17 | bracketed | |
+| Eye width (codes), error (%) | 29.72 | 28.43, 4.3 | at most 20 % | `model_width_agreement` |
+| Eye centre offset (codes) | 0.23 | | at most 2 (stretch) | `model_phase_agreement` |
 
 The logic now ends its tap adaptation with a choice among the LMS taps, half of them and none,
 judged by the inner eye of its own equalised samples on codes (logic note, Bring-up). On the
@@ -164,12 +167,12 @@ schematic, `clock` at typical with the row's 20 mismatch samples:
 |---|---|---|---|---|---|
 | Differential return loss at RXP/RXN, worst to 1.28 GHz (dB) | 20.92 | 18.90 | 21.79 | at least 12 | `input` |
 | Interpolator reversals, I and Q over 128 codes | 0 | 0 | 0 | 0 | `pi` |
-| Interpolator steps, share of 12.2 ps, I and Q | 0.913 to 1.311 | 0.851 to 1.333 | 0.865 to 1.217 | 0.3 to 1.7 | `pi` |
-| I-to-Q phase error, worst over the codes (ps) | 0.52 | 0.92 | 0.27 | stretch, no limit | `pi` |
+| Interpolator steps, share of 12.2 ps, I and Q | 0.913 to 1.311 | 0.851 to 1.334 | 0.865 to 1.218 | 0.3 to 1.7 | `pi` |
+| I-to-Q phase error, worst over the codes (ps) | 0.52 | 0.93 | 0.27 | stretch, no limit | `pi` |
 | Interpolator edges gained or lost across 31/32 and 127/0 | 0 | 0 | 0 | 0 | `pi` |
-| Sampling instant spacing error, worst of 20 samples (ps) | 116.7 (median 46.7) | | | stretch, at most 10 | `clock` |
-| CK0..CK3 duty error, worst of 20 samples (ps) | 290 (median 109) | | | | `clock` |
-| CPU seconds (a corner, or a sample for `clock`) | 4, 583, 46 to 59 | 4, 537 | 4, 599 | budget 10, 180, 30 | `input`, `pi`, `clock` |
+| Sampling instant spacing error, worst of 20 samples (ps) | 116.8 (median 46.7) | | | stretch, at most 10 | `clock` |
+| CK0..CK3 duty error, worst of 20 samples (ps) | 290 (median 110) | | | | `clock` |
+| CPU seconds (a corner, or a sample for `clock`) | 437, 32.0 to 45.4 | 412 | 402 | budget 180 for `pi`, 30 for `clock` | `pi`, `clock` |
 
 The `comparator` bench (`benches/comparator.py`) is not in `signoff/yelma.toml`, because its 60
 samples take about 170 CPU minutes. `signoff sim signoff/yelma.toml comparator -j 3 --corner C
@@ -256,54 +259,28 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The last whole `.ci/run`, on a clean clone of 814f18e with an empty HOME, took 45 min 24 s
-and 237 CPU minutes on the 8-core development machine, over the 45 minutes and 180 CPU minutes
-that CI may take (`signoff/pending`, row `ci_cpu_budget`), and ended SIGNOFF OPEN with 15 of the
-25 binding rows met. Its blocks figures equal those of the development runs above, and its lane
-figures those of the lane runs before the tap choice. Its
-CPU time by bench:
+The last whole `.ci/run`, on a clean clone of 568d216 with an empty HOME, took 24 min 19 s and
+155 CPU minutes (user and system time of `.ci/run` and its children) on the 8-core development
+machine, within the 45 minutes and 180 CPU minutes that CI may take, and ended SIGNOFF OPEN with
+16 of the 25 binding rows met. Its blocks figures equal those of `make model-params` above, and
+its lane figures are the lane table's. Its CPU time by bench:
 
 | Bench | Typical | Slow | Fast | Samples | Total (CPU min) |
 |---|---|---|---|---|---|
-| `lane` (its blocks bench, logic, transistor lane, sweep) | 1905 s (1004, 53, 847) | 3540 s (750, 52, 778, 1955) | 2482 s (1341, 55, 1084) | | 132.1 |
-| `blocks` | 1055 s | 807 s | 1395 s | | 54.3 |
-| `pi` | 583 s | 537 s | 599 s | | 28.7 |
-| `clock` | 46 to 59 s a sample | | | 20 at typical | 16.7 |
-| `logic` | about 140 s | | | | 2.3 |
-| `input` | about 4 s | about 4 s | about 4 s | | 0.2 |
-| pytest | 94 s wall | | | | 1.6 |
+| `lane` (logic on the model, transistor lane, sweep) | 777 s (39, 737) | 2540 s (40, 682, 1813) | 981 s (39, 940) | | 71.6 |
+| `blocks` | 820 s | 709 s | 1154 s | | 44.7 |
+| `pi` | 437 s | 412 s | 402 s | | 20.9 |
+| `clock` | 32.0 to 45.4 s a sample | | | 20 at typical | 12.9 |
+| `logic`, `input`, pytest (84 s wall) and the set-up | | | | | 4.8 |
 
-The slow lane, with its sweep, sets the wall time. In that run the 20 clock samples gave a
-worst spacing error of 14.2 to 116.7 ps against the stretch goal of 10 ps.
-
-Since that run the lane bench takes its parameters from the committed file instead of running
-the blocks bench again (3095 CPU seconds of the lane's total above), and the `pi` bench's
-schedule no longer holds a third of its codes a cycle too long. Development runs of this
-commit, on the schematic at typical with other simulations on the machine, took:
-
-| Command | CPU seconds |
-|---|---|
-| `signoff sim signoff/yelma.toml blocks --corner typical` | 900 (925 and 988 before the logic build at `-O0`) |
-| `signoff sim signoff/yelma.toml lane --corner typical` | 768 |
-| `signoff sim signoff/yelma.toml pi --corner typical` | 365 (452 with the earlier schedule) |
-| `signoff sim signoff/yelma.toml clock --corner typical --samples 2` | 45 and 40 a sample (six cycles) |
-| `signoff sim signoff/yelma.toml clock --corner typical -j 2` | 33.6 to 48.3 a sample, 800 for the 20 |
-| `.venv/bin/python -m pytest -q tests` | 124 (94 s wall) |
-
-The clock bench now runs six cycles instead of seven. Its two samples above ran on a busier
-machine than the 36 and 37 CPU seconds of the seven-cycle run of the same command, and
-side by side the two lengths took 46 and 47 against 52 and 53 CPU seconds for sample 1
-(design note on the interpolator, Run length). The Verilator build of `rx_top` in the blocks
-and lane benches now compiles its C++ at `-O0`, about 10 CPU seconds less a build (design
-note on the lane bring-up). Every figure of the blocks bench stayed the same to the last
-digit, and over the 20 samples the clock bench's spacings and duty errors moved by at most
-0.91 ps (`skew_ps` by at most 0.51 ps). Every run of the blocks bench but the bring-up feeds
-the committed parameter file, so it keeps its decks (design note on the blocks bench, CPU
-time).
-
-Scaled from the ledger above, with about 3 CPU minutes saved by these two changes, a whole CI
-run should take about 177 CPU minutes under that run's load, and about 152 at the load of
-these development runs. Only the next whole CI run can show which.
+The lane bench takes its parameters from the committed files that the `blocks` bench checks,
+instead of running the blocks bench again, which saved about 52 CPU minutes against the run
+before (237 CPU minutes, 45 min 24 s). The `pi` bench's schedule no longer holds a third of its
+codes a cycle too long (217 cycles instead of 275), the clock bench runs six cycles instead of
+seven, and the lane benches compile the Verilator build of `rx_top` at `-O0` (design notes on
+the blocks bench, the interpolator and the lane bring-up). The slow lane, with its sweep, sets
+the wall time. The 20 clock samples gave a worst spacing error of 14.65 to 116.84 ps against
+the stretch goal of 10 ps.
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
