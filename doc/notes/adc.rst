@@ -532,10 +532,10 @@ of 20 (14.66 mV), and the compensated buffer is not a gain at every corner.
 ``benches/blocks.py --corner typical --no-model`` on the present flash gave
 ``ladder_lsb_in_place_mv`` = 59.25 mV (54.35 mV in the last CI run, with the oscillating
 buffer), ``ladder_lsb_mv`` = 51.24 mV, a threshold gain of 1.012 and a trim in place of
--109.4 and +76.3 mV with a mean step of 2.95 mV (-100.9, +76.2 and 2.81 mV before). Why the
-LSB in place rose is not known yet. One candidate is the slower buffer: after the operating
-point the taps need some 20 comparator cycles to take up the comparators' kick, and the
-in-place search may start before that.
+-109.4 and +76.3 mV with a mean step of 2.95 mV (-100.9, +76.2 and 2.81 mV before). The LSB
+in place follows the held common mode against TAP3, which the slower buffer leaves near its
+operating point through the whole search (design note on the blocks bench, LSB of the flash in
+place).
 
 Design failures
 ---------------
