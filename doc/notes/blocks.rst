@@ -240,17 +240,19 @@ LSB of the flash in place
 At typical the bench's own search of flash 0 behind th_quad gives an LSB of 59.25 mV, where
 ``thresholds.sp`` gives 51.24 mV. The slow comparator clock explains little of it. The search
 runs at a held common mode that the ladder has not caught up with, and the comparators' gain
-against the taps follows the difference between the held and the tap common mode.
+against the taps follows the difference between the held and the tap common mode. Once the
+ladder has settled under the clocked slice, the inner thresholds agree with the deck within 1 %.
 
-In the threshold runs slice 0 samples once a period, and at the start of every track its hold
-capacitors draw charge from the CTLE outputs. Near zero input the CTLE's output common mode at
-the sampling instant is then 0.692 V, against 0.723 V in the DC run with every slice holding.
-The ladder's replica is the midpoint of the CTLE outputs through 100 kohm a side onto 0.26 pF
-(13 ns), and the compensated TAP3 buffer takes 34 to 63 ns to settle, so during the 18 ns coarse
-run TAP3 only falls from 0.755 V (the operating point at the first, lowest level) to 0.742 V.
-The held common mode just before CKC rises is 0.686 V near zero input and 0.736 V at -246 mV,
-because the CTLE's output common mode rises with its swing. It therefore sits 67 mV below TAP3
-at the inner levels and 19 mV below at the outermost one, where ``thresholds.sp`` keeps it
+Both common modes carry the history of the search. Every threshold run starts from an
+operating point at its first, lowest level. Near zero input the CTLE's output common mode at
+the sampling instant is then 0.692 V in the coarse run and 0.700 V in the fine run, against
+0.722 V after 100 ns at zero input with the same slice clocked. We did not find which node
+holds that memory. The ladder's replica is the midpoint of the CTLE outputs through 100 kohm a
+side onto 0.26 pF (13 ns), and the compensated TAP3 buffer takes 34 to 63 ns to settle, so
+during the 18 ns coarse run TAP3 only falls from 0.755 V (the operating point) to 0.742 V. The
+held common mode just before CKC rises is 0.686 V near zero input and 0.736 V at -246 mV,
+because the CTLE's output common mode also rises with its swing. It therefore sits 67 mV below
+TAP3 at the inner levels and 19 mV below at the outermost one, where ``thresholds.sp`` keeps it
 within 3.9 mV. With a lower common mode the signal pair takes a smaller share of the tail
 current than the reference pair, so a larger signal is needed to balance them. The inner
 comparators see the largest offset and spread most, with (t4 - t2) / 2 at 66.75 mV in place
@@ -260,12 +262,12 @@ The runs below were made at typical on the schematic. The first is
 ``benches/blocks.py --corner typical --rundir RUN --no-model``, which printed
 ``ladder_lsb_in_place_mv`` = 59.253 and ``ladder_lsb_mv`` = 51.236 and found the committed
 parameter file equal. The deck rows are copies of ``thresholds.sp`` with one line changed, run
-with ``python -m yelma.run_deck COPY --corner typical``. The in-place rows are the bench's
-own threshold decks run again with the ladder taps saved, in the last row with an ``.ic`` line
-that starts the ladder's replica node at 0.686 V, the CTLE's mean output common mode in the
-bench's pulse run. The row with the held value read earlier analyses the bench's runs again.
-None of these copies is committed. The offset is the held minus the TAP3
-common mode just before the comparator clock, at the levels next to the inner thresholds.
+with ``python -m yelma.run_deck COPY --corner typical``. The other rows run the bench's own
+threshold decks again with the ladder taps saved, once with an ``.ic`` line that starts the
+ladder's replica node at 0.686 V and once after 64 periods (100 ns) at zero input with slice 0
+clocked, and one row analyses the bench's runs again. None of these copies is committed. The
+offset is the held minus the TAP3 common mode just before the comparator clock, at the levels
+next to the inner thresholds.
 
 =====================================================  ==========  ==================
 Run                                                    LSB (mV)    Held minus TAP3
@@ -280,6 +282,7 @@ Deck, replica 60 mV above the held common mode         no result   comparator 0 
 Bench search in place                                  59.25       -39 to -49 mV
 Same runs, held value read before CKC rises            57.05
 Bench search, replica node started at 0.686 V          45.79       +12 to +17 mV
+Bench search after 100 ns at zero input                53.01       -1.2 to +0.2 mV
 =====================================================  ==========  ==================
 
 In the edge rows the comparator clock's ramp was slowed with its fall kept at the same
@@ -295,35 +298,39 @@ leaves 0.06 V, the same runs give 57.05 mV. Note that the hold gain of the param
 taken at the bench's late instant, while its thresholds come from the deck, so the model's held
 values stand about 3.9 % larger against the thresholds than the comparators see them.
 
-With the replica node started at 0.686 V, TAP3 held 0.688 to 0.694 V through the coarse run,
-the offset at the inner levels was -4.4 to +3.0 mV, and the inner half span (t4 - t2) / 2 of
-the coarse levels alone fell from 70.99 to 51.25 mV. In the fine run of the same search the
-CTLE's common mode near zero input was 0.712 V, against 0.700 V in the unaltered fine run, so
-the held common mode rose 12 to 17 mV above TAP3 and the whole search gave 45.79 mV. The LSB in
-place thus moves between 46 and 59 mV with the state of the replica and of the CTLE's common
-mode, both of which settle more slowly than the search lasts. That the LSB in place rose from
-54.35 to 59.25 mV when the buffer was compensated fits the same cause, because the faster
-(oscillating) loop let TAP3 follow the replica node down within the search. This was not run
-again.
+After 100 ns at zero input the held common mode settles at 0.7147 V and TAP3 at 0.7141 V. The
+offset at the inner levels is then -1.2 to +0.2 mV, and (t4 - t2) / 2 is 50.37 mV against 50.88
+mV in the deck. The outer levels still see the held common mode 6 to 18 mV above TAP3, from the
+CTLE's rise with swing, and their thresholds move with the search's history. The coarse run
+alone put t0 and t6 at -143.7 and 148.5 mV, while in the fine run both fine levels of comparator
+0 fell on one side, and the search then took -157.2 and 160.9 mV from the coarse bracket. That
+LSB of 53.01 mV therefore rests on the outer thresholds and is not a settled figure either. The
+run with the replica node started at 0.686 V shows the same sensitivity from the other side. Its
+coarse run kept the offset within -4.4 and +3.0 mV, but in its fine run the CTLE's common mode
+near zero input was 0.712 V, the held common mode rose 12 to 17 mV above TAP3, and the search
+gave 45.79 mV. That the LSB in place rose from 54.35 to 59.25 mV when the buffer was compensated
+fits the same cause, because the faster (oscillating) loop let TAP3 follow the replica node
+within the search. This was not run again.
 
 The pulse run shows what the lane's slices see. With the taps saved, four slices clocked and
-PRBS7 through the channel, the CTLE's mean output common mode after 20 ns is 0.686 V and the
-held common mode before CKC is 0.678 to 0.682 V. TAP3 falls from 0.7225 V to 0.6918 V at the
-end of the run (40 ns) and is still falling, so the offset goes from -38 mV to -11 mV. Once
-settled, TAP3 would sit near the replica node's 0.687 V, some 6 to 8 mV above the held common
-mode at small inputs, worth 3 to 4 % of LSB. At +-160 mV held the CTLE's common mode is about
-20 mV higher than at zero, which would lower the outer comparators' gain by about 8 %. Both are
+PRBS7 through the channel, the CTLE's mean output common mode is 0.686 to 0.687 V from 4 ns on,
+below the single slice's 0.713 V because four slices draw their track charge, and the held
+common mode before CKC is 0.678 to 0.682 V. TAP3 falls from 0.7225 V to 0.6918 V at the end of
+the run (40 ns) and is still falling, so the offset goes from -38 mV to -11 mV. Once settled,
+TAP3 would sit near the replica node's 0.687 V, some 6 to 8 mV above the held common mode at
+small inputs, worth 3 to 4 % of LSB. At +-160 mV held the CTLE's common mode is about 20 mV
+higher than at zero, which would lower the outer comparators' gain by about 8 %. Both are
 estimates from the sensitivity above and not a measurement of the lane.
 
-The in-place figure is therefore not yet the flash's LSB in the lane. It points to two fixes.
-The bench's search must let the ladder settle under the slice's own clocking before it
-searches (about 100 ns, several times the present run) and read the held value before CKC
-leaves its low level, and it should print the held-to-TAP3 offset with the LSB. In the design,
-the replica must follow the held common mode rather than the CTLE's mean output. A replica
-slice with its own switch, pedestal compensation and clock, as proposed in the flash ADC note,
-would carry the pedestal and the track dip, and a CTLE output common mode that stays flat with
-swing would keep the outer comparators at the inner ones' gain. Kick dummies on a clock with
-the same edge or a stronger CKC driver would not help, since the edge accounts for 1 % at most.
+The in-place figure is therefore not the flash's LSB in the lane. The bench's search must let
+the ladder and the front end settle under the slice's own clocking before it searches (about
+100 ns, several times the present run), read the held value before CKC leaves its low level,
+and print the held-to-TAP3 offset with the LSB. In the design, the replica must follow the held
+common mode rather than the CTLE's mean output. A replica slice with its own switch, pedestal
+compensation and clock, as proposed in the flash ADC note, would carry the pedestal and the
+track charge, and a CTLE output common mode that stays flat with swing would keep the outer
+comparators at the inner ones' gain. Kick dummies on a clock with the same edge or a stronger
+CKC driver would not help, since the edge accounts for 1 % at most.
 
 CPU time
 --------
@@ -391,9 +398,9 @@ Design failures met
 
 *LSB in place 16 % above the deck's.* The in-place search gave 59.25 mV at typical against
 51.24 mV in ``thresholds.sp``. TAP3 stayed near its operating point through the search while the
-clocked slice held its common mode 39 to 67 mV lower, and the comparators' gain rises about
-0.5 % a millivolt of that offset (see LSB of the flash in place). It is not fixed yet. The
-search needs a settled ladder and the ladder a replica of the held common mode.
+held common mode sat 39 to 67 mV lower, and the comparators' gain rises about 0.5 % a millivolt
+of that offset (see LSB of the flash in place). After 100 ns at zero input the inner thresholds
+agree with the deck within 1 %. Neither the bench nor the replica is changed yet.
 
 *LSB below 47.5 mV at typical and slow.* With the flash and bias before the bandgap, the LSB
 was 40.5 mV at typical, 36.4 mV at slow and 48.5 mV at fast. The tap step followed the bias
