@@ -14,6 +14,7 @@ vspare4 spare4 0 0.5
 vspare5 spare5 0 0.5
 
 * replica inputs on the common mode through 250 ohm, SHORT released at 20 ns
+* The taps carry their own decoupling only; the flash's reference gates are not attached.
 .param cm='0.6*vdd'
 vcm cm 0 {cm}
 rcmp cm cmp 250
