@@ -8,7 +8,8 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: lane test pytest rebuilt signoff pending blocks crossed plots lane-top clean rtl-lint rtl-check rtl-reset rtl-timing model-params
+.PHONY: lane test pytest rebuilt signoff pending blocks crossed plots lane-top clean rtl-lint rtl-check rtl-reset rtl-timing model-params \
+	layout layout-plot extract
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON_SYSTEM) -m venv $(VENV)
@@ -27,7 +28,7 @@ pytest: $(VENV)/stamp
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; OPEN passes only because its failures are all on signoff/pending
-signoff: $(VENV)/stamp
+signoff: $(VENV)/stamp layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		log=build/signoff-$$(basename $$config .toml).log; \
@@ -129,6 +130,20 @@ model-speed: $(VENV)/stamp
 # first-estimate model parameters from the block decks' figures
 model-estimates: $(VENV)/stamp
 	$(PYTHON) model/make_params.py
+
+# drawn track-and-hold, build/layout/th_quad.gds, from the kit's PCells; and its picture for the docs
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/th_quad.py
+
+# th_quad's netlist with its drawn wiring, build/extracted/th_quad.spice, for runs with --extracted
+extract: layout
+	signoff extract signoff/th_quad.toml th_quad
+
+layout-plot: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build

@@ -989,12 +989,15 @@ def main(argv=None):
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
     parser.add_argument("--reuse", action="store_true",
                         help="analyse the last simulations in the run folder again, running only those missing")
+    parser.add_argument("--extracted", action="store_true",
+                        help="th_quad from its extraction, build/extracted/th_quad.spice (outside signoff)")
     parser.add_argument("--no-model", action="store_true", help="stop after the parameter file")
     parser.add_argument("--refresh", action="store_true",
                         help="write the corner's committed parameter file instead of comparing with it")
     args = parser.parse_args(argv)
 
-    env = spice.Environment(args.corner, args.rundir or ROOT / "build" / "runs" / "blocks" / args.corner)
+    env = spice.Environment(args.corner, args.rundir or ROOT / "build" / "runs" / "blocks" / args.corner,
+                            drawn=args.extracted)
     if args.reuse and env.under_signoff:
         parser.error("a sign-off run always simulates")
     if args.refresh and env.under_signoff:

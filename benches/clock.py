@@ -46,6 +46,15 @@ def has_mismatch(text):
     return len(re.findall(r"(?m)^\.lib\s.*_mismatch\s*$", text)) >= 5
 
 
+def gate_vectors(netlist_text):
+    """Each slice's positive switch gate, as the schematic or the flat extraction of th_quad names it."""
+    if "xslice0_xswitch_p_gate" in netlist_text.lower():
+        return [f"v(xth.xslice{k}_xswitch_p_gate)" for k in range(4)]
+    if ".subckt th_quad_switch" in netlist_text.lower():
+        return [f"v(xth.xslice{k}.xswitch_p.gate)" for k in range(4)]
+    raise spice.SimulationError("the netlist holds no th_quad switch gate to probe")
+
+
 def deck(env, header, code, stop, max_step=MAX_STEP):
     bits, sign_i, sign_q = pi_code.weights(code)
     level = {0: "vss", 1: "vddck"}
@@ -89,7 +98,7 @@ def deck(env, header, code, stop, max_step=MAX_STEP):
         lines.append(f"cckc{k} ckc{k} vss 190f ; estimated, seven comparator clocks and wire as th_quad drives them")
         for side in "pn":
             lines.append(f"cwh{k}{side} h{k}{side} vss 10f ; estimated wire load, hold node to its flash")
-    gates = " ".join(f"v(xth.xslice{k}.xswitch_p.gate)" for k in range(4))
+    gates = " ".join(gate_vectors(pathlib.Path(env.netlist).read_text()))
     clocks = " ".join(f"v(ck{k})" for k in range(4)) + " v(iop) v(ion) v(qop) v(qon)"
     lines += ["",
               ".control",
@@ -102,7 +111,7 @@ def deck(env, header, code, stop, max_step=MAX_STEP):
     return "\n".join(lines) + "\n"
 
 
-def analyse(waves, vdd, start):
+def analyse(waves, vdd, start, gates):
     """Spacing errors at the switches, the clock buffer outputs and the interpolator outputs, and CK duty errors.
 
     Slice k samples as CKk falls, and CKk follows IOP, QOP, ION and QON in turn, each AC-coupled,
@@ -110,7 +119,7 @@ def analyse(waves, vdd, start):
     time = waves["time"]
     switches, buffers = [], []
     for k in range(4):
-        overdrive = waves[f"v(xth.xslice{k}.xswitch_p.gate)"] - waves["v(ctp)"]
+        overdrive = waves[gates[k]] - waves["v(ctp)"]
         switches.append(clock_measure.falling_edges(time, overdrive, GATE_OVERDRIVE, start))
         buffers.append(clock_measure.falling_edges(time, waves[f"v(ck{k})"], vdd / 2, start))
     interpolators = []
@@ -133,10 +142,13 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample outside signoff, 0 for none")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step (ps)")
+    parser.add_argument("--extracted", action="store_true",
+                        help="th_quad from its extraction, build/extracted/th_quad.spice (outside signoff)")
     args = parser.parse_args(argv)
 
     env = spice.Environment(args.corner, args.rundir or ROOT / "build" / "runs" / "pi" / f"clock-{args.corner}",
-                            cells=["pi", "bias", "clk_buffer", "rx_term", "ctle", "th_quad", "demux"])
+                            cells=["pi", "bias", "clk_buffer", "rx_term", "ctle", "th_quad", "demux"],
+                            drawn=args.extracted)
     header = env.header
     if env.under_signoff:
         if args.seed:
@@ -157,7 +169,8 @@ def main(argv=None):
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     waves = rawfile.read(env.rundir / "clock.raw")
-    result = analyse(waves, env.vdd, stop - READ_CYCLES * PERIOD - PERIOD / 2)
+    result = analyse(waves, env.vdd, stop - READ_CYCLES * PERIOD - PERIOD / 2,
+                     gate_vectors(pathlib.Path(env.netlist).read_text()))
     spacing, duty = result["switch"], result["duty"]
     print(f"corner: {env.corner}, code {args.code}, mismatch {'on' if mismatch else 'off'}"
           + (f", seed {args.seed}" if args.seed else ""))

@@ -450,6 +450,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step (ps)")
     parser.add_argument("--options", default=OPTIONS, help="simulator options of the transient")
+    parser.add_argument("--extracted", action="store_true",
+                        help="th_quad from its extraction, build/extracted/th_quad.spice (outside signoff)")
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
     parser.add_argument("--reuse", action="store_true",
                         help="analyse the run folder's last parameters, codes and simulations again")
@@ -463,7 +465,7 @@ def main(argv=None):
             parser.error(f"no block {name}")
     transistor_cells = [c for c in spice.CELLS if c not in standins]
     env = spice.Environment(args.corner, args.rundir or ROOT / "build" / "runs" / "lane" / args.corner,
-                            cells=transistor_cells)
+                            cells=transistor_cells, drawn=args.extracted)
     if env.under_signoff and (standins or args.params or args.reuse):
         parser.error("stand-ins, given parameter files and reuse are for development runs only")
     includes = [ROOT / "benches" / "standin" / f"{name}.sp" for name in standins]

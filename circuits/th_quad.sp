@@ -150,7 +150,4 @@ xmatch2_n VSS CK2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; as xsense_nand_a
 xmatch2_p VDD CK2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; as xsense_nand_pa
 xmatch3_n VSS CK3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; as xsense_nand_a
 xmatch3_p VDD CK3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; as xsense_nand_pa
-
-cwinp INP VSS 10f ; estimated wire load, input bus to five switches and the short
-cwinn INN VSS 10f ; estimated wire load, input bus to five switches and the short
 .ends th_quad

@@ -124,6 +124,13 @@ and each names the deck that made it. The lane figures come from ``make lane``
        capacitor, the comparator load and the input bus allows only about 3 GHz with an ideal
        switch. This stays open with the CTLE's output stage
        (the design note on the track-and-hold gives the table).
+       On the drawn block, ``signoff run signoff/th_quad.toml`` gives the four sampling
+       instants within 0.33, 0.50 and 0.30 ps of their one-UI spacing at typical, slow and
+       fast (row ``th_skew``), and the extracted block in ``th_transient.sp`` holds with a gain
+       of 0.946 at typical but only 0.647 at slow, where the drawn wire of the phase chain
+       makes the hold-pair reset end after the sampling edge. The lane rows stay on the
+       schematic until the drivers are sized for that wire (``signoff/pending``,
+       ``th_quad_layout``).
    * - R12
      - A Mueller-Muller detector after the FFE walks the phase about 0.3 UI late together
        with the pre-cursor tap.
@@ -223,7 +230,10 @@ and each names the deck that made it. The lane figures come from ``make lane``
        1.5 mV from the comparator clock to the reset (typical, slow, fast).
        ``th_decision.sp`` and the lane: the comparators' own kickback moves it by 17 to
        23 mV, so the 5 mV budget is missed and the thresholds measured in place must carry
-       it (``signoff/pending``).
+       it (``signoff/pending``). On the extracted layout CKCk still follows the switch
+       turn-off: it rises 476 ps after CKk falls at typical and 688 ps at slow, against
+       217 and 302 ps for the gate to turn off (``th_transient.sp`` on the extracted block,
+       design note on the track-and-hold, Layout).
    * - L2
      - At slow the decision landed 806 to 861 ps after CKk fell against a capture at
        917 ps.

@@ -11,6 +11,7 @@ import clock  # noqa: E402
 
 PERIOD = clock.PERIOD
 UI = clock.UI
+GATES = [f"v(xth.xslice{k}.xswitch_p.gate)" for k in range(4)]
 
 
 def test_mismatch_header_switches_every_section_and_sets_the_seed():
@@ -56,7 +57,7 @@ def synthetic(offsets, interpolator_offsets=(0, 0, 0, 0), vdd=1.2, cycles=6):
 
 def test_known_sampling_offsets_give_known_spacing():
     offsets = [0, 6e-12, 0, -3e-12]
-    result = clock.analyse(synthetic(offsets, (0, 4e-12, 0, 0)), 1.2, 2 * PERIOD)
+    result = clock.analyse(synthetic(offsets, (0, 4e-12, 0, 0)), 1.2, 2 * PERIOD, GATES)
     assert np.allclose(result["switch"], [6e-12, -6e-12, -3e-12, 3e-12], atol=0.05e-12)
     assert np.allclose(result["buffer"], [6e-12, -6e-12, -3e-12, 3e-12], atol=0.05e-12)
     assert np.allclose(result["duty"], 0, atol=0.05e-12)
@@ -68,13 +69,22 @@ def test_a_missing_slice_fails():
     waves = synthetic([0, 0, 0, 0])
     waves["v(xth.xslice2.xswitch_p.gate)"] = np.full_like(waves["time"], 1.9)
     with pytest.raises(MeasurementError, match="no sampling instant"):
-        clock.analyse(waves, 1.2, 2 * PERIOD)
+        clock.analyse(waves, 1.2, 2 * PERIOD, GATES)
 
 
 def test_the_bench_window_reads_whole_periods_of_its_own_run():
     offsets = [0, -5e-12, 2e-12, 0]
     waves = synthetic(offsets, cycles=clock.CYCLES)
     start = clock.CYCLES * PERIOD - clock.READ_CYCLES * PERIOD - PERIOD / 2
-    result = clock.analyse(waves, 1.2, start)
+    result = clock.analyse(waves, 1.2, start, GATES)
     assert np.allclose(result["switch"], [-5e-12, 7e-12, -2e-12, 0], atol=0.05e-12)
     assert np.allclose(result["duty"], 0, atol=0.05e-12)
+
+
+def test_gate_probes_follow_the_schematic_or_the_extraction():
+    schematic = ".subckt th_quad_switch IN OUT\n.ends\n.subckt th_quad INP\n.ends\n"
+    extracted = ".subckt th_quad INP INN\nX0 INP xslice0_xswitch_p_gate H0P VSS sg13_lv_nmos w=2u l=0.13u\n.ends\n"
+    assert clock.gate_vectors(schematic) == GATES
+    assert clock.gate_vectors(extracted) == [f"v(xth.xslice{k}_xswitch_p_gate)" for k in range(4)]
+    with pytest.raises(spice.SimulationError):
+        clock.gate_vectors(".subckt th_quad INP INN\n.ends\n")

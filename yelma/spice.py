@@ -23,6 +23,9 @@ CELLS = ["rx_pad", "rx_term", "ctle", "th_quad", "strongarm", "adc_ladder",
          "demux", "pi", "clk_buffer", "bias"]
 PARENTS = ["adc_flash", "lane_top"]
 
+# drawn blocks and the netlists that signoff extracts from them (make extract)
+EXTRACTED = {"th_quad": ROOT / "build" / "extracted" / "th_quad.spice"}
+
 CORNER_TAGS = {"tt": ("tt", "typ"), "ss": ("ss", "wcs"), "ff": ("ff", "bcs")}
 
 
@@ -72,13 +75,14 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def cells_netlist(cells=CELLS, circuits=ROOT / "circuits"):
-    """Leaf blocks for a run outside signoff; a missing block file is an error."""
+def cells_netlist(cells=CELLS, circuits=ROOT / "circuits", extracted=None):
+    """Leaf blocks for a run outside signoff, drawn ones from their extraction; a missing file is an error."""
     parts = ["* leaf blocks"]
     for cell in cells:
-        path = circuits / f"{cell}.sp"
+        path = (extracted or {}).get(cell) or circuits / f"{cell}.sp"
         if not path.exists():
-            raise SimulationError(f"missing block {path}")
+            hint = " (make extract)" if cell in (extracted or {}) else ""
+            raise SimulationError(f"missing block {path}{hint}")
         parts.append(path.read_text())
     return "\n".join(parts) + "\n"
 
@@ -86,7 +90,7 @@ def cells_netlist(cells=CELLS, circuits=ROOT / "circuits"):
 class Environment:
     """Where a run finds its header and leaf cells: signoff's when it runs us, else our own."""
 
-    def __init__(self, corner=None, rundir=None, cells=CELLS, entry=None):
+    def __init__(self, corner=None, rundir=None, cells=CELLS, entry=None, drawn=False):
         self.under_signoff = "SIGNOFF_HEADER" in os.environ
         if self.under_signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
@@ -108,7 +112,7 @@ class Environment:
         self.header = self.rundir / "header.spice"
         self.header.write_text(text)
         self.netlist = self.rundir / "cells.spice"
-        self.netlist.write_text(cells_netlist(cells))
+        self.netlist.write_text(cells_netlist(cells, extracted=EXTRACTED if drawn else None))
         (self.rundir / ".spiceinit").write_text(spiceinit())
 
     def run(self, deck_name, deck_text, log_name=None):

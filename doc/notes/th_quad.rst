@@ -273,6 +273,102 @@ to the capture edge, 19.1, 16.2 and 22.3 mV of held movement and no wrong decisi
 slow and fast (``python -m yelma.run_deck benches/blocks/th_decision.sp --corner C``). The
 decision table above comes from the deck before the flash changed and was not rewritten.
 
+The first drawings of the layout failed in these ways:
+
+* The kick capacitor coupled 4.1 fF onto HP and 0.7 fF onto HN, which gave 15.3 mV of offset.
+  Clearance around the hold-node tracks, mirrored hold-capacitor cells and a driver and logic
+  centred in the slice brought it to 2.0 mV.
+* Adjacent PMOS PCells left their pSD 0.18 um apart (pSD.b). One pSD rectangle now covers
+  each run of PMOS.
+* The TopMetal1 pads of the mirrored switches' boost capacitors were 1.0 um apart against
+  1.64 um (TM1.b). The mirrored switches now have a 0.7 um gap and the kick capacitor moved.
+* The input short's NMOS lay more than 20 um from a substrate tie (LU.b). It has its own ptap.
+* Facing pins of stacked cells ended 0.35 um apart across the channel. Facing pins are now
+  either in line, for the same net, or at least 0.45 um apart.
+* An earlier drawing that ran each switch's inner nodes along the whole slice in one channel
+  was DRC and LVS clean, but its bootstrap nodes carried so much wire that the extracted gain
+  was 0.22. Each switch now keeps GATE, TOP, BOTTOM and PASS inside its own cell.
+
+Layout
+------
+
+``layout/th_quad.py`` draws the block from the kit's PCells (SG13_dev nmos, pmos and cmim)
+and wires it itself, and ``make layout`` writes ``build/layout/th_quad.gds``. The script
+takes every device's size and nets from ``circuits/th_quad.sp`` and stops when a device is
+missing, placed twice, drawn with other gate or MIM area than the netlist gives, or breaks a
+finger rule. Inside each cell the devices sit in rows, every terminal is a Metal2 strap and
+every net gets one Metal4 track reached by Metal3 drops. A net that finds no room is moved
+ahead in the order and the cell is wired again.
+
+The floorplan is hierarchical, so that the bootstrap nodes stay inside their own switch:
+
+* Each bootstrapped switch is its own cell, with its boost capacitor on Metal5 and TopMetal1
+  right over its own devices. The sense pair uses a quarter-size copy.
+* A slice (48 um pitch) has its P switch, its driver and its mirrored N switch in one row,
+  the input bus above them and, below a channel, the reset and comparator-clock logic between
+  the P and N hold-capacitor cells. The N side is the P side mirrored about the slice's middle.
+* The top places the sense block (its driver, the two quarter switches, the 800 fF VCMS
+  capacitor and the input short) at the left and the four slices side by side, so that every
+  slice sees the same input bus, clock and supply wiring. Each slice clock's gate load (the
+  sense NAND on CK0, its copies on CK1 to CK3) sits above its own slice.
+
+The block is 239.16 by 57.17 um (13645 um2). ``signoff run signoff/th_quad.toml`` gives DRC
+clean and LVS matched, and ``signoff extract`` gives 787 transistor fingers and 1671 fF of
+wiring. Per switch the bootstrap nodes carry 12 fF (GATE), 11 fF (TOP), 21 fF (BOTTOM) and
+11 fF (PASS) against the 250 fF boost capacitor, and every hold node carries about 32 fF of
+its own wire.
+
+The extracted block, run through ``th_transient.sp`` in place of the schematic (typical and
+slow, before the schematic lost its two estimated input-bus capacitors):
+
+==========================  ==========  ==========  ==========  ==========
+Figure                      Schematic   Extracted   Schematic   Extracted
+                            typical     typical     slow        slow
+==========================  ==========  ==========  ==========  ==========
+th_gain                     0.972       0.946       0.970       0.647
+th_offset_mv                0.03        -1.96       0.10        -0.99
+th_error_max_mv             0.12        0.36        0.20        4.93
+th_pedestal_cm_mv           -2.5        11.8        18.6        -7.0
+th_held_settled_ps          368         459         513         651
+th_gate_off_ps              177         217         244         302
+th_gate_on_ps               313         430         444         673
+th_ckc_rise_ps              377         476         531         688
+th_hold_window_ps           610         543         535         428
+th_supply_ua                2344        2969        2182        2806
+==========================  ==========  ==========  ==========  ==========
+
+At typical the drawn block works. The remaining gain loss and the 1 mV of droop come mostly
+from about 3 fF of coupling from the switch's own input and bottom plate onto the hold node.
+At slow it does not: the gain falls to 0.65. The cause is wire on the slice's phase chain,
+which the drivers were never sized for. Per slice TRACK carries about 40 fF of wire,
+TRACK_LATE 33, HOLD 27, KICK 25, SWING 23, RESET 16 and RESET_END 8.7 fF, and each of the six
+stages after CKk is 30 to 60 ps later than on the schematic. RESET, which shorts the hold pair
+from the start of track until the switch conducts, then ends about 8 ps after the sampling
+edge at slow instead of 233 ps before it, because RESET_END comes from the deliberately weak
+``xend_n`` and ``xend_p`` at the end of the whole chain, so the hold pair hardly tracks. A
+second, independent drawing of the same netlist (300 by 49 um) gave 0.947 at typical and 0.731
+at slow for the same reason. Wider track pitch and reordered tracks moved the slow gain by a
+few percent only, so the repair is in the schematic: the phase chain's stages and the RESET_END
+inverter sized for the drawn wire. Scaling those devices on the extracted netlist (TRACK, HOLD
+and TRACK_LATE stages about twice as wide, KICK and SWING 1.5 to 2 times, the RESET_END
+inverter twice) gave a gain of 0.937, 0.944 and 0.936 at typical, slow and fast, but the
+wider driver and logic no longer fit the 48 um slice, and the re-drawn floorplan is not done.
+Until then the lane simulates the schematic, and the drawn block is signed off on its own
+configuration.
+
+The skew bench (``benches/th_skew.sp``) runs the extracted block alone, its four clocks from
+equal pulse sources through copies of clk_buffer's last two stages, and each hold pair loaded
+by its slice's real flash ADC as in the lane. The input is a 1.173 GHz sine (11/6 of the slice
+rate) from 250 ohm a side, and each slice's held values at its CKCk edges are fitted to a sine
+of known frequency. ``skew_ps`` is the largest deviation of the four fitted sampling instants
+from their one-UI spacing. On the extracted block it is 0.333, 0.504 and 0.303 ps at typical,
+slow and fast (``signoff sim signoff/th_quad.toml skew --corner C``), against 10 ps. Slice 0
+sits a fraction of a picosecond early at every corner, probably from the sense gate on CK0.
+The same deck with slice 2's clock brought in on a 4.5 um Metal1 strap from the block's left
+edge (the planted fault, about 40 fF more on CK2) gives 23.8 ps at typical, and 100 fF added
+to one hold node alone gives only 6.2 ps on the schematic, so the fault is aimed at a clock
+route.
+
 Open points
 -----------
 

@@ -243,9 +243,32 @@ Verilator with its loops closed around the model and gives `failures = 0`, `case
 | Noise-free inner eye at the locked code, at the best code (LSB) | 2.74, 2.89 | 2.70, 2.83 | 2.61, 2.83 | | model, `bringup_prbs7_*` |
 | Inner eye on the model's codes with the chosen taps, with the LMS taps (LSB) | | 3.00, 1.95 | | | model, `tap_choice_slow` |
 
+### Drawn track-and-hold
+
+`th_quad` is drawn by `layout/th_quad.py` from the kit's PCells (`make layout`, picture in
+`doc/plots/th_quad_layout.png` from `make layout-plot`) and signed off on its own configuration,
+`signoff/th_quad.toml`, whose one row is `th_skew`. Figures from the extracted layout
+(capacitance only), `signoff sim signoff/th_quad.toml skew --corner C` and
+`signoff run signoff/th_quad.toml --only drc,lvs` on this commit:
+
+| Figure | Typical | Slow | Fast | Limit | Check |
+|---|---|---|---|---|---|
+| DRC (kit's KLayout deck) | clean | | | clean | `drc` |
+| LVS (Magic and netgen against `circuits/th_quad.sp`) | matched | | | matched | `lvs` |
+| Size, extracted wiring | 239.16 x 57.17 um, 1671 fF | | | | `pex` |
+| Largest deviation of the four sampling instants from their one-UI spacing (ps) | 0.333 | 0.504 | 0.303 | at most 10 | `th_skew` |
+| The same with the planted long clock route on slice 2 (ps) | 23.8 | | | caught | `[[fault]]` |
+
+The extracted block works at typical (track-and-hold gain 0.946 against 0.972 on the schematic
+in `th_transient.sp`) but not yet at slow (0.647 against 0.970), because the drivers of the
+slice's phase chain were sized for gate load alone and the drawn wire makes RESET end after the
+sampling edge there. Until the drivers are sized for the wire, the lane and its rows
+(`prbs7_errors`, `eye_height_slow`) run on the schematic; the pending list says so (design note
+on the track-and-hold, Layout).
+
 ## Set-up and use
 
-The project needs, on the machine: ngspice 45 with OSDI, the IHP SG13G2 kit in the folder that the
+The project needs, on the machine: ngspice 45 with OSDI, KLayout (for `make layout`), the IHP SG13G2 kit in the folder that the
 environment variable `PDK_ROOT` names, GNU make, Python 3 with `venv`, and `signoff`, the project's sign-off
 command. `signoff run signoff/yelma.toml` simulates the lane and judges every row of the
 specification; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -311,5 +334,8 @@ klayout comes with the layout.
 | `rtl/` | the logic in SystemVerilog, one module a file (`rx_top` on top) |
 | `model/` | the symbol-by-symbol lane model, its parameter files per corner and their format |
 | `benches/logic/` | the logic bench: cocotb cases, the rx_top wrapper and the trace plot |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the layout script of the drawn track-and-hold and its picture |
+| `benches/th_skew.sp`, `benches/th_skew.py` | the skew deck on the drawn track-and-hold and its sine fit |
+| `tests/faults/` | planted faults, each a patch that sign-off applies to a copy |
+| `signoff/` | the sign-off configurations (`yelma.toml`, `th_quad.toml`), the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
