@@ -282,7 +282,9 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The last whole `.ci/run`, on a clean clone of 568d216 with an empty HOME, took 24 min 19 s and
+The last whole `.ci/run`, on a clean clone of 1883176 with an empty HOME, exited 0 in 48 min 31 s and 215 CPU minutes (user and system time of `.ci/run` and its children, by /usr/bin/time). That is over the 45 minutes that CI may take and within its 300 CPU minutes, and it ran while other ngspice runs loaded the same 8 cores (load average about 10), so its wall time is not a clean figure. It ended SIGNOFF PASS for `signoff/th_quad.toml` and SIGNOFF OPEN with 16 of the 25 binding rows met for `signoff/yelma.toml`, with 0 errors and an eye of 3.00 LSB at every corner, and the blocks bench equal to the committed parameter files. The lane took 958, 3236 and 1229 CPU seconds at typical, slow and fast, and the blocks bench 1130, 898 and 1512. The table below is from the run before it.
+
+The whole `.ci/run` before that, on a clean clone of 568d216 with an empty HOME, took 24 min 19 s and
 155 CPU minutes (user and system time of `.ci/run` and its children) on the 8-core development
 machine, within the 45 minutes and 180 CPU minutes that CI may take, and ended SIGNOFF OPEN with
 16 of the 25 binding rows met. Its blocks figures equal those of `make model-params` above, and
