@@ -18,8 +18,8 @@ $(VENV)/stamp: requirements.txt
 	touch $@
 
 # whole lane in transistors at one corner
-lane: $(VENV)/stamp
-	$(PYTHON) benches/lane.py --corner $(CORNER)
+lane: $(VENV)/stamp extract
+	$(PYTHON) benches/lane.py --corner $(CORNER) --extracted
 
 # what CI runs
 test: pytest rebuilt signoff pending
@@ -77,11 +77,12 @@ crossed: $(VENV)/stamp
 	done; \
 	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
-# the model's parameter files, from the blocks bench outside signoff at three corners
-model-params: $(VENV)/stamp
+# the model's parameter files, from the blocks bench outside signoff at three corners, with
+# th_quad from its extraction as in sign-off
+model-params: $(VENV)/stamp extract
 	@for corner in typical slow fast; do \
 		$(PYTHON) benches/blocks.py --corner $$corner --rundir build/runs/blocks/$$corner \
-			--refresh || exit 1; \
+			--refresh --extracted || exit 1; \
 	done
 
 # hold-node eye of the last lane run at CORNER

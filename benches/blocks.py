@@ -374,6 +374,20 @@ def threshold_deck(env, cells, name, pads, codes):
     return "\n".join(lines) + "\n", first_fall
 
 
+def decision(level, balance, vdd):
+    """A comparator's decision from its output half a period after its clock. An output still
+    between 0.2 and 0.8 of the supply then holds a level within a fraction of a millivolt of the
+    threshold, and the decision is the sign of its drain imbalance early in the evaluation,
+    negative for 1."""
+    if not (np.isfinite(level) and np.isfinite(balance)):
+        raise MeasurementError("a decision needs a finite output level and drain imbalance")
+    if abs(level - vdd / 2) >= 0.3 * vdd:
+        return int(level > vdd / 2)
+    if balance == 0:
+        raise MeasurementError(f"an output at {level:.3f} V with no drain imbalance has no decision")
+    return int(balance < 0)
+
+
 def threshold_levels(env, run, name, segments):
     """Held value, late drain imbalance and decision of every comparator of flash 0, a period each.
 
@@ -413,9 +427,7 @@ def threshold_levels(env, run, name, segments):
                 raise MeasurementError(f"{name}: comparator {j} does not evaluate at level {index}")
             balance[j, index] = np.interp(following[0], time, p - n)
             level = np.interp(start + PERIOD / 2 - 20e-12, time, waves[f"v(d0_{j})"])
-            if abs(level - half) < 0.3 * env.vdd:
-                raise MeasurementError(f"{name}: comparator {j} output at {level:.3f} V at level {index}")
-            decisions[j, index] = int(level > half)
+            decisions[j, index] = decision(level, balance[j, index], env.vdd)
             windows.append(following[0] - start)
     return {"held": held, "balance": balance, "decisions": decisions, "windows": np.array(windows),
             "waves": waves, "falls": falls, "first_fall": first_fall}
@@ -828,7 +840,7 @@ DIGITS = {"launch_ps": 3, "pulse.start_ps": 4, "pulse.step_ps": 10, "pulse.mv": 
           "short_residue_mv": 4, "thresholds_mv": 3, "offsets_mv": 3, "trim_mv": 4, "lsb_mv": 4}
 
 
-def parameters(corner, run_line, pulse, dc, clock, thresholds, noise, short, notes):
+def parameters(corner, run_line, source, pulse, dc, clock, thresholds, noise, short, notes):
     offset = thresholds["thresholds"][3]
 
     def kept(key, value):
@@ -839,7 +851,7 @@ def parameters(corner, run_line, pulse, dc, clock, thresholds, noise, short, not
         "run": run_line,
         "format": FORMAT,
         "corner": corner,
-        "source": "schematic",
+        "source": source,
         "ui_ps": UI * 1e12,
         "launch_ps": kept("launch_ps", -clock["pin_delay"] * 1e12),
         "pulse": {"start_ps": kept("pulse.start_ps", pulse["offsets"][0] * 1e12),
@@ -1021,7 +1033,8 @@ def main(argv=None):
             thresholds["thresholds"] = deck
         noise = run_noise(env, run, dc["ctle_output_cm_v"], thresholds["integration"], clock["stage"])
         short = run_short(env, run)
-        data = parameters(env.corner, run_line, pulse, dc, clock, thresholds, noise, short,
+        source = "extracted" if spice.drawn(env.netlist.read_text()) else "schematic"
+        data = parameters(env.corner, run_line, source, pulse, dc, clock, thresholds, noise, short,
                           NOTES + (DECK_NOTE if deck is not None else IN_PLACE_NOTE))
         model_params.from_dict(data)
     except (spice.SimulationError, MeasurementError, rawfile.RawFileError, model_params.ParameterError,

@@ -43,8 +43,9 @@ op
 let ctle_output_cm_v = (v(ctp) + v(ctn)) / 2
 let centre_tap_v = v(vcmt)
 let ibias_pin_v = v(ibctle)
-let track_gate_v = v(xth.xslice0.xswitch_p.gate)
-let hold_gate_v = v(xth.xslice2.xswitch_p.gate)
+* th_quad is its extraction here, which flattens the slices' names
+let track_gate_v = v(xth.xslice0_xswitch_p_gate)
+let hold_gate_v = v(xth.xslice2_xswitch_p_gate)
 print ctle_output_cm_v centre_tap_v ibias_pin_v track_gate_v hold_gate_v
 
 * the pins' differential impedance against 100 ohm

@@ -3,11 +3,11 @@
 * bootstrapped NMOS switch, tracks while TRACK and TRACK_LATE are high
 .subckt th_quad_switch IN OUT TRACK TRACK_LATE HOLD HOLD_LATE SWING VDD VSS size=1
 xsample IN GATE OUT VSS sg13_lv_nmos w={16u*size} l=0.13u ng=8 ; about 100 ohm at typical with the boost, wider only adds load on the 250 ohm source
-xboost TOP BOTTOM cap_cmim w={13u*sqrt(size)} l={13u*sqrt(size)} ; about 250 fF, four times the gate node
+xboost TOP BOTTOM cap_cmim w={13u*sqrt(size)} l={15u*sqrt(size)} ; about 290 fF, four times the gate node with its wire
 
 * charge the boost capacitor during hold
 xbottom_low BOTTOM HOLD_LATE VSS VSS sg13_lv_nmos w={2u*size} l=0.13u ng=2 ; late, or it drags the hold node down before the gate is off
-xtop_high TOP GATE VDD TOP sg13_lv_pmos w={4u*size} l=0.13u ng=2 ; refills the boost capacitor well within a hold
+xtop_high TOP GATE VDD TOP sg13_lv_pmos w={6u*size} l=0.13u ng=2 ; refills the larger boost capacitor within a hold
 
 * gate off during hold
 xgate_guard GATE VDD GUARD VSS sg13_lv_nmos w={4u*size} l=0.13u ng=2 ; keeps the boosted gate off the pull-down's drain
@@ -15,7 +15,7 @@ xgate_low GUARD HOLD VSS VSS sg13_lv_nmos w={4u*size} l=0.13u ng=2 ; with the gu
 
 * boost across gate and source during track
 * The bottom plate follows the hold side, not the input, to keep its junctions off the input bus.
-xgate_high GATE PASS TOP TOP sg13_lv_pmos w={6u*size} l=0.13u ng=2 ; charges the gate node in about 50 ps
+xgate_high GATE PASS TOP TOP sg13_lv_pmos w={9u*size} l=0.13u ng=2 ; charges the gate node and its 12 fF of wire in about 50 ps
 xbottom_out BOTTOM GATE OUT VSS sg13_lv_nmos w={8u*size} l=0.13u ng=2 ; holds the bottom plate on the hold node through the track
 xpass_on PASS TRACK PASS_MID VSS sg13_lv_nmos w={4u*size} l=0.13u ng=2 ; opens at once when TRACK falls
 xpass_late PASS_MID TRACK_LATE BOTTOM VSS sg13_lv_nmos w={6u*size} l=0.13u ng=2 ; with xpass_on, must beat xpass_off
@@ -31,7 +31,7 @@ xlift_late LIFT_MID TRACK_LATE OUT VSS sg13_lv_nmos w={3u*size} l=0.13u ng=2 ; l
 * xgate_high must be off before the gate is pulled down. Otherwise the pull-down drains the
 * boost capacitor through the bottom plate, and TOP can settle low with xgate_high stuck on
 * through the hold.
-xkick SWING PASS cap_cmim w={4.7u*sqrt(size)} l={4.7u*sqrt(size)} ; about 35 fF, twice the PASS node, and it loads the hold side during track
+xkick SWING PASS cap_cmim w={max(7.6u*size,4.7u*sqrt(size))} l={4.7u*sqrt(size)} ; about 55 fF, twice the PASS node with its wire, and it loads the hold side during track; the quarter-size sense switch, which runs only in the trim, keeps its square 9 fF
 .ends th_quad_switch
 
 * slice phases
@@ -40,16 +40,16 @@ xkick SWING PASS cap_cmim w={4.7u*sqrt(size)} l={4.7u*sqrt(size)} ; about 35 fF,
 * stages, because the slice two ahead samples on this same edge and must not see the charge
 * that a slice draws when it starts to track.
 .subckt th_quad_driver CLK CLKB TRACK HOLD HOLD_LATE KICK TRACK_LATE SWING VDD VSS
-xinput_n CLKB CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 ; light load for clk_buffer
-xinput_p CLKB CLK VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; light load for clk_buffer
-xtrack_n TRACK CLKB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 ; drives about 40 um of gate
-xtrack_p TRACK CLKB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; drives about 40 um of gate
-xhold_n HOLD TRACK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; on the sampling path
-xhold_p HOLD TRACK VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; on the sampling path
-xlate_n TRACK_LATE HOLD VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; drives the track paths of both switches
-xlate_p TRACK_LATE HOLD VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; drives the track paths of both switches
-xkick_n KICK TRACK_LATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; no hurry when tracking starts
-xkick_p KICK TRACK_LATE VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; fast rise, the held value is final only after it
+xinput_n CLKB CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; light load for clk_buffer, enough for the wider TRACK stage
+xinput_p CLKB CLK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; light load for clk_buffer, enough for the wider TRACK stage
+xtrack_n TRACK CLKB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ; drives about 80 um of gate and 46 fF of wire
+xtrack_p TRACK CLKB VDD VDD sg13_lv_pmos w=15u l=0.13u ng=5 ; drives about 80 um of gate and 46 fF of wire
+xhold_n HOLD TRACK VSS VSS sg13_lv_nmos w=7u l=0.13u ng=4 ; 30 fF of wire, and no faster, or the switch comes on early
+xhold_p HOLD TRACK VDD VDD sg13_lv_pmos w=14u l=0.13u ng=5 ; on the sampling path, with 30 fF of wire
+xlate_n TRACK_LATE HOLD VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 ; KICK and CKC follow its fall, with 46 fF of wire
+xlate_p TRACK_LATE HOLD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=3 ; 46 fF of wire, and no faster, an earlier turn-on costs gain at typical
+xkick_n KICK TRACK_LATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; RESET_END follows its fall, with 26 fF of wire
+xkick_p KICK TRACK_LATE VDD VDD sg13_lv_pmos w=8u l=0.13u ng=3 ; fast rise, the held value is final only after it
 
 * HOLD_LATE = NOR(TRACK, TRACK_LATE)
 xbottom_na HOLD_LATE TRACK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; releases the bottom plates as tracking starts
@@ -58,9 +58,9 @@ xbottom_pa BOTTOM_MID TRACK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; series pair
 xbottom_pb HOLD_LATE TRACK_LATE BOTTOM_MID VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; series pair, about one inverter
 
 * SWING = NAND(TRACK, TRACK_LATE)
-xswing_na SWING TRACK SWING_MID VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; series pair into two 35 fF kick capacitors
-xswing_nb SWING_MID TRACK_LATE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; series pair into two 35 fF kick capacitors
-xswing_pa SWING TRACK VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; on the sampling path, as fast as HOLD
+xswing_na SWING TRACK SWING_MID VSS sg13_lv_nmos w=11u l=0.13u ng=4 ; series pair into two 55 fF kick capacitors and 21 fF of wire
+xswing_nb SWING_MID TRACK_LATE VSS VSS sg13_lv_nmos w=11u l=0.13u ng=4 ; series pair into two 55 fF kick capacitors and 21 fF of wire
+xswing_pa SWING TRACK VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 ; on the sampling path, as fast as HOLD
 xswing_pb SWING TRACK_LATE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; only completes the gate
 .ends th_quad_driver
 
@@ -89,14 +89,14 @@ xcomp_n KICK HN cap_cmim w=3.5u l=3.5u ; about 19 fF, set for a zero pedestal at
 * inverter to keep the load off HOLD, which sets the sampling edge.
 xtrackb_n TRACKB TRACK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; drives two gates
 xtrackb_p TRACKB TRACK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-xend_n RESET_END KICK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; slow on purpose, RESET ends about as the switch conducts
-xend_p RESET_END KICK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; slow on purpose, RESET ends about as the switch conducts
-xreset_na RESET TRACKB RESET_LOW VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; two in series, about a 2 um inverter
-xreset_nb RESET RESET_END RESET_LOW VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; two in series, about a 2 um inverter
-xreset_nc RESET_LOW SHORTB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; two in series, about a 2 um inverter
-xreset_nd RESET_LOW TRACK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; two in series, about a 2 um inverter
-xreset_pa RESET_MID TRACKB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; RESET must rise within a stage or two
-xreset_pb RESET RESET_END RESET_MID VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; RESET must rise within a stage or two
+xend_n RESET_END KICK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; slow on purpose, RESET ends about as the switch conducts
+xend_p RESET_END KICK VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; slow on purpose, RESET ends about as the switch conducts
+xreset_na RESET TRACKB RESET_LOW VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; two in series, about a 3 um inverter
+xreset_nb RESET RESET_END RESET_LOW VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; two in series, about a 3 um inverter
+xreset_nc RESET_LOW SHORTB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; two in series, about a 3 um inverter
+xreset_nd RESET_LOW TRACK VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; two in series, about a 3 um inverter
+xreset_pa RESET_MID TRACKB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 ; RESET must rise within a stage or two, with 18 fF of wire
+xreset_pb RESET RESET_END RESET_MID VDD sg13_lv_pmos w=12u l=0.13u ng=4 ; RESET must rise within a stage or two, with 18 fF of wire
 xreset_pc SHORT_MID SHORTB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; sets how soon the hold pair is shorted in the trim
 xreset_pd RESET TRACK SHORT_MID VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; sets how soon the hold pair is shorted in the trim
 xresetb_n RESETB RESET VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; drives one 16 um gate

@@ -125,12 +125,10 @@ and each names the deck that made it. The lane figures come from ``make lane``
        switch. This stays open with the CTLE's output stage
        (the design note on the track-and-hold gives the table).
        On the drawn block, ``signoff run signoff/th_quad.toml`` gives the four sampling
-       instants within 0.33, 0.50 and 0.30 ps of their one-UI spacing at typical, slow and
+       instants within 0.25, 0.44 and 0.16 ps of their one-UI spacing at typical, slow and
        fast (row ``th_skew``), and the extracted block in ``th_transient.sp`` holds with a gain
-       of 0.946 at typical but only 0.647 at slow, where the drawn wire of the phase chain
-       makes the hold-pair reset end after the sampling edge. The lane rows stay on the
-       schematic until the drivers are sized for that wire (``signoff/pending``,
-       ``th_quad_layout``).
+       of 0.944, 0.946 and 0.938, once its phase chain was sized for the drawn wire. The
+       lane and its rows run on the extraction (design note on the track-and-hold, Layout).
    * - R12
      - A Mueller-Muller detector after the FFE walks the phase about 0.3 UI late together
        with the pre-cursor tap.
@@ -231,9 +229,11 @@ and each names the deck that made it. The lane figures come from ``make lane``
        ``th_decision.sp`` and the lane: the comparators' own kickback moves it by 17 to
        23 mV, so the 5 mV budget is missed and the thresholds measured in place must carry
        it (``signoff/pending``). On the extracted layout CKCk still follows the switch
-       turn-off: it rises 476 ps after CKk falls at typical and 688 ps at slow, against
-       217 and 302 ps for the gate to turn off (``th_transient.sp`` on the extracted block,
-       design note on the track-and-hold, Layout).
+       turn-off: it rises 387, 554 and 281 ps after CKk falls at typical, slow and fast,
+       against 188, 263 and 139 ps for the gate to turn off, and the track-and-hold alone
+       moves the held value by 3.7, 3.2 and 4.1 mV from the comparator clock to the reset
+       (``th_transient.sp`` on the extracted block, design note on the track-and-hold,
+       Layout).
    * - L2
      - At slow the decision landed 806 to 861 ps after CKk fell against a capture at
        917 ps.

@@ -59,7 +59,7 @@ def synthetic_results():
 
 
 def test_parameter_file_passes_the_model_reader():
-    data = blocks.parameters("slow", "test", *synthetic_results(), "notes")
+    data = blocks.parameters("slow", "test", "schematic", *synthetic_results(), "notes")
     params = model_params.from_dict(data)
     assert params.lsb_mv == pytest.approx(267 / 6, abs=1e-3)
     assert params.thresholds_mv[2][6] == pytest.approx(129.0)
@@ -76,7 +76,7 @@ def test_parameter_file_with_a_pulse_cut_short_is_refused():
     pulse["response"] = pulse["response"][:680]
     pulse["offsets"] = pulse["offsets"][:680]
     with pytest.raises(model_params.ParameterError):
-        model_params.from_dict(blocks.parameters("typical", "test", pulse, *rest, "notes"))
+        model_params.from_dict(blocks.parameters("typical", "test", "schematic", pulse, *rest, "notes"))
 
 
 def test_clock_schedule_holds_the_steady_codes_longer():
@@ -199,7 +199,7 @@ def committed_file(tmp_path, data, change=None):
 
 
 def measured():
-    return blocks.parameters("typical", "signoff, bench blocks at the typical corner", *synthetic_results(), "notes")
+    return blocks.parameters("typical", "signoff, bench blocks at the typical corner", "extracted", *synthetic_results(), "notes")
 
 
 def test_committed_file_equal_to_the_measurement_passes_whatever_its_run_line(tmp_path):
@@ -296,3 +296,15 @@ def test_a_number_turned_into_text_or_moved_in_an_exact_key_fails():
     garbled = dict(data, offsets_mv=[[str(v) for v in row] for row in data["offsets_mv"]])
     assert blocks.parameter_differences(garbled, data) == ["offsets_mv holds something other than numbers"]
     assert blocks.parameter_differences(dict(data, ui_ps=data["ui_ps"] + 1e-9), data)[0].startswith("ui_ps")
+
+
+@pytest.mark.parametrize("level, balance, expected", [(1.1, 0.05, 1), (0.02, -0.05, 0), (0.78, -0.01, 1),
+                                                       (0.40, 0.01, 0), (0.70, 0.002, 0), (0.45, -0.002, 1)])
+def test_decision_takes_the_output_or_for_an_undecided_one_the_drain_imbalance(level, balance, expected):
+    assert blocks.decision(level, balance, 1.14) == expected
+
+
+@pytest.mark.parametrize("level, balance", [(0.6, 0.0), (float("nan"), 0.01), (1.1, float("nan"))])
+def test_decision_refuses_an_undecided_output_without_an_imbalance_or_a_garbled_value(level, balance):
+    with pytest.raises(MeasurementError):
+        blocks.decision(level, balance, 1.14)

@@ -36,3 +36,18 @@ def test_unknown_subcircuit_fails():
 def test_kit_bipolar_counts_as_a_device():
     text = ".subckt core a vss\nxq1 a a vss vss npn13G2 Nx=8\nxq2 a a vss vss npn13G2 Nx=1\n.ends\n"
     assert netlist.count(text, "core")["bipolar"] == 2
+
+
+def test_extracted_probes_take_the_flat_names():
+    from yelma.spice import extracted_probes
+    text = ("let overdrive = v(xdut.xslice0.xswitch_p.gate) - v(hp0)\n"
+            "meas tran r when v(xth.xslice2.reset)=0.6\nlet x = v(xadc0.xcomp3.drainp)")
+    assert extracted_probes(text) == (
+        "let overdrive = v(xdut.xslice0_xswitch_p_gate) - v(hp0)\n"
+        "meas tran r when v(xth.xslice2_reset)=0.6\nlet x = v(xadc0.xcomp3.drainp)")
+
+
+def test_drawn_tells_the_extraction_from_the_schematic():
+    from yelma.spice import drawn
+    assert drawn(".subckt th_quad INP INN\nX0 INP xslice0_xswitch_p_gate H0P VSS sg13_lv_nmos w=2u\n.ends\n")
+    assert not drawn(".subckt th_quad INP INN\nxslice0 INP INN th_quad_slice\n.ends\n")

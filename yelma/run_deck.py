@@ -7,7 +7,7 @@ import argparse
 import pathlib
 import sys
 
-from yelma.spice import CELLS, ROOT, Environment, SimulationError
+from yelma.spice import CELLS, ROOT, Environment, SimulationError, extracted_probes
 
 
 def with_includes(text):
@@ -36,7 +36,8 @@ def run(deck, env):
         print(f"missing deck {deck}", file=sys.stderr)
         return 1
     try:
-        log = env.run(deck.name, with_includes(deck.read_text()))
+        text = with_includes(deck.read_text())
+        log = env.run(deck.name, extracted_probes(text) if env.drawn else text)
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1
@@ -51,10 +52,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     arguments(parser)
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--extracted", action="store_true",
+                        help="th_quad from its extraction, build/extracted/th_quad.spice (outside signoff)")
     args = parser.parse_args(argv)
     deck = pathlib.Path(args.deck).resolve()
     rundir = args.rundir or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}"
-    return run(deck, Environment(args.corner, rundir, cell_list(args.cells)))
+    return run(deck, Environment(args.corner, rundir, cell_list(args.cells), drawn=args.extracted))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import tomllib
 
@@ -25,6 +26,17 @@ PARENTS = ["adc_flash", "lane_top"]
 
 # drawn blocks and the netlists that signoff extracts from them (make extract)
 EXTRACTED = {"th_quad": ROOT / "build" / "extracted" / "th_quad.spice"}
+
+
+def drawn(netlist_text):
+    """Whether th_quad in a netlist is its extraction, which names the slices' nodes flat."""
+    return "xslice0_xswitch_p_gate" in netlist_text.lower()
+
+
+def extracted_probes(text):
+    """A deck's probes inside th_quad's slices under the extraction's names. The extraction
+    flattens the block, so xdut.xslice0.xswitch_p.gate becomes xdut.xslice0_xswitch_p_gate."""
+    return re.sub(r"\b(x\w+)\.(xslice\w*(?:\.\w+)+)", lambda m: f"{m[1]}.{m[2].replace('.', '_')}", text)
 
 CORNER_TAGS = {"tt": ("tt", "typ"), "ss": ("ss", "wcs"), "ff": ("ff", "bcs")}
 
@@ -92,6 +104,7 @@ class Environment:
 
     def __init__(self, corner=None, rundir=None, cells=CELLS, entry=None, drawn=False):
         self.under_signoff = "SIGNOFF_HEADER" in os.environ
+        self.drawn = drawn
         if self.under_signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])

@@ -220,6 +220,19 @@ cursors, noise and jitter moved by less than 1 %. With the logic's tap choice, w
 words to the bring-up, ``powerup_us`` became 19.99, 21.59 and 22.39 us. Those runs wrote the
 committed parameter files, and the README's blocks table gives their figures.
 
+Since th_quad is drawn, ``make model-params`` runs the bench on its extraction
+(``benches/blocks.py --corner C --rundir build/runs/blocks/C --refresh --extracted``, the three
+corners side by side), as sign-off does, and those runs wrote the committed parameter files.
+The drawn input bus and hold-node wire load the CTLE further. Its gain at 1.28 GHz over its DC
+gain falls to 6.84, 7.36 and 6.59 dB at typical, slow and fast, the main cursor of the held value
+to 95.5, 101.1 and 85.0 mV and the hold gain to 0.988, 0.943 and 0.992, and th_quad's delay
+to the sample grows to 160, 229 and 117 ps. The LSB (51.24, 50.65 and 51.76 mV) and the
+thresholds are taken on ``thresholds.sp`` and do not move. In place the LSB is 58.89, 57.45 and
+58.10 mV, and the trim reaches -109.3 to +91.6, -79.0 to +77.4 and -133.5 to +117.7 mV in mean
+steps of 3.19, 2.48 and 3.99 mV. ``noise_mv`` is 1.04, 1.20 and 0.99 mV, ``rj_ps`` 1.62, 2.64
+and 1.25 ps, and ``powerup_us`` 19.99, 22.39 and 22.39 us. The bench took 1207, 1043 and 1630
+CPU seconds.
+
 The thresholds of the flash in place, searched with one level a period in the bench's own runs,
 depend on the history of the held input. A large step ahead of a segment moves the held common
 mode, which the outer comparators follow. With one coarse level beyond each outer threshold the
@@ -407,6 +420,12 @@ was 40.5 mV at typical, 36.4 mV at slow and 48.5 mV at fast. The tap step follow
 current (21.5, 25.1 and 29.5 mV), and the thresholds moved only 0.81 to 0.85 times the tap
 differences. The bandgap bias, the ladder between equal source and sink currents and the kick
 dummies brought the LSB to 50.5 to 51.5 mV and the threshold gain to 0.997 to 1.017.
+
+*A level on the threshold.* On the extracted block at slow the fine search put a level so
+close to comparator 0's threshold that its output still stood at 0.78 V half a period after
+the comparator clock, which stopped the bench. An output still between 0.2 and 0.8 of the
+supply then takes its decision from the sign of its drain imbalance early in the evaluation,
+which the threshold fit reads anyway.
 
 *Decisions that change more than once.* The repaired flash's comparators remember their last
 decision by 2.7 to 4 mV, more than the 2 mV either side of each estimate in the fine run, so a

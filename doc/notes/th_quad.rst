@@ -312,60 +312,65 @@ The floorplan is hierarchical, so that the bootstrap nodes stay inside their own
   slice sees the same input bus, clock and supply wiring. Each slice clock's gate load (the
   sense NAND on CK0, its copies on CK1 to CK3) sits above its own slice.
 
-The block is 239.16 by 57.17 um (13645 um2). ``signoff run signoff/th_quad.toml`` gives DRC
-clean and LVS matched, and ``signoff extract`` gives 787 transistor fingers and 1671 fF of
-wiring. Per switch the bootstrap nodes carry 12 fF (GATE), 11 fF (TOP), 21 fF (BOTTOM) and
-11 fF (PASS) against the 250 fF boost capacitor, and every hold node carries about 32 fF of
-its own wire.
+The block is 241.20 by 59.17 um (14243 um2). ``signoff run signoff/th_quad.toml`` gives DRC
+clean and LVS matched, and its extraction holds 828 transistor fingers, 38 MIM capacitors and
+1796 fF of wiring. Per switch the bootstrap nodes carry 13 fF (GATE), 13 fF (TOP), 22 fF
+(BOTTOM) and 12 fF (PASS) against the 290 fF boost capacitor, every hold node carries about
+31 fF of its own wire, and each input line about 80 fF.
 
-The extracted block, run through ``th_transient.sp`` in place of the schematic (typical and
-slow, before the schematic lost its two estimated input-bus capacitors):
+The first drawing worked at typical but not at slow, because the slice's phase chain had been
+sized for gate load alone. Per slice TRACK carries 46 fF of wire, TRACK_LATE 46, HOLD 30, KICK
+26, SWING 21, RESET 18 and RESET_END 11 fF, and each of the six stages after CKk came 30 to
+60 ps later than on the schematic. RESET, which shorts the hold pair from the start of track
+until the switch conducts, then ended about 8 ps after the sampling edge at slow instead of
+233 ps before it, because RESET_END comes from the deliberately weak ``xend_n`` and ``xend_p``
+at the end of the whole chain, so the hold pair hardly tracked and the gain fell to 0.65. A
+second, independent drawing of the same netlist (300 by 49 um) gave 0.73 at slow for the same
+reason, and wider track pitch or reordered tracks moved it by a few percent only. The repair
+is in the schematic. The TRACK, HOLD and TRACK_LATE stages are about twice as wide, KICK and
+SWING 1.5 to 2 times, the reset stack 1.5 times and the RESET_END inverter three times, and
+the boost, kick and gate-charging devices grew with the wire on their nodes (boost capacitor
+250 to 290 fF, kick capacitor 35 to 55 fF). The wider driver still fits the 48 um slice.
 
-==========================  ==========  ==========  ==========  ==========
-Figure                      Schematic   Extracted   Schematic   Extracted
-                            typical     typical     slow        slow
-==========================  ==========  ==========  ==========  ==========
-th_gain                     0.972       0.946       0.970       0.647
-th_offset_mv                0.03        -1.96       0.10        -0.99
-th_error_max_mv             0.12        0.36        0.20        4.93
-th_pedestal_cm_mv           -2.5        11.8        18.6        -7.0
-th_held_settled_ps          368         459         513         651
-th_gate_off_ps              177         217         244         302
-th_gate_on_ps               313         430         444         673
-th_ckc_rise_ps              377         476         531         688
-th_hold_window_ps           610         543         535         428
-th_supply_ua                2344        2969        2182        2806
-==========================  ==========  ==========  ==========  ==========
+``th_transient.sp`` on the schematic and on the extraction, each with the resized chain
+(``python -m yelma.run_deck benches/blocks/th_transient.sp --corner C``, with ``--extracted``
+for the drawn block):
 
-At typical the drawn block works. The remaining gain loss and the 1 mV of droop come mostly
-from about 3 fF of coupling from the switch's own input and bottom plate onto the hold node.
-At slow it does not: the gain falls to 0.65. The cause is wire on the slice's phase chain,
-which the drivers were never sized for. Per slice TRACK carries about 40 fF of wire,
-TRACK_LATE 33, HOLD 27, KICK 25, SWING 23, RESET 16 and RESET_END 8.7 fF, and each of the six
-stages after CKk is 30 to 60 ps later than on the schematic. RESET, which shorts the hold pair
-from the start of track until the switch conducts, then ends about 8 ps after the sampling
-edge at slow instead of 233 ps before it, because RESET_END comes from the deliberately weak
-``xend_n`` and ``xend_p`` at the end of the whole chain, so the hold pair hardly tracks. A
-second, independent drawing of the same netlist (300 by 49 um) gave 0.947 at typical and 0.731
-at slow for the same reason. Wider track pitch and reordered tracks moved the slow gain by a
-few percent only, so the repair is in the schematic: the phase chain's stages and the RESET_END
-inverter sized for the drawn wire. Scaling those devices on the extracted netlist (TRACK, HOLD
-and TRACK_LATE stages about twice as wide, KICK and SWING 1.5 to 2 times, the RESET_END
-inverter twice) gave a gain of 0.937, 0.944 and 0.936 at typical, slow and fast, but the
-wider driver and logic no longer fit the 48 um slice, and the re-drawn floorplan is not done.
-Until then the lane simulates the schematic, and the drawn block is signed off on its own
-configuration.
+==========================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                      Schematic   Extracted   Schematic   Extracted   Schematic   Extracted
+                            typical     typical     slow        slow        fast        fast
+==========================  ==========  ==========  ==========  ==========  ==========  ==========
+th_gain                     0.971       0.944       0.972       0.946       0.975       0.938
+th_offset_mv                -0.01       0.45        0.10        0.40        -0.14       0.55
+th_error_max_mv             0.13        0.37        0.19        0.46        0.33        0.32
+th_pedestal_cm_mv           -9.6        -0.1        8.5         18.3        -29.2       -17.0
+th_aperture_ps              137         154         189         218         101         113
+th_held_settled_ps          285         412         403         614         212         668
+th_droop_max_mv             0.07        0.85        0.05        1.07        0.01        0.75
+th_ckc_rise_ps              328         387         461         554         242         281
+th_held_move_mv             1.87        3.66        1.57        3.19        2.41        4.09
+th_hold_window_ps           662         622         609         549         694         666
+th_power_uw                 3448        4283        3039        3848        3908        4784
+==========================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The drawn block loses about 3 % of gain against the schematic at every corner, and its held
+value moves by up to 1.1 mV during the hold, which makes the settling figure late. Each hold
+node couples about 3 fF to its input line, which goes on following the input after the sample
+is taken, and 3 fF to its switch's bottom plate, which steps when the plate is grounded. The
+wire adds about 0.8 mW at every corner. The lane runs the extraction, with the model's
+parameters measured on it (design note on the lane bring-up).
 
 The skew bench (``benches/th_skew.sp``) runs the extracted block alone, its four clocks from
 equal pulse sources through copies of clk_buffer's last two stages, and each hold pair loaded
 by its slice's real flash ADC as in the lane. The input is a 1.173 GHz sine (11/6 of the slice
 rate) from 250 ohm a side, and each slice's held values at its CKCk edges are fitted to a sine
 of known frequency. ``skew_ps`` is the largest deviation of the four fitted sampling instants
-from their one-UI spacing. On the extracted block it is 0.333, 0.504 and 0.303 ps at typical,
-slow and fast (``signoff sim signoff/th_quad.toml skew --corner C``), against 10 ps. Slice 0
+from their one-UI spacing. On the extracted block it is 0.249, 0.436 and 0.156 ps at typical,
+slow and fast (``signoff run signoff/th_quad.toml``), against 10 ps. Slice 0
 sits a fraction of a picosecond early at every corner, probably from the sense gate on CK0.
 The same deck with slice 2's clock brought in on a 4.5 um Metal1 strap from the block's left
-edge (the planted fault, about 40 fF more on CK2) gives 23.8 ps at typical, and 100 fF added
+edge (the planted fault, about 40 fF more on CK2) gives 20.6, 39.3 and 15.3 ps at typical, slow
+and fast, and 100 fF added
 to one hold node alone gives only 6.2 ps on the schematic, so the fault is aimed at a clock
 route.
 
@@ -379,6 +384,8 @@ later there, so most likely the input has less time to recover before the previo
 samples. At the crossed corners it is 8.7 mV at ss and 0 C and 9.3 mV with ss devices and
 bcs passives, with a turn-on no later than at slow and the cap_cmim corner setting the
 difference in the second case, and at ss and 0 C a 1 mV decision
-outlasts the hold by about 145 ps (design note on the crossed corners). The block uses
-2.8 mW of the 4 mW shared with clk_buffer (which takes 0.6 mW now that the comparator
-clocks are here), and it draws 210 uA of average current from each CTLE output. It has 306 MOS devices and 38 cap_cmim.
+outlasts the hold by about 145 ps (design note on the crossed corners). The drawn block
+uses 4.3 mW at typical (``th_transient.sp`` on the extraction), and VDDCK, which also feeds
+the interpolators and clk_buffer, drew 8.6 mW of its 9 mW budget in the typical lane. The block
+draws about 260 uA of average current from each CTLE output, and it has 306 MOS devices and 38
+cap_cmim.

@@ -36,51 +36,52 @@ still to come. `signoff/pending` lists every part and row that is not met yet.
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic in ngspice with
-the kit's models (no extracted layout yet), or from the model where a row says so. The lane
+Every figure below comes from a transistor-level simulation in ngspice with the kit's models,
+or from the model where a row says so. The lane, `blocks`, `input` and `clock` benches run
+th_quad from its extracted layout (capacitance only) and every other block from its schematic;
+the block decks run the schematic unless a row says otherwise. The lane
 bench takes the model's parameters of its corner from `model/params/<corner>.json`, brings the
 logic up on the model with them, runs the transistor lane with the codes found there and
 replays the demux words through the logic (design note on the lane bring-up). The `blocks`
 bench fails when its own measurement differs from that file, so a CI run in which both pass
 has run the lane on this commit's measured parameters.
 
-Lane runs: the last whole CI run below (`signoff run signoff/yelma.toml`, bench `lane`, which runs
-`benches/lane.py --corner C`), PRBS7 seed 0x7f, 208 symbols, largest step 20 ps at reltol 2e-3,
-on the compensated ladder with the logic's tap choice.
+Lane runs: `benches/lane.py --corner C --extracted` at the three corners side by side on this
+commit (the bench that `signoff/yelma.toml` runs as `lane`), PRBS7 seed 0x7f, 208 symbols,
+largest step 20 ps at reltol 2e-3, on the compensated ladder with the logic's tap choice and
+th_quad from its extraction.
 
 | Figure | Typical | Slow | Fast | Limit | Row |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, through the logic's datapath | 0 | 0 | 0 | 0 | `prbs7_errors_typical`, `prbs7_errors` |
 | PRBS7 bits compared, mismatches in the alignment window | 143, 0 | 143, 0 | 143, 0 | at least 127 | `prbs7_bits` |
-| Interpolator code, taps pre, post, DFE (found on the model) | 2; 0, 0, 0 | 15; 0, 0, 0 | 114; 0, 0, 0 | | |
+| Interpolator code, taps pre, post, DFE (found on the model) | 4; 0, 0, 0 | 14; 0, 0, 0 | 119; 0, 0, 0 | | |
 | Inner eye of the logic's equalised samples (LSB) | 3.00 | 3.00 | 3.00 | at least 2 at slow | `eye_height_slow` |
-| Equalised eye of the held values, transistors / model (LSB) | 3.16 / 2.97 | 2.59 / 2.90 | 2.77 / 2.85 | | |
-| Model against transistors: height (%) | 5.8 | 11.9 | 2.7 | at most 20 at slow | `model_height_agreement` |
-| Energy, analog and clock (pJ/bit) | 6.13 | 5.19 | 7.37 | at most 12.5 at typical (stretch 8) | `energy` |
-| Slowest decision to the demux capture edge (ps) | 515 | 160 | 717 | at least 150 | |
-| Held movement from the comparator clock to the slowest decision, largest, median (mV) | 17.5, 14.8 | 105.9, 14.2 | 17.6, 14.7 | budget 5 (missed, comparator kickback) | |
-| CPU seconds: logic on the model, transistor lane, sweep | 39, 737 | 40, 682, 1813 | 39, 940 | | |
+| Equalised eye of the held values, transistors / model (LSB) | 2.52 / 2.76 | 2.39 / 2.65 | 2.29 / 2.59 | | |
+| Model against transistors: height (%) | 9.5 | 11.0 | 13.1 | at most 20 at slow | `model_height_agreement` |
+| Energy, analog and clock (pJ/bit) | 6.75 | 5.77 | 8.01 | at most 12.5 at typical (stretch 8) | `energy` |
+| Slowest decision to the demux capture edge (ps) | 603 | 112 | 789 | at least 150 (missed at slow) | |
+| Held movement from the comparator clock to the slowest decision, largest, median (mV) | 13.5, 10.9 | 74.7, 12.5 | 13.0, 10.0 | budget 5 (missed, comparator kickback) | |
+| CPU seconds: logic on the model, transistor lane, sweep | 35, 762 | 46, 879, 2437 | 45, 1088 | | |
 
-At slow one decision ended 1272 ps after its slice clock fell, after the hold had ended, so the
-held value had moved 105.9 mV by then. It was still right, 160 ps before the capture edge. The
-earlier ladder, whose buffer oscillated, gave 1155 ps and 307 ps there in the development run.
+At slow one decision ended 1322 ps after its slice clock fell, after the hold had ended, so the
+held value had moved 74.7 mV by then. It was still right, 112 ps before the capture edge.
 
 At slow the bench also swept the interpolator code in jobs of 96 symbols without the demuxes,
 and compared the transistors' equalised eye with the model's:
 
 | Figure at slow | Transistors | Model | Limit | Row |
 |---|---|---|---|---|
-| Eye edges (codes from the lock), from 8 jobs | -18.67, +11.05 | -18.26, +10.17 | bracketed | |
-| Eye width (codes), error (%) | 29.72 | 28.43, 4.3 | at most 20 % | `model_width_agreement` |
-| Eye centre offset (codes) | 0.23 | | at most 2 (stretch) | `model_phase_agreement` |
+| Eye edges (codes from the lock), from 8 jobs | -17.21, +11.74 | -18.54, +10.18 | bracketed | |
+| Eye width (codes), error (%) | 28.95 | 28.72, 0.8 | at most 20 % | `model_width_agreement` |
+| Eye centre offset (codes) | 1.44 | | at most 2 (stretch) | `model_phase_agreement` |
 
 The logic now ends its tap adaptation with a choice among the LMS taps, half of them and none,
 judged by the inner eye of its own equalised samples on codes (logic note, Bring-up). On the
 model it chooses no taps at every corner, and the lane's eye on codes is 3.00 LSB at all three.
 With the LMS taps alone (c_pre -11, c_post -3, h1 2 at slow) the slow eye was 1.83 LSB, short
-of its 2 LSB, although the unquantised equalised eye was 2.93 LSB. The code found at slow is
-now 15 rather than 14, inside the lock's wander of one code, since the bring-up runs 240 words
-longer. The model's pulse response now comes from PRBS7 at the CTLE output with every slice sampling
+of its 2 LSB, although the unquantised equalised eye was 2.93 LSB. With the parameters measured on the
+extraction the logic finds codes 4, 14 and 119 at typical, slow and fast. The model's pulse response now comes from PRBS7 at the CTLE output with every slice sampling
 (design note on the blocks bench). With the earlier pulse, a lone symbol at a tracking hold
 node, the model's height was 26.5 % off at slow and its eye 2.8 codes from the transistors'.
 
@@ -198,25 +199,23 @@ The `blocks` bench (`benches/blocks.py`, a command bench of `signoff/yelma.toml`
 blocks at each corner with the real bias block and next stages, writes the model's parameter
 file and brings the logic up on the model with it. It fails when `model/params/<corner>.json`
 differs from its measurement by more than one step in the file's last kept decimal, and
-`make model-params` writes the three files again. Schematic, from `make model-params` on the
-compensated ladder, which wrote the committed files (`powerup_us` from the model with the
-logic):
+`make model-params` writes the three files again. From `make model-params`, which runs the bench
+with th_quad from its extraction as sign-off does, and wrote the committed files (`powerup_us`
+from the model with the logic):
 
 | Figure | Typical | Slow | Fast | Limit | Row |
 |---|---|---|---|---|---|
 | `ladder_lsb_mv` | 51.24 | 50.65 | 51.76 | 47.5 to 52.5 | `ladder_lsb` |
 | Threshold gain against the ladder taps | 1.012 | 1.000 | 1.021 | within 2 % (missed at fast) | |
-| LSB of flash 0 in place behind th_quad (mV) | 59.25 | 59.02 | 59.41 | | |
-| Comparator trim in place, codes -32 and 31 (mV), mean step (mV) | -109.4, +76.3, 2.95 | -92.5, +76.3, 2.68 | -136.0, +119.8, 4.06 | +-60, at most 3 (step missed at fast) | |
-| Main cursor of the held value (mV), CTLE peaking with the real load (dB) | 96.9, 7.58 | 108.1, 7.35 | 97.3, 7.58 | | |
-| `noise_mv`, hold and comparator noise (mV rms) | 1.05 | 1.21 | 0.99 | none, budget 2 | `model_random_noise` |
-| `rj_ps`, clock random jitter (ps rms) | 1.62 | 2.65 | 1.21 | none, budget 1.5 | `model_random_jitter` |
-| `powerup_us`, reset to link on the model (us) | 19.99 | 21.59 | 22.39 | stretch 20 (missed at slow and fast) | `powerup_time` |
-| CPU seconds a corner | 823 | 706 | 1154 | budget 300 | |
+| LSB of flash 0 in place behind th_quad (mV) | 58.89 | 57.45 | 58.10 | | |
+| Comparator trim in place, codes -32 and 31 (mV), mean step (mV) | -109.3, +91.6, 3.19 | -79.0, +77.4, 2.48 | -133.5, +117.7, 3.99 | +-60, at most 3 (step missed at typical and fast) | |
+| Main cursor of the held value (mV), CTLE peaking with the real load (dB) | 95.5, 6.84 | 101.1, 7.36 | 85.0, 6.59 | | |
+| `noise_mv`, hold and comparator noise (mV rms) | 1.04 | 1.20 | 0.99 | none, budget 2 | `model_random_noise` |
+| `rj_ps`, clock random jitter (ps rms) | 1.62 | 2.64 | 1.25 | none, budget 1.5 | `model_random_jitter` |
+| `powerup_us`, reset to link on the model (us) | 19.99 | 22.39 | 22.39 | stretch 20 (missed at slow and fast) | `powerup_time` |
+| CPU seconds a corner | 1207 | 1043 | 1630 | budget 300 | |
 
-The three corners ran side by side on an otherwise idle machine. Before the ladder's buffer was
-compensated, `signoff sim signoff/yelma.toml blocks --corner typical` found the committed file of
-that time equal to its measurement in 925 CPU seconds.
+The three corners ran side by side, next to other ngspice runs on the machine.
 
 The design notes under `doc/notes/` give each block's figures at the three corners, and
 `doc/design_review.rst` traces every finding of the design review to its repair and the run
@@ -247,28 +246,28 @@ Verilator with its loops closed around the model and gives `failures = 0`, `case
 
 `th_quad` is drawn by `layout/th_quad.py` from the kit's PCells (`make layout`, picture in
 `doc/plots/th_quad_layout.png` from `make layout-plot`) and signed off on its own configuration,
-`signoff/th_quad.toml`, whose one row is `th_skew`. Figures from the extracted layout
-(capacitance only), `signoff sim signoff/th_quad.toml skew --corner C` and
-`signoff run signoff/th_quad.toml --only drc,lvs` on this commit:
+`signoff/th_quad.toml`, whose one row is `th_skew`. `signoff/yelma.toml` gives it its layout, so
+every bench there that holds th_quad simulates the extraction (capacitance only), and `make
+lane` and `make model-params` use the same netlist through `make extract`. Figures from the
+extracted layout, `signoff run signoff/th_quad.toml` on this commit:
 
 | Figure | Typical | Slow | Fast | Limit | Check |
 |---|---|---|---|---|---|
 | DRC (kit's KLayout deck) | clean | | | clean | `drc` |
 | LVS (Magic and netgen against `circuits/th_quad.sp`) | matched | | | matched | `lvs` |
-| Size, extracted wiring | 239.16 x 57.17 um, 1671 fF | | | | `pex` |
-| Largest deviation of the four sampling instants from their one-UI spacing (ps) | 0.333 | 0.504 | 0.303 | at most 10 | `th_skew` |
-| The same with the planted long clock route on slice 2 (ps) | 23.8 | | | caught | `[[fault]]` |
+| Size, extracted wiring | 241.20 x 59.17 um, 1796 fF | | | | `pex` |
+| Largest deviation of the four sampling instants from their one-UI spacing (ps) | 0.249 | 0.436 | 0.156 | at most 10 | `th_skew` |
+| The same with the planted long clock route on slice 2 (ps) | 20.6 | 39.3 | 15.3 | caught | `[[fault]]` |
 
-The extracted block works at typical (track-and-hold gain 0.946 against 0.972 on the schematic
-in `th_transient.sp`) but not yet at slow (0.647 against 0.970), because the drivers of the
-slice's phase chain were sized for gate load alone and the drawn wire makes RESET end after the
-sampling edge there. Until the drivers are sized for the wire, the lane and its rows
-(`prbs7_errors`, `eye_height_slow`) run on the schematic; the pending list says so (design note
-on the track-and-hold, Layout).
+On the extracted block `th_transient.sp` gives a track-and-hold gain of 0.944, 0.946 and
+0.938 at typical, slow and fast, against 0.971, 0.972 and 0.975 on the schematic
+(`python -m yelma.run_deck benches/blocks/th_transient.sp --corner C --extracted`). The
+slice's phase chain was sized again for the drawn wire, about 200 fF a slice, after the
+first drawing lost the hold at slow (design note on the track-and-hold, Layout).
 
 ## Set-up and use
 
-The project needs, on the machine: ngspice 45 with OSDI, KLayout (for `make layout`), the IHP SG13G2 kit in the folder that the
+The project needs, on the machine: ngspice 45 with OSDI, KLayout (for `make layout`, which `make lane` and sign-off need for the drawn track-and-hold), the IHP SG13G2 kit in the folder that the
 environment variable `PDK_ROOT` names, GNU make, Python 3 with `venv`, and `signoff`, the project's sign-off
 command. `signoff run signoff/yelma.toml` simulates the lane and judges every row of the
 specification; only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
