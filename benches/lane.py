@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from circuits import lane_top  # noqa: E402
 from model import params as model_params  # noqa: E402
-from yelma import lane_eye, lane_logic, lane_sweep, measure, netlist, pi_code, prbs, rawfile, spice  # noqa: E402
+from yelma import lane_eye, lane_logic, lane_sweep, measure, netlist, operation, pi_code, prbs, rawfile, spice  # noqa: E402
 
 # lane settings
 PRBS_SEED = 0x7F
@@ -204,6 +204,72 @@ def decision_timing(waves, vdd, start, stop):
     if not margins:
         raise measure.MeasurementError("no decision with a capture edge after it")
     return (np.concatenate(clock_delays), np.concatenate(arrivals), np.concatenate(moves), np.array(margins))
+
+
+def comparator_records(waves, vdd, start, stop):
+    """Each comparator's held value, decision and lateness at every rising CKCk, and which samples had a late output.
+
+    The held value is read as CKCk passes a tenth of the supply, before the kick dummies
+    release their charge, and the decision just before the slice's next CKCk. An output is
+    late when it last changes after CKk rises again, which ends the hold."""
+    time = waves["time"]
+    records, late_samples = {}, []
+    for k in range(4):
+        starts = measure.crossings(time, waves[f"v(xlane.ckc{k})"], 0.1 * vdd, rising=True)
+        edges = measure.crossings(time, waves[f"v(xlane.ckc{k})"], vdd / 2, rising=True)
+        rises = measure.crossings(time, waves[f"v(xlane.ck{k})"], vdd / 2, rising=True)
+        chosen = (edges > start) & (edges < stop)
+        edges, starts = edges[chosen], np.array([starts[starts < edge].max() for edge in edges[chosen]])
+        if edges.size < 2:
+            raise measure.MeasurementError(f"slice {k} has {edges.size} comparator clocks in the record")
+        ends = np.array([rises[rises > edge][0] if np.any(rises > edge) else np.nan for edge in edges])
+        if np.any(np.isnan(ends)):
+            raise measure.MeasurementError(f"slice {k} has a sample whose hold does not end in the record")
+        reads = np.append(edges[1:], edges[-1] + CLOCK_PERIOD) - 20e-12
+        if reads[-1] > time[-1]:
+            raise measure.MeasurementError(f"slice {k}'s last decision is not read within the record")
+        held = measure.sample(time, waves[f"v(xlane.h{k}p)"] - waves[f"v(xlane.h{k}n)"], starts)
+        late_any = np.zeros(edges.size, dtype=bool)
+        for j in range(7):
+            output = waves[f"v(xlane.d{k}_{j})"]
+            decisions = (measure.sample(time, output, reads) > vdd / 2).astype(int)
+            changes = measure.latest_crossings(time, [output], vdd / 2, edges, 0.9 * CLOCK_PERIOD)
+            late = ~np.isnan(changes) & (np.nan_to_num(changes) > ends)
+            records[k, j] = operation.Record(held, decisions, late)
+            late_any |= late
+        late_samples.append(late_any)
+    return records, np.concatenate(late_samples)
+
+
+def report_operation(records, late_samples, thresholds_mv, memory_mv):
+    """Bracketed thresholds against the parameter file's, and the late and wrong decisions."""
+    overlaps, outside, bracketed = [], [], 0
+    for (k, j), record in sorted(records.items()):
+        for last, found in operation.brackets(record).items():
+            expected = thresholds_mv[k][j] + memory_mv * last
+            name = f"threshold slice {k} comparator {j} after {last}"
+            if found is None:
+                after = record.previous() == last
+                seen = " and ".join(str(d) for d in sorted(set(record.decisions[after].tolist()))) or "nothing"
+                print(f"{name}: not bracketed, decided {seen} in {np.count_nonzero(after)} samples; "
+                      f"file {expected:.1f} mV")
+                continue
+            bracketed += 1
+            overlaps.append(found.overlap * 1e3)
+            outside.append(found.outside(expected * 1e-3) * 1e3)
+            kind = "overlap" if found.overlap > 0 else "gap"
+            print(f"{name}: highest 0 at {found.highest_zero * 1e3:.1f}, lowest 1 at {found.lowest_one * 1e3:.1f}, "
+                  f"{kind} {abs(found.overlap) * 1e3:.1f}, middle {found.threshold * 1e3:.1f} mV; "
+                  f"file {expected:.1f} mV, {outside[-1]:.1f} mV outside")
+    wrong = sum(int(np.count_nonzero(operation.wrong(record))) for record in records.values())
+    print(f"thresholds_bracketed = {bracketed}")
+    print(f"thresholds_not_bracketed = {2 * len(records) - bracketed}")
+    if bracketed:
+        print(f"threshold_overlap_max_mv = {max(overlaps):.2f}")
+        print(f"threshold_file_outside_max_mv = {max(outside):.2f}")
+    print(f"late_decisions = {int(np.count_nonzero(late_samples))}")
+    print(f"samples_judged = {late_samples.size}")
+    print(f"wrong_decisions = {wrong}")
 
 
 def capture_window(waves, vdd, edges):
@@ -571,6 +637,7 @@ def run(env, args, includes, standins, sweeping, ledger):
     domain_mw = {d: env.vdd * 1e3 * measure.time_average(time, waves[f"i(vm{d.lower()})"], edges[0], edges[-1])
                  for d in DOMAINS}
     window, setup, hold = capture_window(waves, env.vdd, edges)
+    records, late_samples = comparator_records(waves, env.vdd, edges[0] - 2 * CLOCK_PERIOD, edges[-1])
     clock_delays, arrivals, moves, margins = decision_timing(waves, env.vdd, edges[0] - 2 * CLOCK_PERIOD, edges[-1])
     mean_step, max_step = measure.time_steps(time)
     text = (ROOT / "circuits" / "lane_top.sp").read_text() + "\n" + env.netlist.read_text()
@@ -614,6 +681,7 @@ def run(env, args, includes, standins, sweeping, ledger):
     print(f"capture_window_ps = {window * 1e12:.1f}")
     print(f"capture_setup_ps = {setup * 1e12:.1f}")
     print(f"capture_hold_ps = {hold * 1e12:.1f}")
+    report_operation(records, late_samples, thresholds, params.memory_mv)
     print(f"mos_devices = {devices['mos']}")
     print(f"mean_step_ps = {mean_step * 1e12:.2f}")
     print(f"max_step_ps = {max_step * 1e12:.2f}")

@@ -4,7 +4,9 @@ Design review
 The lane plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through the plan by hand and reported only faults that they could show. A second
 reading of the plan and the specification added five more cases (N1 to N5). The table keeps each
-fault with its failing case, its severity, the repair and what covers it now. "Not built yet"
+fault with its failing case, its severity, the repair and what covers it now. A review of the
+lane at its three corners added C1 to C7, and one more reading of the plan revised for them
+added Q1 to Q5. "Not built yet"
 means that the part which will carry the check does not exist, and the case stands on
 ``signoff/pending`` until it does.
 
@@ -368,3 +370,85 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - moderate
      - As N2.
      - As N2.
+   * - C1
+     - With mismatch the single-ended clock buffer moves the four sampling instants by up to
+       117 ps and the CK duty by up to 290 ps.
+     - serious
+     - Each interpolator pair converted differentially, with the swing and the converter
+       sized for the converter's offset, a duty error below 20 ps and the 10 ps spacing
+       goal.
+     - Not built yet. The ``clock`` bench prints ``skew_ps`` and ``duty_error_ps`` over its 20
+       samples (``tests/test_clock_measure.py`` checks the duty error on known pulses and a
+       missing edge); ``signoff/pending``, ``clock``.
+   * - C2
+     - At slow most samples have a comparator still deciding after the hold has ended.
+     - moderate
+     - The harm is bounded and counted; decisions within the hold come with the flash's
+       redesign.
+     - ``th_decision.sp`` prints the decision with at least 2 mV held and its margin to the
+       hold-pair reset at every corner. The lane bench prints ``late_decisions`` and
+       ``wrong_decisions`` (design note on the lane bring-up, Thresholds in operation); at
+       slow 116 of 168 samples had a late output and 10 late outputs lay beyond their
+       comparator's timely band, with no bit error (``signoff/pending``,
+       ``decision_in_hold``).
+   * - C3
+     - A threshold in operation is not a function of the held value, since the comparators'
+       kickback on the shared hold node depends on how the others decided.
+     - serious
+     - Kickback within its budget, so that the overlap, taken separately for each previous
+       decision, is at most 3 mV; with the comparator offset's redesign.
+     - The lane bench brackets every comparator after each previous decision and prints its
+       overlap and the parameter file's threshold against the bracket
+       (``tests/test_operation.py``). On the extraction the largest overlap is 13.9 mV at slow,
+       and the file's threshold lies up to 15.7 mV outside its bracket at typical
+       (``signoff/pending``, ``comparator_kickback``).
+   * - C4
+     - The comparator offset row is not measured in CI, and its bench holds an ideal switch.
+     - serious
+     - The bench runs th_quad with its own CKC at about 60 CPU seconds a sample, 20 samples a
+       corner, in sign-off.
+     - Not built yet (``signoff/pending``, ``comparator``).
+   * - C5
+     - The equaliser carries no data: the tap choice picks no taps at every corner.
+     - moderate
+     - A logic bench case on a model channel that needs taps.
+     - Not built yet.
+   * - C6
+     - What is left does not fit the old CI budget.
+     - moderate
+     - The limit is 45 minutes and 300 CPU minutes on 8 cores, and faults aim at short
+       benches.
+     - The README's CPU ledger from the last whole CI run.
+   * - C7
+     - The README reads as a development log.
+     - minor
+     - The README opens with the IP, its diagram, the results and the set-up, and the notes
+       keep the history.
+     - Not done yet.
+   * - Q1
+     - A 2 mV decision cannot end within the hold at slow.
+     - serious
+     - The slow timeline is stated and the harm bounded (C2); decisions within the hold come
+       with the flash's redesign.
+     - As C2.
+   * - Q2
+     - The comparator bench at 30 CPU seconds a sample was not credible.
+     - serious
+     - A CPU ledger with 60 CPU seconds a sample for the comparator bench.
+     - Not built yet, as C4.
+   * - Q3
+     - A fault aimed at the ``blocks`` bench can never be caught, since the bench fails on any
+       change.
+     - serious
+     - The model-moving fault goes to a short bench that exits 0 when its figures change.
+     - Not built yet (``signoff/pending``, ``fault_circuit_model``).
+   * - Q4
+     - A 25 ps duty budget allowed more than the 10 ps skew goal.
+     - moderate
+     - Duty error below 20 ps, the 10 ps spacing kept as a stretch.
+     - As C1.
+   * - Q5
+     - The 3 mV overlap was below the comparator's own memory of its last decision.
+     - moderate
+     - The overlap is judged separately for each previous decision.
+     - As C3: the lane bench brackets each comparator once after a 0 and once after a 1.

@@ -91,15 +91,17 @@ cqo6 qo6 0 15f
 cclkd2 clkd2 0 10f
 crun run 0 10f
 
-.save v(ck0) v(ck1) v(ckc0) v(h0p) v(h0n) v(clkd2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(vdd)
+.save v(ck0) v(ck1) v(ckc0) v(h0p) v(h0n) v(clkd2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(vdd) v(xdut.xslice0.reset)
 
 .control
 * Each run holds +AMP and -AMP on slice 0 in turn. The first run gives the decision time
 * and capture margin of the mismatch-free zero threshold with 1 mV of overdrive or a little
-* more, since the slice holds about 0.5 mV of offset and 1.5 mV at its input leaves at
-* least 1 mV held either way. The
-* others put a nominal threshold 1 mV inside the level, so one comparator decides slowly
-* while the rest kick the hold node.
+* more, since the drawn slice holds up to 0.8 mV of offset at a gain of about 0.82 for so
+* small a step, and 2.2 mV at its input leaves at least 1 mV held either way. The second does
+* the same with 3.6 mV for at least 2 mV held, and gives the decision's margin to RESET,
+* which shorts the hold pair. Both print the smallest held value they decided on. The others put a nominal
+* threshold 1 mV inside the level, so one comparator decides slowly while the rest kick the
+* hold node.
 let period = 1562.5e-12
 let ui = period/4
 let move_max = 0
@@ -110,7 +112,11 @@ let decision_max = 0
 let arrival_max = 0
 let margin_min = 1
 let wrong = 0
-foreach level 1.5m 51m 101m 151m
+let decision_2mv = 0
+let reset_margin = 1
+let held_2mv = 1
+let held_1mv = 1
+foreach level 2.2m 3.6m 51m 101m 151m
   alter vamp dc = $level
   let amplitude = $level
   tran 2p 11n 0 5p
@@ -135,7 +141,8 @@ foreach level 1.5m 51m 101m 151m
         let slowest = max(slowest, tdec - tckc)
       end
     end
-    if amplitude lt 2m
+    if amplitude lt 3m
+      let held_1mv = min(held_1mv, abs(held))
       let sign = held gt 0
       meas tran settled find v(d3) at=$&late
       if (settled gt half) ne sign
@@ -149,6 +156,12 @@ foreach level 1.5m 51m 101m 151m
       meas tran tck1 when v(ck1)=$&half rise=1 td=$&search
       meas tran tcap when v(clkd2)=$&half cross=1 td=$&tck1
       let margin_min = min(margin_min, tcap - tckc - slowest)
+    end
+    if (amplitude gt 3m) and (amplitude lt 4m)
+      meas tran treset when v(xdut.xslice0.reset)=$&half rise=1 td=$&tckc
+      let decision_2mv = max(decision_2mv, slowest)
+      let reset_margin = min(reset_margin, treset - tckc - slowest)
+      let held_2mv = min(held_2mv, abs(held))
     end
 
     * held movement from CKC up to the slowest decision of this sample
@@ -182,5 +195,13 @@ echo "capture_margin_1mv_ps = $&capture_margin_1mv_ps"
 echo "held_move_mv = $&held_move_mv"
 echo "held_move_level_mv = $&held_move_level_mv"
 echo "decision_1mv_wrong = $&wrong"
+let held_1mv_min_mv = held_1mv*1000
+echo "held_1mv_min_mv = $&held_1mv_min_mv"
+let decision_2mv_ps = decision_2mv*1e12
+let reset_margin_2mv_ps = reset_margin*1e12
+let held_2mv_min_mv = held_2mv*1000
+echo "decision_2mv_after_ckc_ps = $&decision_2mv_ps"
+echo "reset_margin_2mv_ps = $&reset_margin_2mv_ps"
+echo "held_2mv_min_mv = $&held_2mv_min_mv"
 .endc
 .end

@@ -255,6 +255,63 @@ Figure                           Meaning
 ``cpu_seconds_*``                CPU seconds of each part and of the whole bench
 ===============================  ===============================================================
 
+Thresholds in operation
+-----------------------
+
+The bench also keeps a record of every comparator over the run. For each rising CKCk it reads
+the held differential as CKCk passes a tenth of the supply, before the kick dummies release
+their charge, and each comparator's decision just before the slice's next CKCk. An output is
+late when it last changes after CKk rises again, since that ends the hold and RESET shorts the
+pair soon after.
+
+Each comparator is then bracketed twice, once over the samples after it decided 0 and once
+after it decided 1, because its threshold remembers its last decision. The bracket runs from the
+lowest held value decided 1 to the highest decided 0. Where these overlap, the overlap is the
+part of the input range in which the same comparator, with the same history, answered both
+ways, which is what kickback and late decisions do. Where they leave a gap, the threshold lies
+somewhere in it, and a wide gap only says that no data level came near that comparator. A
+comparator that decided only one way after a history is printed as not bracketed. Each line
+also gives the parameter file's threshold at the run's trim code, with its memory term, and
+how far it lies outside the bracket.
+
+A late output is counted wrong when it lies beyond the band of the same comparator's timely
+decisions after the same history: a late 1 below every timely 1 and below some timely 0, or a
+late 0 the other way round. Inside that band a late decision cannot be told from the overlap
+that the timely ones already show.
+
+======================================  ==========================================================
+Figure                                  Meaning
+======================================  ==========================================================
+``late_decisions``                      samples with at least one late output, of
+                                        ``samples_judged``
+``wrong_decisions``                     late outputs beyond their comparator's timely band
+``thresholds_bracketed``                comparator and history pairs with both decisions, of 56
+``threshold_overlap_max_mv``            largest overlap, negative where every bracket is a gap
+``threshold_file_outside_max_mv``       largest distance of the file's threshold outside its
+                                        bracket
+======================================  ==========================================================
+
+On the extraction's parameter files (``benches/lane.py --corner C --extracted``, then
+``--reuse`` on the same run folder for these figures):
+
+======================================  =========  =========  =========
+Figure                                  Typical    Slow       Fast
+======================================  =========  =========  =========
+``late_decisions``, of 168              0          116        0
+``wrong_decisions``                     0          10         0
+``thresholds_bracketed``                24         40         24
+``threshold_overlap_max_mv``            -4.31      13.86      -125.19
+``threshold_file_outside_max_mv``       15.71      13.23      0.00
+======================================  =========  =========  =========
+
+At typical and fast the held data levels sit between the thresholds, so the inner comparators
+see only gaps and the outer ones never toggle. The 15.7 mV at typical is comparator 4 of slice
+2, which decided 0 at held values up to 65.1 mV after a 0, against 49.4 mV in the file. Most
+likely the kickback of the four comparators below it, which decide 1 on the same samples,
+moves the hold node before it decides, as the design review found on the schematic lane. At slow the
+data levels straddle comparators 1 and 5, whose decisions overlap by up to 13.9 mV and end
+after the hold in most samples.
+
 Code sweep at the slow corner
 -----------------------------
 

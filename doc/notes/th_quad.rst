@@ -62,43 +62,54 @@ Each slice makes its own comparator clock CKCk from KICK, through a 1.5u/3u inve
 5u/10u driver for the seven comparator clocks, their kick cancellation and the wire (about
 190 fF). The comparators therefore fire only once the switch is off and the pedestal
 compensation has landed, and no matched delay in another block sets that order. CKCk rises
-373, 525 and 276 ps after CKk falls at typical, slow and fast (``th_decision.sp``).
+403, 575 and 294 ps after CKk falls at typical, slow and fast (``th_decision.sp`` on the
+extraction).
 
 The comparators must decide while the slice still holds. The hold lasts until RESET starts
 to short the hold pair, which now waits for TRACKB, three stages after the rising slice
 clock (it used to start one stage after it). TRACKB has its own small inverter on TRACK, to
-keep the load off HOLD, which sets the sampling edge. The comparators then have 610, 535
-and 656 ps from CKCk to the start of RESET at typical, slow and fast (``th_transient.sp``),
-against a decision with 1 mV of overdrive that takes 432, 592 and 315 ps
-(``th_decision.sp``). At
-slow the decision still outlasts the hold by about 60 ps. By then the latch has
-regenerated most of the way, and the 1 mV decisions of ``th_decision.sp`` all came out
+keep the load off HOLD, which sets the sampling edge. On the extraction the comparators
+then have 622, 549 and 666 ps from CKCk to the start of RESET at typical, slow and fast
+(``th_transient.sp``), against a decision with 1 mV of overdrive that takes 404, 573 and
+283 ps (``th_decision.sp``). At slow the decision still outlasts the hold. By then the latch
+has regenerated most of the way, and the 1 mV decisions of ``th_decision.sp`` all came out
 right, but the hold is the place to gain time if the comparators get slower.
 
 ``benches/blocks/th_decision.sp`` runs the track-and-hold with slice 0's real flash (at
 trim code 0, biased from the bias block) and its demux on CK1, as in the lane. The input
 flips between +AMP and -AMP every period, so every comparator whose threshold lies inside
-the level toggles. At 1.5 mV the zero-threshold comparator decides on 0.7 to 1.8 mV held
-(the slice holds about 0.5 mV of offset), which gives the decision time of a 1 mV decision
-and its margin to the capture edge. At 51, 101 and 151 mV one nominal threshold lies 1 mV
-inside the level while the other comparators decide and kick the hold node, and the deck
-reports how far the held value moves from CKCk to the slowest decision of each sample.
+the level toggles. At 2.2 mV the zero-threshold comparator decides on at least 1 mV held (the
+drawn slice holds up to 0.8 mV of offset), which gives the decision time of a 1 mV decision
+and its margin to the capture edge. At 3.6 mV it decides on at least 2 mV held, which gives
+the decision's margin to RESET, the start of the hold pair's short. At 51, 101 and 151 mV one
+nominal threshold lies 1 mV inside the level while the other comparators decide and kick the
+hold node, and the deck reports how far the held value moves from CKCk to the slowest
+decision of each sample. On the extraction
+(``python -m yelma.run_deck benches/blocks/th_decision.sp --corner C --extracted``):
 
 ======================================================  ========  ======  ======
-Figure (``th_decision.sp``)                             Typical   Slow    Fast
+Figure (``th_decision.sp``, extracted th_quad)          Typical   Slow    Fast
 ======================================================  ========  ======  ======
-CKCk rising after CKk falls (ps)                        373       525     276
-1 mV decision after CKCk (ps)                           432       592     315
-1 mV decision after CKk falls (ps)                      806       1117    591
-1 mV decision to the demux capture edge (ps)            588       363     740
-held movement, CKCk to the slowest decision, 1.5 mV     1.1       0.8     1.4
-input (mV)
-held movement, CKCk to the slowest decision, worst      19.6      17.0    22.9
+CKCk rising after CKk falls (ps)                        403       575     294
+1 mV decision after CKCk (ps), smallest held (mV)       404, 1.4  573,    283,
+                                                                  1.06    1.04
+1 mV decision after CKk falls (ps)                      807       1148    577
+1 mV decision to the demux capture edge (ps)            587       333     755
+2 mV decision after CKCk (ps), smallest held (mV)       392, 2.5  544,    274,
+                                                                  2.22    2.19
+2 mV decision to the start of RESET (ps)                213       -19     377
+held movement, CKCk to the slowest decision, worst      13.6      14.5    16.2
 level (mV)
 wrong 1 mV decisions                                    0         0       0
 ======================================================  ========  ======  ======
 
-The capture margin meets the 150 ps that the demux needs at every corner. The held value
+At slow a decision with 2 mV held still ends 19 ps after RESET has started to short the hold
+pair, so by then the latch has to carry it on its own. A decision within the hold at slow needs
+a faster comparator, and the lane bench counts the samples in which an output still changes
+after the hold and the late outputs that disagree with the comparator's timely decisions
+(design note on the lane bring-up, Thresholds in operation).
+
+The capture margin of a 1 mV decision meets the 150 ps that the demux needs at every corner. The held value
 moves by far more than the 5 mV budget once the comparators regenerate, and the movement
 grows with the level, as more comparators decide the same way (8, 15 and 23 mV at 51, 101
 and 151 mV at fast). This is the comparators' own kickback. The track-and-hold

@@ -62,10 +62,16 @@ th_quad from its extraction.
 | Energy, analog and clock (pJ/bit) | 6.75 | 5.77 | 8.01 | at most 12.5 at typical (stretch 8) | `energy` |
 | Slowest decision to the demux capture edge (ps) | 603 | 112 | 789 | at least 150 (missed at slow) | |
 | Held movement from the comparator clock to the slowest decision, largest, median (mV) | 13.5, 10.9 | 74.7, 12.5 | 13.0, 10.0 | budget 5 (missed, comparator kickback) | |
+| Samples with an output that changed after the hold, of 168 (`late_decisions`) | 0 | 116 | 0 | | |
+| Late outputs beyond their comparator's timely band (`wrong_decisions`) | 0 | 10 | 0 | | |
+| Largest threshold overlap in operation, one previous decision (mV, `threshold_overlap_max_mv`) | gap only | 13.9 | gap only | 3 (missed at slow, comparator kickback) | |
 | CPU seconds: logic on the model, transistor lane, sweep | 35, 762 | 46, 879, 2437 | 45, 1088 | | |
 
 At slow one decision ended 1322 ps after its slice clock fell, after the hold had ended, so the
-held value had moved 74.7 mV by then. It was still right, 112 ps before the capture edge.
+held value had moved 74.7 mV by then. It was still right, 112 ps before the capture edge. The
+rows on late outputs and the threshold overlap come from the lane bench's record of every comparator (design note on the lane
+bring-up, Thresholds in operation). At typical and fast the held data levels sit between
+thresholds, so each comparator's decisions leave a gap rather than an overlap.
 
 At slow the bench also swept the interpolator code in jobs of 96 symbols without the demuxes,
 and compared the transistors' equalised eye with the model's:
