@@ -378,6 +378,21 @@ Figure                            typical   slow      fast
 CPU seconds                       71        61        124
 ================================  ========  ========  ========
 
+The block deck drives the buffer from 0.2 V sines through 300 ohm, a larger swing than code
+16 gives, and runs the dividers (``.venv/bin/python -m yelma.run_deck
+benches/blocks/clk_buffer.sp --corner C``, schematic, bias block included):
+
+====================================  ==============  ==============  ==============
+Figure                                typical         slow            fast
+====================================  ==============  ==============  ==============
+CK0..CK3 duty (%)                     49.18 to 49.20  50.88 to 50.93  48.02 to 48.03
+phase spacing (ps)                    390.4 to 390.7  390.2 to 390.8  390.6 to 390.7
+CK0 rise after the input crossing     293 ps          375 ps          238 ps
+CLKHALF, CLKWORD period (ps)          3125, 6250      3125, 6250      3125, 6250
+supply current (uA)                   1260            1124            1436
+IOP input capacitance (fF)            132             129             133
+====================================  ==============  ==============  ==============
+
 The buffer converts and spaces its phases at every corner, but the centring does not follow
 the corners: CK is high 48 ps too long at slow and 25 ps too short at fast, the same on all
 four phases. At typical the run before the ``.nodeset`` lines gave 0.72, 0.69, 0.02 and
