@@ -43,8 +43,8 @@ xsense_p_in CK sense_p VSS rppd w=0.5u l=60u ; about 30 kohm
 xsense_p_top VDD sense_p VSS rppd w=0.5u l=60u
 xsense_n_in stage2 sense_n VSS rppd w=0.5u l=60u
 xsense_n_top VDD sense_n VSS rppd w=0.5u l=72u ; 20 % long, see below
-* The comparator and chain alone would hold CK high about 120 ps too long at typical, and
-* the loop would leave a third of that. The longer top resistor lowers the positive gate by
+* With equal dividers the loop left CK high 34 ps too long at typical, so the comparator
+* and chain alone are about 120 ps off. The longer top resistor lowers the positive gate by
 * about 30 mV, which centres the duty at typical.
 xfilter_p sense_p VSS cap_cmim w=11u l=11u ; about 190 fF, 3 ns with the divider
 xfilter_n sense_n VSS cap_cmim w=11u l=11u

@@ -291,9 +291,10 @@ about 30 % of the duty error that the open chain would have. Everything from the
 capacitors to the CK pin is inside the loop: the comparator's offset, the limiter's trip point,
 rise and fall mismatch of the chain and the load on CK.
 
-The comparator and its chain alone hold CK high about 120 ps too long at typical, because the
-comparator output is slow (it crosses the limiter's trip point at about 0.6 mV/ps) and rises
-later than it falls. With equal dividers the loop left 34 ps of that. The top resistor of the
+With equal dividers the loop left CK high 34 ps too long at typical without mismatch, so the
+comparator and its chain alone would be about 120 ps off. The comparator output is slow: it
+crosses the limiter's trip point at about 0.6 mV/ps, so where it crosses depends strongly on
+the trip point and on the shape of its waveform. The top resistor of the
 complement's divider is therefore 20 % longer (72 um against 60 um), which lowers the positive
 gate's bias by about 30 mV and brings the mismatch-free duty error to -2.1 ps at typical. This
 centring holds at typical only (see the corners below).
