@@ -377,9 +377,12 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - Each interpolator pair converted differentially, with the swing and the converter
        sized for the converter's offset, a duty error below 20 ps and the 10 ps spacing
        goal.
-     - Not built yet. The ``clock`` bench prints ``skew_ps`` and ``duty_error_ps`` over its 20
-       samples (``tests/test_clock_measure.py`` checks the duty error on known pulses and a
-       missing edge); ``signoff/pending``, ``clock``.
+     - Open. The ``clock`` bench prints ``skew_ps`` and ``duty_error_ps`` over its 20 samples
+       (``tests/test_clock_measure.py`` checks the duty error on known pulses and a missing
+       edge). A converter with a duty loop per phase gave 5.4 to 17.6 ps of duty error and
+       2.7 to 34.2 ps of spacing over them, but is held back because the blocks bench found no
+       operating point with it at fast (interpolator design note; ``signoff/pending``,
+       ``clock``).
    * - C2
      - At slow most samples have a comparator still deciding after the hold has ended.
      - moderate

@@ -351,6 +351,29 @@ Clock skew with mismatch
     keep their trip offsets on a slow edge. The fix is open (see the differential converter
     below).
 
+Differential converter with duty loops, held back
+    Each phase AC-coupled its interpolator pair through 300 fF onto a mirror-load comparator
+    (8u/0.3u pair, 150 uA from a new 50 uA bias output, IBCLK), then two limiter inverters
+    and the present last stages. The comparator's gates were biased from the averaged CK and
+    its averaged complement, crossed over, so that each phase held its own duty cycle with a
+    loop gain of about 2.5, and one divider resistor 20 % longer centred the duty at typical.
+    Over the clock row's 20 samples at typical (``benches/clock.py --corner typical --seed N``,
+    schematic, outside signoff, ten cycles) the duty error was 5.4 to 17.6 ps (median 10.3)
+    and the worst spacing 2.7 to 34.2 ps (median 15.3), of which the interpolators took 1.3
+    to 9.3 ps. The rest is delay mismatch in the comparators, which moves both edges of a
+    phase alike, so the loops cannot see it. A sample cost 61 to 127 CPU seconds. Without
+    mismatch the duty error was 2.1, 48.2 and 25.2 ps at typical, slow and fast, since the
+    centring does not follow the corners. The interpolator bench held at all three corners
+    (no reversals, steps 0.842 to 1.345, no glitch edges), and the interpolators and buffer
+    drew 0.71 mW more at typical.
+
+    It was held back because the blocks bench's clock run at fast, with the bias block, the
+    CTLE, the extracted th_quad and both interpolators, found no operating point: gmin and
+    source stepping failed and the transient operating point stopped at the bias block's
+    npn13G2. Each phase already carried ``.nodeset`` lines at its balanced state, and a
+    ``.nodeset`` on the bias core did not help. The netlist, its tests and its full note stay
+    in the project history, in commit 5545464.
+
 Differential converter, not adopted
     We tried a clock buffer that converts each interpolator pair differentially. Both sides
     are AC-coupled through 620 fF onto a pre-amplifier (32u/0.4u pair, 160 uA, 4.4 kohm
