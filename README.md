@@ -49,7 +49,8 @@ has run the lane on this commit's measured parameters.
 Lane runs: `benches/lane.py --corner C --extracted` at the three corners side by side on this
 commit (the bench that `signoff/yelma.toml` runs as `lane`), PRBS7 seed 0x7f, 208 symbols,
 largest step 20 ps at reltol 2e-3, on the compensated ladder with the logic's tap choice and
-th_quad from its extraction.
+th_quad from its extraction. The lane bench of the last whole CI run below printed the same
+figures, apart from its CPU seconds (the ledger there).
 
 | Figure | Typical | Slow | Fast | Limit | Row |
 |---|---|---|---|---|---|
@@ -167,19 +168,25 @@ give three corners come from `python -m yelma.run_deck benches/blocks/DECK --cor
 | Clock phase spacings | 390.5 to 390.7 ps | | `clk_buffer.sp` |
 | CTLE output offset sigma, 50 mismatch seeds | 1.27 mV | at most 3 mV | `frontend_dc.sp` |
 
-Sign-off benches, from the last whole CI run below (`signoff run signoff/yelma.toml`) on the
-schematic, `clock` at typical with the row's 20 mismatch samples:
+Sign-off benches, from the last whole CI run below (`signoff run signoff/yelma.toml`), th_quad
+extracted in `input` and `clock`, `clock` at typical with the row's 20 mismatch samples:
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Differential return loss at RXP/RXN, worst to 1.28 GHz (dB) | 20.92 | 18.90 | 21.79 | at least 12 | `input` |
+| Differential return loss at RXP/RXN, worst to 1.28 GHz (dB) | 20.94 | 18.91 | 21.79 | at least 12 | `input` |
 | Interpolator reversals, I and Q over 128 codes | 0 | 0 | 0 | 0 | `pi` |
 | Interpolator steps, share of 12.2 ps, I and Q | 0.913 to 1.311 | 0.851 to 1.334 | 0.865 to 1.218 | 0.3 to 1.7 | `pi` |
 | I-to-Q phase error, worst over the codes (ps) | 0.52 | 0.93 | 0.27 | stretch, no limit | `pi` |
 | Interpolator edges gained or lost across 31/32 and 127/0 | 0 | 0 | 0 | 0 | `pi` |
-| Sampling instant spacing error, worst of 20 samples (ps) | 116.8 (median 46.7) | | | stretch, at most 10 | `clock` |
-| CK0..CK3 duty error, worst of 20 samples (ps) | 290 (median 110) | | | | `clock` |
-| CPU seconds (a corner, or a sample for `clock`) | 437, 32.0 to 45.4 | 412 | 402 | budget 180 for `pi`, 30 for `clock` | `pi`, `clock` |
+| Sampling instant spacing error, worst of 20 samples (ps) | 111.3 (median 42.3) | | | stretch, at most 10 | `clock` |
+| CK0..CK3 duty error, worst of 20 samples (ps) | 290 (median 110) | | | below 20 in the plan | `clock` |
+| CPU seconds (a corner, or a sample for `clock`) | 377, 50.0 to 62.9 | 357 | 372 | budget 180 for `pi`, 30 for `clock` | `pi`, `clock` |
+
+The spacing and duty errors come from the single-ended inputs of the clock buffer. A
+differential converter with a duty loop per phase gave 5.4 to 17.6 ps of duty error and 2.7 to
+34.2 ps of spacing over the same 20 samples (`benches/clock.py --seed N`, schematic), but the
+blocks bench found no operating point with it at fast, so it is held back (interpolator design
+note, Differential converter with duty loops, held back).
 
 The `comparator` bench (`benches/comparator.py`) is not in `signoff/yelma.toml`, because its 60
 samples take about 170 CPU minutes. `signoff sim signoff/yelma.toml comparator -j 3 --corner C
@@ -287,30 +294,27 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The last whole `.ci/run`, on a clean clone of 1883176 with an empty HOME, exited 0 in 48 min 31 s and 215 CPU minutes (user and system time of `.ci/run` and its children, by /usr/bin/time). That is over the 45 minutes that CI may take and within its 300 CPU minutes, and it ran while other ngspice runs loaded the same 8 cores (load average about 10), so its wall time is not a clean figure. It ended SIGNOFF PASS for `signoff/th_quad.toml` and SIGNOFF OPEN with 16 of the 25 binding rows met for `signoff/yelma.toml`, with 0 errors and an eye of 3.00 LSB at every corner, and the blocks bench equal to the committed parameter files. The lane took 958, 3236 and 1229 CPU seconds at typical, slow and fast, and the blocks bench 1130, 898 and 1512. The table below is from the run before it.
-
-The whole `.ci/run` before that, on a clean clone of 568d216 with an empty HOME, took 24 min 19 s and
-155 CPU minutes (user and system time of `.ci/run` and its children) on the 8-core development
-machine, within the 45 minutes and 180 CPU minutes that CI may take, and ended SIGNOFF OPEN with
-16 of the 25 binding rows met. Its blocks figures equal those of `make model-params` above, and
-its lane figures are the lane table's. Its CPU time by bench:
+The last whole `.ci/run`, on a clean clone of 67cfd15 with an empty HOME and an otherwise idle
+8-core machine, exited 0 in 35 min 31 s and 190 CPU minutes (user and system time of `.ci/run`
+and its children, by /usr/bin/time), within the 45 minutes and 300 CPU minutes that CI may
+take. It ended SIGNOFF PASS for `signoff/th_quad.toml` and SIGNOFF OPEN with 16 of the 25
+binding rows met for `signoff/yelma.toml`. Every bench there that holds th_quad ran its
+extraction. Sign-off still labels those rows "on the schematic", because the other blocks are
+not drawn, and its notes list every block but th_quad as simulated from its SPICE netlist.
+The lane printed the figures of the lane table at every corner, and the blocks bench found
+the committed parameter files equal to its measurement. Its CPU time by bench:
 
 | Bench | Typical | Slow | Fast | Samples | Total (CPU min) |
 |---|---|---|---|---|---|
-| `lane` (logic on the model, transistor lane, sweep) | 777 s (39, 737) | 2540 s (40, 682, 1813) | 981 s (39, 940) | | 71.6 |
-| `blocks` | 820 s | 709 s | 1154 s | | 44.7 |
-| `pi` | 437 s | 412 s | 402 s | | 20.9 |
-| `clock` | 32.0 to 45.4 s a sample | | | 20 at typical | 12.9 |
-| `logic`, `input`, pytest (84 s wall) and the set-up | | | | | 4.8 |
+| `lane` (logic on the model, transistor lane, sweep) | 776 s (30, 744) | 2854 s (30, 741, 2080) | 945 s (31, 913) | | 76.2 |
+| `blocks` | 1072 s | 981 s | 1509 s | | 59.4 |
+| `pi` | 377 s | 357 s | 372 s | | 18.4 |
+| `clock` | 50.0 to 62.9 s a sample | | | 20 at typical | 18.3 |
+| `th_quad.toml` (DRC, LVS, extraction, `skew` and its fault at three corners), `logic`, `input`, pytest (72 s wall) and the set-up | | | | | 17.8 |
 
-The lane bench takes its parameters from the committed files that the `blocks` bench checks,
-instead of running the blocks bench again, which saved about 52 CPU minutes against the run
-before (237 CPU minutes, 45 min 24 s). The `pi` bench's schedule no longer holds a third of its
-codes a cycle too long (217 cycles instead of 275), the clock bench runs six cycles instead of
-seven, and the lane benches compile the Verilator build of `rx_top` at `-O0` (design notes on
-the blocks bench, the interpolator and the lane bring-up). The slow lane, with its sweep, sets
-the wall time. The 20 clock samples gave a worst spacing error of 14.65 to 116.84 ps against
-the stretch goal of 10 ps.
+The slow lane, with its sweep, and the fast blocks bench set the wall time. The extracted
+th_quad made the blocks bench about a third and the clock bench about 40 % dearer than on the
+schematic, while the lane's transistor run stayed within a few percent.
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
