@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from yelma import measure, prbs, rawfile  # noqa: E402
+from yelma import measure, prbs, rawfile, spice  # noqa: E402
 
 UI = prbs.UI
 
@@ -42,7 +42,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--out")
     args = parser.parse_args(argv)
-    raw = pathlib.Path(args.raw or ROOT / "build" / "runs" / f"lane-{args.corner}" / "lane.raw")
+    raw = pathlib.Path(args.raw or ROOT / "build" / "runs" / "lane" / args.corner / "lane.raw")
     out = pathlib.Path(args.out or ROOT / "doc" / "plots" / f"lane_eye_{args.corner}.png")
 
     waves = rawfile.read(raw)
@@ -57,7 +57,9 @@ def main(argv=None):
                      label="nominal thresholds" if threshold == 0 else None)
     axes.set_xlabel("time from the falling edge of the slice clock CKk (UI)")
     axes.set_ylabel("hold node, differential (mV)")
-    axes.set_title(f"Hold-node eye, transistor lane at {args.corner} ({len(held)} samples, schematic)",
+    cells = raw.parent / "cells.spice"
+    source = "extracted th_quad" if cells.is_file() and spice.drawn(cells.read_text()) else "schematic"
+    axes.set_title(f"Hold-node eye, transistor lane at {args.corner} ({len(held)} samples, {source})",
                    fontsize=10)
     axes.legend(loc="upper left", fontsize=8)
     axes.grid(alpha=0.3)

@@ -4,6 +4,7 @@
 import argparse
 import json
 import pathlib
+import sys
 
 import matplotlib
 
@@ -11,6 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from yelma import spice  # noqa: E402
 
 
 def main(argv=None):
@@ -37,7 +41,9 @@ def main(argv=None):
         axes.axvline(edge, color="C1", linestyle=":", linewidth=1)
     axes.set_xlabel("interpolator code from the locked code")
     axes.set_ylabel("equalised inner eye (LSB)")
-    axes.set_title(f"Code sweep at the {args.corner} corner, schematic")
+    cells = path.parent / "cells.spice"
+    source = "extracted th_quad" if cells.is_file() and spice.drawn(cells.read_text()) else "schematic"
+    axes.set_title(f"Code sweep at the {args.corner} corner, {source}")
     axes.legend(fontsize=8)
     figure.tight_layout()
     out = ROOT / "doc" / "plots" / f"lane_sweep_{args.corner}.png"

@@ -232,8 +232,10 @@ The three corners ran side by side, next to other ngspice runs on the machine.
 
 The design notes under `doc/notes/` give each block's figures at the three corners, and
 `doc/design_review.rst` traces every finding of the design review to its repair and the run
-that covers it. `doc/plots/` holds the channel loss (`channel/plot_loss.py`) and the
-hold-node eye of the typical lane run (`benches/plot_eye.py`, from the schematic).
+that covers it. `doc/plots/` holds the channel loss (`channel/plot_loss.py`), the hold-node
+eye of the typical lane run and the slow lane's code sweep (`benches/plot_eye.py` and
+`benches/plot_sweep.py`, both from the lane runs of the table above, th_quad extracted), the
+logic's bring-up traces and the layout of th_quad.
 
 Beyond the three locked corners, every block's shortest deck was run once at the four
 crossings that the supply and temperature ranges allow: ss at 1.14 V and 0 C, ff at 1.14 V and
