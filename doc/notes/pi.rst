@@ -374,6 +374,21 @@ Differential converter with duty loops, held back
     ``.nodeset`` on the bias core did not help. The netlist, its tests and its full note stay
     in the project history, in commit 5545464.
 
+    The same deck with the earlier th_quad, before its phase chain was sized for the drawn
+    wire, finds its operating point at every corner by gmin stepping, but only with the
+    phases' ``.nodeset`` lines. Without them it fails at fast exactly as above, with the
+    schematic th_quad too, with the buffer's tails on an ideal 50 uA, and with the bias block
+    alone converging. It converges once the loops are opened (the comparator gates on a fixed
+    0.93 V) or once th_quad's clock pins are held at a fixed level or driven through an ideal
+    buffer. At DC each loop holds its CK at the last inverter's trip point, 0.626 V at fast,
+    where th_quad's input inverters conduct, and the kit's gate and GIDL currents are the
+    only DC path from th_quad back into CK. Nudging the fast deck to -10 C or 1.29 V leaves
+    only source stepping, so the margin is thin, and the wider input inverter of the resized
+    chain most likely took it away. A repair has to give CK a defined level with no clock,
+    for example a loop held open until the clock runs, or make th_quad's input stage
+    insensitive to a mid-rail CK. A wider CK inverter NMOS (4 um) and fuller ``.nodeset``
+    lines did not help.
+
 Differential converter, not adopted
     We tried a clock buffer that converts each interpolator pair differentially. Both sides
     are AC-coupled through 620 fF onto a pre-amplifier (32u/0.4u pair, 160 uA, 4.4 kohm
