@@ -209,8 +209,8 @@ def decision_timing(waves, vdd, start, stop):
 def comparator_records(waves, vdd, start, stop):
     """Each comparator's held value, decision and lateness at every rising CKCk, and which samples had a late output.
 
-    The held value is read as CKCk passes a tenth of the supply, before the kick dummies
-    release their charge, and the decision just before the slice's next CKCk. An output is
+    The held value is read as CKCk passes a tenth of the supply, at the start of the edge
+    that releases the kick dummies' charge, and the decision just before the slice's next CKCk. An output is
     late when it last changes after CKk rises again, which ends the hold."""
     time = waves["time"]
     records, late_samples = {}, []

@@ -31,7 +31,7 @@ xlift_late LIFT_MID TRACK_LATE OUT VSS sg13_lv_nmos w={3u*size} l=0.13u ng=2 ; l
 * xgate_high must be off before the gate is pulled down. Otherwise the pull-down drains the
 * boost capacitor through the bottom plate, and TOP can settle low with xgate_high stuck on
 * through the hold.
-xkick SWING PASS cap_cmim w={max(7.6u*size,4.7u*sqrt(size))} l={4.7u*sqrt(size)} ; about 55 fF, twice the PASS node with its wire, and it loads the hold side during track; the quarter-size sense switch, which runs only in the trim, keeps its square 9 fF
+xkick SWING PASS cap_cmim w={max(7.6u*size,4.7u*sqrt(size))} l={4.7u*sqrt(size)} ; about 55 fF, twice the PASS node with its wire, and it loads the hold side during track; the quarter-size sense switch, which runs only in the trim, keeps its square 8 fF
 .ends th_quad_switch
 
 * slice phases
@@ -89,8 +89,8 @@ xcomp_n KICK HN cap_cmim w=3.5u l=3.5u ; about 19 fF, set for a zero pedestal at
 * inverter to keep the load off HOLD, which sets the sampling edge.
 xtrackb_n TRACKB TRACK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; drives two gates
 xtrackb_p TRACKB TRACK VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-xend_n RESET_END KICK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; slow on purpose, RESET ends about as the switch conducts
-xend_p RESET_END KICK VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; slow on purpose, RESET ends about as the switch conducts
+xend_n RESET_END KICK VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; small on purpose, so RESET ends about as the switch conducts; three times the first size for 11 fF of wire
+xend_p RESET_END KICK VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as xend_n
 xreset_na RESET TRACKB RESET_LOW VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; two in series, about a 3 um inverter
 xreset_nb RESET RESET_END RESET_LOW VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; two in series, about a 3 um inverter
 xreset_nc RESET_LOW SHORTB VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; two in series, about a 3 um inverter

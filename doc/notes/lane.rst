@@ -259,8 +259,8 @@ Thresholds in operation
 -----------------------
 
 The bench also keeps a record of every comparator over the run. For each rising CKCk it reads
-the held differential as CKCk passes a tenth of the supply, before the kick dummies release
-their charge, and each comparator's decision just before the slice's next CKCk. An output is
+the held differential as CKCk passes a tenth of the supply, at the start of the edge that
+releases the kick dummies' charge, and each comparator's decision just before the slice's next CKCk. An output is
 late when it last changes after CKk rises again, since that ends the hold and RESET shorts the
 pair soon after.
 

@@ -314,9 +314,9 @@ the committed parameter files equal to its measurement. Its CPU time by bench:
 | `clock` | 50.0 to 62.9 s a sample | | | 20 at typical | 18.3 |
 | `th_quad.toml` (DRC, LVS, extraction, `skew` and its fault at three corners), `logic`, `input`, pytest (72 s wall) and the set-up | | | | | 17.8 |
 
-The slow lane, with its sweep, and the fast blocks bench set the wall time. The extracted
-th_quad made the blocks bench about a third and the clock bench about 40 % dearer than on the
-schematic, while the lane's transistor run stayed within a few percent.
+The slow lane, with its sweep, and the fast blocks bench set the wall time. Against the CI
+run before, on the schematic th_quad, a clock sample took about 40 % more CPU time, and the
+blocks bench stayed within 10 % (1130, 898 and 1512 CPU seconds there).
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
