@@ -434,6 +434,28 @@ Design failures
     resistor around the first limiter did not help. With ``.nodeset`` lines inside each phase
     at the balanced state, gmin stepping finishes at once.
 
+    The blocks bench's clock deck, run as an operating point (its ``.tran`` line turned into
+    ``.op``), finds it by dynamic gmin stepping at typical, slow and fast, with th_quad from the
+    schematic or from its extraction, but with little margin. Without the ``.nodeset`` lines it
+    fails at fast as the earlier runs did: gmin and source stepping fail, and the transient
+    operating point stops with "trouble with xbias.xq1". The bias block is only where the
+    failure is reported. With an ideal 50 uA into IBIAS the deck still fails gmin and source
+    stepping, and with every comparator gate on a fixed 0.93 V (loops open) and the tails on
+    IBCLK it passes by gmin stepping. The loops fail only while CK0 to CK3 drive th_quad. With
+    th_quad's clock pins on 0 V, on a fixed 0.61 or 0.626 V, or fed from CK through an ideal
+    unity buffer, the deck without the lines passes by gmin or source stepping. At DC each loop
+    holds its CK at the last inverter's trip point, 0.626 V at fast, where th_quad's input
+    inverters conduct (CLKB at 1.03 V). The single-ended buffer, alone with its inputs at 1.0 V,
+    left CK at 22 mV. Note that the kit's PSP models carry gate current, which is the only DC
+    path back from th_quad into CK.
+
+    With the lines, the fast deck moved to -10 C or to 1.29 V already needs source stepping, so
+    a small change to the deck can still leave it without an operating point. Lines at the fast
+    corner's own levels, with the mirror and tail nodes added, made it worse: at -10 C source
+    stepping failed as well. An NMOS of 4 um instead of 3 um on CK, meant to move CK's DC level
+    away from th_quad's input trip point, did not help: without the lines source stepping still
+    failed at fast. No repair has been found yet.
+
 Design notes
 ------------
 
