@@ -218,10 +218,12 @@ def comparator_records(waves, vdd, start, stop):
         starts = measure.crossings(time, waves[f"v(xlane.ckc{k})"], 0.1 * vdd, rising=True)
         edges = measure.crossings(time, waves[f"v(xlane.ckc{k})"], vdd / 2, rising=True)
         rises = measure.crossings(time, waves[f"v(xlane.ck{k})"], vdd / 2, rising=True)
-        chosen = (edges > start) & (edges < stop)
-        edges, starts = edges[chosen], np.array([starts[starts < edge].max() for edge in edges[chosen]])
+        edges = edges[(edges > start) & (edges < stop)]
         if edges.size < 2:
             raise measure.MeasurementError(f"slice {k} has {edges.size} comparator clocks in the record")
+        if np.any([not np.any(starts < edge) for edge in edges]):
+            raise measure.MeasurementError(f"slice {k} has a comparator clock with no start below a tenth of the supply")
+        starts = np.array([starts[starts < edge].max() for edge in edges])
         ends = np.array([rises[rises > edge][0] if np.any(rises > edge) else np.nan for edge in edges])
         if np.any(np.isnan(ends)):
             raise measure.MeasurementError(f"slice {k} has a sample whose hold does not end in the record")
