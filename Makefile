@@ -82,10 +82,12 @@ crossed: $(VENV)/stamp
 # the model's parameter files, from the blocks bench outside signoff at three corners, with
 # th_quad from its extraction as in sign-off
 model-params: $(VENV)/stamp extract
+	@mkdir -p build/runs/blocks
 	@for corner in typical slow fast; do \
 		$(PYTHON) benches/blocks.py --corner $$corner --rundir build/runs/blocks/$$corner \
-			--refresh --extracted || exit 1; \
-	done
+			--refresh --extracted > build/runs/blocks/$$corner.log 2>&1 & \
+	done; status=0; for job in 1 2 3; do wait -n || status=1; done; \
+	for corner in typical slow fast; do echo "== $$corner"; cat build/runs/blocks/$$corner.log; done; exit $$status
 
 # hold-node eye of the last lane run at CORNER
 plots: $(VENV)/stamp
