@@ -348,6 +348,14 @@ CKC driver would not help, since the edge accounts for 1 % at most.
 CPU time
 --------
 
+The decks of a corner are independent ngspice runs, so the bench starts each one as soon as
+the figures that it needs are measured, four at a time: the DC run, the clock run, the
+thresholds deck and the short run at once, then the two threshold searches after the DC run,
+the pulse run after the clock run, and the noise runs after the searches. At typical on the
+extraction ``benches/blocks.py --corner typical --extracted`` took 7 min 57 s of wall time
+and 1077 CPU seconds this way, against about 20 minutes one run after another, and its
+parameter file equalled the committed one.
+
 The bench stays far above the 5 CPU minutes that the plan gives it. At typical,
 ``signoff sim signoff/yelma.toml blocks --corner typical`` took 988 CPU seconds with other
 simulations on the machine, and its runs cost as below (each transient's own ``rusage``; the
