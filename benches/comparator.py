@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Comparator offset before and after the one-shot trim, one mismatch sample of one flash."""
+"""Comparator offset before and after the one-shot trim, one mismatch sample of flash 0 behind th_quad."""
 
 import argparse
+import math
 import os
 import pathlib
 import resource
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from yelma import prbs, spice, thresholds  # noqa: E402
 from yelma.measure import MeasurementError  # noqa: E402
 from yelma.ngspice_pipe import Session, measures  # noqa: E402
-from yelma.threshold_search import Bisection, EdgeError  # noqa: E402
+from yelma.threshold_search import Bisection, EdgeError, Interpolation  # noqa: E402
 
 COMPARATORS = 7
 BITS = 6
@@ -24,25 +25,49 @@ PRBS_SEED = 0x7F
 TRIM_SOURCES = ROOT / "benches" / "comparator" / "trim_bench.sv"
 RTL = ROOT / "rtl" / "rx_trim.sv"
 
-# trim run: a start edge, then two edges a bit
-TRIM_CLOCK_DELAY = 100e-12
-TRIM_EDGES = 12
-TRIM_MARGIN_CYCLES = 1
+# slice 0's clock rises this far into every cycle; the product's slice clock edges take 40 to 60 ps
+CLOCK_RISE = 100e-12
+CLOCK_EDGE = 50e-12
 
-# searches, levels in held volts; seven halvings of +-64 mV and five of +-16 mV leave 1 mV
+# trim run: rx_trim takes one bit a cycle, on a pair of clock edges late in the cycle
+TRIM_CLOCK = 950e-12
+TRIM_SECOND = 100e-12
+TRIM_START_END = 1000e-12
+TRIM_READ = 150e-12
+
+# searches, levels in held volts
 CENTRES = [(j - 3) * 0.05 for j in range(7)]
 WINDOW = 0.064
+LOW_LEVEL = -0.25
+LEVEL_DELAY = 300e-12
+LEVEL_EDGE = 100e-12
+TRIM_EDGE = 50e-12
+MAX_STEP = 100e-12
+
+# Each cycle's held value is read as its comparator clock starts to rise, before the kick
+# dummies turn on, and its decisions late in the next cycle, where the SR latches hold them
+# and the slowest decision at slow has landed.
+HELD_FROM = 600e-12
+HELD_AT_CLOCK = 0.1
+READ_DELAY = 950e-12
+STOP_DELAY = 970e-12
+
+# The imbalance of the latch nodes as their common mode falls through 0.8 of the supply runs
+# close to linear in the held value, at about -2.2 V/V near a threshold, and places the
+# trials; the thresholds themselves come from the decisions, which can change a millivolt or
+# so from its zero. The drain imbalance earlier in the evaluation is worse: at the outer
+# references its zero lies up to 7 mV from the decisions' threshold and moves with the level
+# at which it is read.
+LATCH_AT = 0.8
+BALANCE_GAIN = -2.2
+OFFSET = 1.5e-3
+RESOLUTION = 1e-3
+MAX_ROUNDS = 7
+
+# the tighter run: bisection down to a 1 mV bracket, seven halvings of +-64 mV or five of +-16 mV
 WIDE_STEPS = 7
 NARROW_WINDOW = 0.016
 NARROW_STEPS = 5
-LOW_LEVEL = -0.25
-LEVEL_DELAY = 300e-12
-LEVEL_EDGE = 10e-12
-TRIM_EDGE = 50e-12
-READ_DELAY = 600e-12
-STOP_DELAY = 620e-12
-HELD_AT = 975e-12
-MAX_STEP = 100e-12
 
 
 def mismatch_header(corner, seed):
@@ -84,12 +109,14 @@ def driver(trim):
 
 
 def circuit(header, netlist, vdd, trim):
-    """One flash behind the hold, with the CTLE in TRIM and both shorts for the trim, else released."""
+    """Flash 0 behind th_quad, with the CTLE in TRIM and SHORT asserted for the trim, else released."""
     source = 1e12 if trim else 50
     flash_trims = " ".join(trim_ports())
-    on, off = (vdd, 0) if trim else (0, vdd)
+    on = vdd if trim else 0
     low = 0 if trim else LOW_LEVEL / 0.8
-    return f"""* comparator: one flash, trimmed by rx_trim with the CTLE in TRIM, or searched at its own references
+    held = " ".join(f"h{k}p h{k}n" for k in range(4))
+    width = PERIOD / 2 - CLOCK_EDGE
+    return f"""* comparator: flash 0 behind th_quad, trimmed by rx_trim or searched at its own references
 .include {header}
 .include {netlist}
 .include {ROOT}/circuits/adc_flash.sp
@@ -111,7 +138,7 @@ vprecharge precharge 0 0
 xctle padp padn vcmt ctp ctn ibctle en trimctle vdd 0 ctle
 ven en 0 {on}
 vtrimctle trimctle 0 {on}
-cwctp ctp 0 20f ; estimated wire load, CTLE to the slices
+cwctp ctp 0 20f ; estimated wire load, CTLE to the four slices
 cwctn ctn 0 20f
 
 * search source on the CTLE outputs, open during the trim
@@ -122,34 +149,23 @@ vmeasn measn 0 pwl(0 {0.508 * vdd - low / 2:.6f})
 rmeasp measp ctp {source:g}
 rmeasn measn ctn {source:g}
 
-* input short and hold-pair short of the track-and-hold in SHORT
+* track-and-hold, SHORT shorts its input and, through every hold, the hold pair
 vshort short 0 {on}
-vshortb shortb 0 {off}
-xshortn ctp short ctn 0 sg13_lv_nmos w=4u l=0.13u ng=2 ; the size of th_quad's input short
-xshortp ctp shortb ctn vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; the size of th_quad's input short
-xholdshortn hp short hn 0 sg13_lv_nmos w=8u l=0.13u ng=4 ; a few hundred ohm, the hold pair settles within a cycle
-xholdshortp hp shortb hn vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; with xholdshortn, at every common mode
+xth ctp ctn short ck0 ck1 ck2 ck3 {held} ckc0 ckc1 ckc2 ckc3 vcms vdd 0 th_quad
+{"".join(f"cwh{k}{s} h{k}{s} 0 10f ; estimated wire load, hold node to its flash{chr(10)}" for k in range(4) for s in "pn")}
+* slice 0 samples once a period, 50 ohm and {CLOCK_EDGE * 1e12:.0f} ps edges; the others hold
+* It starts in hold, so the operating point charges its boost capacitors.
+vck0 ck0_source 0 pulse(0 {vdd} {CLOCK_RISE * 1e12:g}p {CLOCK_EDGE * 1e12:g}p {CLOCK_EDGE * 1e12:g}p {width * 1e12:g}p {PERIOD * 1e12:g}p)
+rck0 ck0_source ck0 50
+vck1 ck1_source 0 0
+rck1 ck1_source ck1 50
+vck2 ck2_source 0 0
+rck2 ck2_source ck2 50
+vck3 ck3_source 0 0
+rck3 ck3_source ck3 50
 
-* held input, a bootstrapped-like NMOS switch and a half-size dummy on each side onto 100 fF
-vgate gatedrive 0 pulse(0 {{0.6*{vdd}+{vdd}}} 0 30p 30p 751.25p 1562.5p)
-rgate gatedrive gate 100
-vgateb gatebdrive 0 pulse({{0.6*{vdd}+{vdd}}} 0 0 30p 30p 751.25p 1562.5p)
-rgateb gatebdrive gateb 100
-xswitchp ctp gate hp 0 sg13_lv_nmos w=16u l=0.13u ng=8 ; th_quad's sampling switch
-xswitchn ctn gate hn 0 sg13_lv_nmos w=16u l=0.13u ng=8 ; th_quad's sampling switch
-xdummyp hp gateb hp 0 sg13_lv_nmos w=9.1u l=0.13u ng=4 ; about half the switch, takes back its channel charge
-xdummyn hn gateb hn 0 sg13_lv_nmos w=9.1u l=0.13u ng=4 ; about half the switch, takes back its channel charge
-xholdp hp 0 cap_cmim w=8.2u l=8.2u ; 100 fF, as the block decks
-xholdn hn 0 cap_cmim w=8.2u l=8.2u ; 100 fF, as the block decks
-cwirep hp 0 10f ; estimated wire load, hold node to its flash
-cwiren hn 0 10f
-
-* comparator clock, 200 ps after the hold edge, 30 ps edges through 100 ohm
-vclk clkdrive 0 pulse(0 {vdd} 981.25p 37.5p 37.5p 512.5p 1562.5p)
-rclk clkdrive clk 100
-cwclk clk 0 30f
-
-xflash hp hn clk short ctp ctn ibias {flash_trims}
+* flash 0 on th_quad's own comparator clock
+xflash h0p h0n ckc0 short ctp ctn ibias {flash_trims}
 + d0 d1 d2 d3 d4 d5 d6 vddflash 0 adc_flash
 cload0 d0 0 10f
 cload1 d1 0 10f
@@ -164,21 +180,35 @@ cload6 d6 0 10f
 
 
 def trim_stop():
-    return (TRIM_EDGES + TRIM_MARGIN_CYCLES) * PERIOD + TRIM_CLOCK_DELAY
+    return BITS * PERIOD + TRIM_CLOCK + TRIM_READ
+
+
+def trim_clock(vdd):
+    """Two edges a cycle: the first reads the decision and sets the next code, the second lets
+    rx_trim count the next decision."""
+    points = ["0 0"]
+    for cycle in range(BITS + 1):
+        for edge in (TRIM_CLOCK, TRIM_CLOCK + TRIM_SECOND):
+            at = (cycle * PERIOD + edge) * 1e12
+            points += [f"{at:.1f}p 0", f"{at + 10:.1f}p {vdd}", f"{at + 40:.1f}p {vdd}", f"{at + 50:.1f}p 0"]
+    return continued(" ".join(points), 8)
 
 
 def trim_logic(vdd):
-    """rx_trim in Icarus, clocked early in each comparator cycle, while the SR latches hold the last decisions."""
+    """rx_trim in Icarus, one bit a cycle, clocked while the SR latches hold the last decisions."""
     codes_out = " ".join(f"c{j}_{b}" for j in reversed(range(COMPARATORS)) for b in reversed(range(BITS)))
     dac_in = " ".join(f"c{j}_{b}" for j in range(COMPARATORS) for b in reversed(range(BITS)))
     dac_out = " ".join(f"t{j}_{b}" for j in range(COMPARATORS) for b in reversed(range(BITS)))
-    delay = TRIM_CLOCK_DELAY * 1e12
+    start_end = TRIM_START_END * 1e12
+    saved = " ".join(f"v(t{j}_{b})" for j in range(COMPARATORS) for b in range(BITS))
     return f"""* rx_trim, one decision a step
-* The trim clock samples each decision 100 ps into the next cycle, and a new code then has
-* 880 ps before the comparators evaluate again.
-vtrimclk trimclka 0 pulse(0 {vdd} {delay:g}p 30p 30p 750p 1562.5p)
+* The first edge of a pair reads the decision of the last cycle and sets the next code, which
+* reaches the trim capacitors about 300 ps before CKC0 next rises. The second edge, 100 ps
+* later, only arms the count, so the decision that counts is the first one at the new code.
+vtrimclk trimclka 0 pwl(
+{trim_clock(vdd)})
 vrst rsta 0 pwl(0 0 20p 0 30p {vdd})
-vstart starta 0 pwl(0 0 40p 0 50p {vdd} 800p {vdd} 810p 0)
+vstart starta 0 pwl(0 0 40p 0 50p {vdd} {start_end - 10:g}p {vdd} {start_end:g}p 0)
 vvalid valida 0 {vdd}
 abits [trimclka rsta starta d6 d5 d4 d3 d2 d1 d0 valida] [trimclk rst start e6 e5 e4 e3 e2 e1 e0 valid] tobits
 .model tobits adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
@@ -187,7 +217,9 @@ atrim [trimclk rst start e6 e5 e4 e3 e2 e1 e0 valid] [{codes_out} done failed] t
 acodes [{dac_in} done failed] [{dac_out} donea faileda] toanalog
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 rdonea donea 0 1meg
-rfaileda faileda 0 1meg"""
+rfaileda faileda 0 1meg
+.save v(donea) v(faileda) v(xbias.a) v(xbias.b)
+.save {saved}"""
 
 
 def trim_sources():
@@ -226,24 +258,26 @@ def trim_control(vdd, max_step=MAX_STEP):
 
 
 def search_deck(header, netlist, vdd, options=""):
-    saved = ["v(hp)", "v(hn)", "v(xbias.a)", "v(xbias.b)"] + [f"v(d{j})" for j in range(COMPARATORS)]
+    saved = ["v(h0p)", "v(h0n)", "v(ckc0)", "v(xbias.a)", "v(xbias.b)"] + [f"v(d{j})" for j in range(COMPARATORS)]
+    saved += [f"v(xflash.xcomp{j}.latch{side})" for j in range(COMPARATORS) for side in "pn"]
     extra = f".options {options}\n" if options else ""
     return circuit(header, netlist, vdd, False) + f".save {' '.join(saved)}\n{extra}.end\n"
 
 
-def run_search_deck(rundir, name, header, netlist, environ, vdd, searches, max_step):
+def run_search_deck(rundir, name, header, netlist, environ, vdd, searches, max_step, bisection=False):
     """A search run, once more with gear integration if the trapezoidal rule gives up.
 
     At fast, sample 16 stopped with "timestep too small" at the bandgap's bipolar, 25 ns into
     its transient. Gear damps the ringing that the trapezoidal rule lets through there."""
     try:
-        found = run_searches(rundir, name, search_deck(header, netlist, vdd), environ, vdd, searches, max_step)
+        found = run_searches(rundir, name, search_deck(header, netlist, vdd), environ, vdd, searches, max_step,
+                             bisection)
         found["gear"] = 0
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         found = run_searches(rundir, f"{name}_gear", search_deck(header, netlist, vdd, "method=gear"), environ,
-                             vdd, searches, max_step)
+                             vdd, searches, max_step, bisection)
         found["gear"] = 1
     return found
 
@@ -251,11 +285,11 @@ def run_search_deck(rundir, name, header, netlist, environ, vdd, searches, max_s
 class Controller:
     """Runs one transient a few cycles at a time and sets the levels of the cycles ahead.
 
-    Cycle k runs from k periods. Its level arrives LEVEL_DELAY into the cycle, while the hold
-    tracks, its held value is read just before the comparator clock, and its decisions are read
-    READ_DELAY into cycle k + 1, where the SR latches still hold them. Every run of cycles ends
-    with a cycle at the low level, and the transient stops in it after its decisions are read
-    and well before the next level change."""
+    Cycle k runs from k periods, and slice 0 tracks from CLOCK_RISE into it. Its level arrives
+    LEVEL_DELAY into the cycle, its held value is read as CKC0 rises, its latch imbalances as the comparators regenerate, and
+    its decisions READ_DELAY into cycle k + 1, where the SR latches still hold them. Every run of
+    cycles ends with a cycle at the low level, and the transient stops in it after its decisions
+    are read and well before the next level change."""
 
     def __init__(self, session, vdd, stop, max_step=MAX_STEP):
         self.session = session
@@ -272,7 +306,7 @@ class Controller:
 
     def start(self):
         """The first cycle at the low level: the gain from the search source to the hold."""
-        held, _ = self.run_cycles([])
+        held, _, _ = self.run_cycles([])
         self.gain = held[0] / self.source
         if not 0.5 < self.gain < 1.0:
             raise MeasurementError(f"gain from the search source to the hold of {self.gain:.3f}")
@@ -304,60 +338,85 @@ class Controller:
         self.source = source
         return lines
 
+    def measure_lines(self, first, last):
+        lines = [f"let cm{j} = (v(xflash.xcomp{j}.latchp) + v(xflash.xcomp{j}.latchn)) / 2" for j in range(COMPARATORS)]
+        lines += [f"let balance{j} = v(xflash.xcomp{j}.latchp) - v(xflash.xcomp{j}.latchn)" for j in range(COMPARATORS)]
+        clock = HELD_AT_CLOCK * self.vdd
+        level = LATCH_AT * self.vdd
+        for k in range(first, last):
+            after = (k * PERIOD + HELD_FROM) * 1e12
+            for side in "pn":
+                lines.append(f"meas tran h{side}_{k} find v(h0{side}) when v(ckc0)={clock:.4f} rise=1 td={after:.1f}p")
+            lines += [f"meas tran b{j}_{k} find balance{j} when cm{j}={level:.4f} fall=1 td={after:.1f}p"
+                      for j in range(COMPARATORS)]
+            read = ((k + 1) * PERIOD + READ_DELAY) * 1e12
+            lines += [f"meas tran d{j}_{k} find v(d{j}) at={read:.1f}p" for j in range(COMPARATORS)]
+        return lines
+
     def run_cycles(self, levels, codes=None):
-        """Held value and decisions of the present cycle and of one more cycle at each level."""
+        """Held values, decisions and latch imbalances of the present cycle and of one more cycle at each level."""
         first = self.cycle
         last = first + len(levels) + 1
         lines = self.changes(levels, codes)
         lines += ["delete all", f"stop when time > {(last * PERIOD + STOP_DELAY) * 1e12:.1f}p"]
         lines.append("resume" if self.started else f"tran 25p {self.stop * 1e12:.1f}p 0 {self.max_step * 1e12:g}p")
         lines += ["let last = length(time) - 1", "let now_ps = 1e12*time[last]", "echo \"now_ps = $&now_ps\""]
-        for k in range(first, last):
-            held_at = (k * PERIOD + HELD_AT) * 1e12
-            lines += [f"meas tran hp_{k} find v(hp) at={held_at:.1f}p", f"meas tran hn_{k} find v(hn) at={held_at:.1f}p"]
-            read = ((k + 1) * PERIOD + READ_DELAY) * 1e12
-            lines += [f"meas tran d{j}_{k} find v(d{j}) at={read:.1f}p" for j in range(COMPARATORS)]
+        lines += self.measure_lines(first, last)
         if not self.started:
             lines += ["let fingerprint_uv = 1e6*(v(xbias.a)[0] - v(xbias.b)[0])",
                       "echo \"fingerprint_uv = $&fingerprint_uv\""]
         found = measures(self.session.command(lines))
-        if found["now_ps"] * 1e-12 >= (last + 1) * PERIOD + LEVEL_DELAY - 10e-12:
+        if figure(found, "now_ps") * 1e-12 >= (last + 1) * PERIOD + LEVEL_DELAY - 10e-12:
             raise MeasurementError(f"the transient stopped past the level change of cycle {last + 1}")
         if not self.started:
-            self.fingerprint = found["fingerprint_uv"]
+            self.fingerprint = figure(found, "fingerprint_uv")
             self.started = True
-        held, decisions = [], []
+        held, decisions, balances = [], [], []
         for k in range(first, last):
-            held.append(found[f"hp_{k}"] - found[f"hn_{k}"])
-            row = []
-            for j in range(COMPARATORS):
-                level = found[f"d{j}_{k}"]
-                if abs(level - self.vdd / 2) < 0.3 * self.vdd:
-                    raise MeasurementError(f"comparator {j} output at {level:.3f} V in cycle {k}")
-                row.append(int(level > self.vdd / 2))
-            decisions.append(row)
+            held.append(figure(found, f"hp_{k}") - figure(found, f"hn_{k}"))
+            balances.append([figure(found, f"b{j}_{k}") for j in range(COMPARATORS)])
+            decisions.append(read_decisions(found, k, self.vdd))
         self.cycle = last
-        return held, decisions
+        return held, decisions, balances
 
-    def search(self, centres, window, steps, codes):
+    def search(self, searcher, codes):
         """Seven thresholds in held volts at the given trim codes, and the cycles they took.
 
         New codes arrive in an extra cycle at the low level, so that the first trials come
         after a 0 at those codes."""
         first = self.cycle
         switch = codes != self.codes
-        bisection = Bisection(centres, window, steps, LOW_LEVEL)
         while True:
-            levels = bisection.round_levels()
+            levels = searcher.round_levels()
             if levels is None:
-                return bisection.thresholds(), self.cycle - first
+                return searcher.thresholds(), self.cycle - first
             if switch:
-                held, decisions = self.run_cycles([LOW_LEVEL] + levels[1:], codes)
-                held, decisions = held[1:], decisions[1:]
+                held, decisions, balances = self.run_cycles([LOW_LEVEL] + levels[1:], codes)
+                held, decisions, balances = held[1:], decisions[1:], balances[1:]
                 switch = False
             else:
-                held, decisions = self.run_cycles(levels[1:])
-            bisection.record_round(held, decisions)
+                held, decisions, balances = self.run_cycles(levels[1:])
+            if isinstance(searcher, Bisection):
+                searcher.record_round(held, decisions)
+            else:
+                searcher.record_round(held, decisions, balances)
+
+
+def figure(found, name):
+    if name not in found:
+        raise MeasurementError(f"ngspice did not print {name}")
+    return found[name]
+
+
+def read_decisions(found, cycle, vdd):
+    """The seven outputs of one cycle as 0 or 1; an output away from both rails fails."""
+    row = []
+    for j in range(COMPARATORS):
+        level = figure(found, f"d{j}_{cycle}")
+        if abs(level - vdd / 2) < 0.3 * vdd:
+            raise MeasurementError(f"comparator {j} output at {level:.3f} V in cycle {cycle}")
+        row.append(int(level > vdd / 2))
+    return row
 
 
 def code_bits(found):
@@ -377,6 +436,20 @@ def code_bits(found):
 def two_complement(row):
     value = sum(bit << index for index, bit in enumerate(row))
     return value - 64 if row[BITS - 1] else value
+
+
+def offset_lines(reference, raw, trimmed):
+    """Each comparator's trimmed error and the worst offsets raw and trimmed, all in mV."""
+    for values in (reference, raw, trimmed):
+        if len(values) != COMPARATORS or not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"expected {COMPARATORS} finite thresholds, got {values}")
+    errors = thresholds.offsets(trimmed, reference)
+    lines = [f"trimmed_error{j}_mv = {value:.3f}" for j, value in enumerate(errors)]
+    # one name for all seven as well, so that sign-off takes the sigma over every threshold of a corner
+    lines += [f"trimmed_error_mv = {value:.3f}" for value in errors]
+    lines.append(f"offset_raw_mv = {abs(thresholds.worst(thresholds.offsets(raw, reference))):.3f}")
+    lines.append(f"offset_trimmed_mv = {abs(thresholds.worst(errors)):.3f}")
+    return lines
 
 
 def cpu_seconds():
@@ -401,24 +474,34 @@ def run_batch(rundir, name, text, env):
     return text
 
 
-def run_searches(rundir, name, text, env, vdd, searches, max_step=MAX_STEP):
-    """One transient for every search in turn, each given as (label, centres, window, steps, codes)."""
+def searcher(centres, bisection, narrow):
+    if not bisection:
+        return Interpolation(centres, WINDOW, LOW_LEVEL, BALANCE_GAIN, OFFSET, RESOLUTION, MAX_ROUNDS)
+    if narrow:
+        return Bisection(centres, NARROW_WINDOW, NARROW_STEPS, LOW_LEVEL)
+    return Bisection(centres, WINDOW, WIDE_STEPS, LOW_LEVEL)
+
+
+def run_searches(rundir, name, text, env, vdd, searches, max_step=MAX_STEP, bisection=False):
+    """One transient for every search in turn, each given as (label, centres, narrow, codes).
+
+    A narrow search is one around thresholds already known; with bisection it takes +-16 mV,
+    and the full window again where a threshold lies outside."""
     deck = rundir / f"{name}.sp"
     deck.write_text(text)
     session = Session(deck.name, rundir, env, rundir / f"{name}.log")
-    rounds = sum(spec[3] + WIDE_STEPS for spec in searches)
+    rounds = (2 * WIDE_STEPS if bisection else MAX_ROUNDS) * len(searches)
     try:
         controller = Controller(session, vdd, (rounds * (COMPARATORS + 2) + 2) * PERIOD, max_step)
         controller.start()
         found = {}
-        for label, centres, window, steps, codes in searches:
+        for label, centres, narrow, codes in searches:
             try:
-                values, used = controller.search(centres, window, steps, codes)
+                values, used = controller.search(searcher(centres, bisection, narrow), codes)
             except EdgeError:
-                if window >= WINDOW:
+                if not (bisection and narrow):
                     raise
-                # a threshold outside the narrow window: search again over the full one
-                values, used = controller.search(CENTRES, WINDOW, WIDE_STEPS, codes)
+                values, used = controller.search(searcher(CENTRES, bisection, False), codes)
                 found[f"{label}_widened"] = 1
             found[label] = [value * 1e3 for value in values]
             found[f"{label}_cycles"] = found.get(f"{label}_cycles", 0) + used
@@ -438,13 +521,21 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed outside signoff")
     parser.add_argument("--rundir")
+    parser.add_argument("--extracted", action="store_true",
+                        help="th_quad from its extraction, build/extracted/th_quad.spice (outside signoff)")
     parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
                         help="largest time step of every transient, for checks of the time step")
+    parser.add_argument("--bisection", action="store_true",
+                        help="search by bisection to a 1 mV bracket, the tighter run that the interpolation is checked against")
     args = parser.parse_args(argv)
     max_step = args.max_step_ps * 1e-12
 
     rundir = pathlib.Path(args.rundir or ROOT / "build" / "runs" / f"comparator-{args.corner}").resolve()
-    env = spice.Environment(args.corner, rundir)
+    try:
+        env = spice.Environment(args.corner, rundir, drawn=args.extracted)
+    except spice.SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
     rundir = env.rundir
     vdd = env.vdd
     if env.under_signoff:
@@ -486,13 +577,13 @@ def main(argv=None):
         zeros = [0] * COMPARATORS
         start = cpu_seconds()
         reference = run_search_deck(rundir, "reference", reference_header, env.netlist, environ, vdd,
-                                    [("reference", CENTRES, NARROW_WINDOW, NARROW_STEPS, zeros)], max_step)
+                                    [("reference", CENTRES, True, zeros)], max_step, args.bisection)
         cpu["reference"] = cpu_seconds() - start
         start = cpu_seconds()
         around_reference = [value * 1e-3 for value in reference["reference"]]
         sample = run_search_deck(rundir, "sample", sample_header, env.netlist, environ, vdd,
-                                 [("raw", CENTRES, WINDOW, WIDE_STEPS, zeros),
-                                  ("trimmed", around_reference, NARROW_WINDOW, NARROW_STEPS, codes)], max_step)
+                                 [("raw", around_reference, False, zeros), ("trimmed", around_reference, True, codes)],
+                                 max_step, args.bisection)
         cpu["sample"] = cpu_seconds() - start
         # The operating points of the two configurations agree within a few uV; another
         # mismatch draw moves the amplifier offset by hundreds of uV.
@@ -519,8 +610,8 @@ def main(argv=None):
     for label, found in (("raw", sample), ("trimmed", sample), ("reference", reference)):
         print(f"{label}_cycles = {found[f'{label}_cycles']}")
         print(f"{label}_widened = {found.get(f'{label}_widened', 0)}")
-    print(f"offset_raw_mv = {abs(thresholds.worst(thresholds.offsets(raw, mismatch_free))):.3f}")
-    print(f"offset_trimmed_mv = {abs(thresholds.worst(thresholds.offsets(trimmed, mismatch_free))):.3f}")
+    for line in offset_lines(mismatch_free, raw, trimmed):
+        print(line)
     for name, seconds in cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -62,3 +62,53 @@ def test_search_deck_takes_options_before_its_end():
     assert ".options" not in plain and plain.endswith(".end\n")
     assert gear.endswith(".options method=gear\n.end\n")
     assert gear.replace(".options method=gear\n", "") == plain
+
+
+REFERENCE = [-150.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
+
+
+def figures(lines):
+    return thresholds.figures("\n".join(lines))
+
+
+def test_offset_lines_known_answer():
+    raw = [-126.0, -100.0, -50.0, 0.0, 50.0, 100.0, 150.0]
+    trimmed = [-147.5, -100.0, -50.0, 0.0, 50.0, 100.0, 154.0]
+    lines = comparator.offset_lines(REFERENCE, raw, trimmed)
+    found = figures(lines)
+    assert found["offset_raw_mv"] == pytest.approx(24.0)
+    assert found["offset_trimmed_mv"] == pytest.approx(4.0)
+    assert found["trimmed_error0_mv"] == pytest.approx(2.5)
+    assert found["trimmed_error6_mv"] == pytest.approx(4.0)
+    assert [line for line in lines if line.startswith("trimmed_error_mv")] == [
+        f"trimmed_error_mv = {value:.3f}" for value in (2.5, 0, 0, 0, 0, 0, 4.0)]
+
+
+def test_offset_lines_worst_in_both_orders():
+    for low, high in ((-6.0, 5.0), (5.0, -6.0)):
+        trimmed = list(REFERENCE)
+        trimmed[1] += low
+        trimmed[5] += high
+        assert figures(comparator.offset_lines(REFERENCE, REFERENCE, trimmed))["offset_trimmed_mv"] == pytest.approx(6.0)
+
+
+def test_offset_lines_missing_or_garbled_threshold_fails():
+    with pytest.raises(MeasurementError):
+        comparator.offset_lines(REFERENCE, REFERENCE, REFERENCE[:6])
+    with pytest.raises(MeasurementError):
+        comparator.offset_lines(REFERENCE, REFERENCE[:3] + [float("nan")] + REFERENCE[4:], REFERENCE)
+
+
+def test_trim_clock_has_two_edges_a_cycle_and_the_run_stops_after_the_last_bit():
+    points = comparator.trim_clock(1.2).replace("+", " ").split()
+    times = [float(t[:-1]) * 1e-12 if t.endswith("p") else float(t) for t in points[::2]]
+    values = [float(v) for v in points[1::2]]
+    rises = [times[i] for i in range(1, len(times)) if values[i - 1] == 0 and values[i] > 0.6]
+    assert len(rises) == 2 * (comparator.BITS + 1)
+    for cycle in range(comparator.BITS + 1):
+        first, second = rises[2 * cycle], rises[2 * cycle + 1]
+        assert first == pytest.approx(cycle * comparator.PERIOD + comparator.TRIM_CLOCK, abs=11e-12)
+        assert second - first == pytest.approx(comparator.TRIM_SECOND, abs=1e-12)
+    # the sixth bit is read on the first edge of cycle 6, and the codes settle before the stop
+    assert comparator.trim_stop() > rises[2 * comparator.BITS] + 60e-12
+    assert comparator.trim_stop() < rises[2 * comparator.BITS + 1] + comparator.PERIOD / 2

@@ -1,5 +1,5 @@
-import os
 import pathlib
+import re
 import sys
 
 import pytest
@@ -8,62 +8,119 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 
 import comparator  # noqa: E402
 from yelma.measure import MeasurementError  # noqa: E402
+from yelma.threshold_search import Bisection, Interpolation  # noqa: E402
 
 VDD = 1.2
 BASE = 0.508 * VDD
+PERIOD = comparator.PERIOD
 CENTRES = comparator.CENTRES
+HOLD_GAIN = 0.8
 
 
-def fake_flash(thresholds, inverted=()):
-    """Search source and a 0.8 divider onto the hold nodes, and ideal comparators whose threshold
-    moves by 1 mV a trim code and whose decisions are sampled after the held value is read and
-    kept for a cycle."""
-    low = comparator.LOW_LEVEL / 0.8
-    lines = ["* fake flash for the search controller",
-             ".subckt fakebias vss", "ra a vss 1k", "rb b vss 1k", "ia vss a 1m", "ib vss b 0.999m", ".ends",
-             "xbias 0 fakebias",
-             f"vcm cm 0 {BASE}",
-             f"vmeasp measp 0 pwl(0 {BASE + low / 2:.6f})", f"vmeasn measn 0 pwl(0 {BASE - low / 2:.6f})",
-             "rsp measp hp 50", "rtp hp cm 200", "rsn measn hn 50", "rtn hn cm 200",
-             ".model hold sw vt=0.5 vh=0 ron=1 roff=1e12",
-             "vdecide decide 0 pulse(0 1 1000p 10p 10p 80p 1562.5p)"]
-    for j, threshold in enumerate(thresholds):
-        code = "+".join(f"{weight}*v(t{j}_{b})" for b, weight in enumerate((1, 2, 4, 8, 16, -32)))
-        sign = -1 if j in inverted else 1
-        lines.append(f"b{j} e{j} 0 v={VDD / 2}*(1+{sign}*tanh((v(hp,hn)-{threshold}-1e-3*({code})/{VDD})/1e-6))")
-        lines += [f"s{j} e{j} d{j} decide 0 hold", f"c{j} d{j} 0 10f"]
-    lines.append(comparator.trim_sources())
-    return "\n".join(lines) + "\n.end\n"
+class FakeFlash:
+    """Answers the controller's commands as ngspice would for a flash behind a hold of gain 0.8,
+    whose comparators move their threshold by 1 mV a trim code and show a latch imbalance of
+    -2 V/V about it."""
+
+    def __init__(self, thresholds, drop=(), middle=()):
+        self.thresholds = thresholds
+        self.drop = drop
+        self.middle = middle
+        self.source = {"p": [(0.0, BASE + comparator.LOW_LEVEL / HOLD_GAIN / 2)],
+                       "n": [(0.0, BASE - comparator.LOW_LEVEL / HOLD_GAIN / 2)]}
+        self.bits = {}
+        self.now = 0.0
+
+    def level(self, side, at):
+        return [value for time, value in self.source[side] if time <= at][-1]
+
+    def held(self, cycle):
+        at = cycle * PERIOD + 800e-12
+        return HOLD_GAIN * (self.level("p", at) - self.level("n", at))
+
+    def code(self, j, cycle):
+        word = 0
+        for bit in range(6):
+            switches = [(time, value) for time, value in self.bits.get((j, bit), []) if time < cycle * PERIOD + 1e-9]
+            if switches and switches[-1][1] > VDD / 2:
+                word |= 1 << bit
+        return word - 64 if word & 32 else word
+
+    def threshold(self, j, cycle):
+        return self.thresholds[j] + 1e-3 * self.code(j, cycle)
+
+    def command(self, lines):
+        reply = []
+        for line in lines:
+            if match := re.match(r"alter vmeas([pn]) pwl = \[ (.*) \]", line):
+                points = match[2].split()
+                pairs = [(float(t[:-1]) * 1e-12, float(v)) for t, v in zip(points[::2], points[1::2])]
+                side = match[1]
+                self.source[side] = [p for p in self.source[side] if p[0] < pairs[0][0]] + pairs
+            elif match := re.match(r"alter vt(\d)_(\d) pwl = \[ \S+ \S+ (\S+)p (\S+) \]", line):
+                self.bits.setdefault((int(match[1]), int(match[2])), []).append((float(match[3]) * 1e-12, float(match[4])))
+            elif match := re.match(r"stop when time > (\S+)p", line):
+                self.now = float(match[1]) + 1
+            elif line.startswith('echo "now_ps'):
+                reply.append(f"now_ps = {self.now}")
+            elif line.startswith('echo "fingerprint_uv'):
+                reply.append("fingerprint_uv = 1000.0")
+            elif match := re.match(r"meas tran (h[pn])_(\d+) ", line):
+                held = self.held(int(match[2]))
+                value = BASE + (held / 2 if match[1] == "hp" else -held / 2)
+                reply.append(f"{match[1]}_{match[2]} = {value:.9e}")
+            elif match := re.match(r"meas tran b(\d)_(\d+) ", line):
+                j, cycle = int(match[1]), int(match[2])
+                reply.append(f"b{j}_{cycle} = {-2.0 * (self.held(cycle) - self.threshold(j, cycle)):.9e}")
+            elif match := re.match(r"meas tran d(\d)_(\d+) ", line):
+                j, cycle = int(match[1]), int(match[2])
+                if j in self.drop:
+                    continue
+                level = VDD if self.held(cycle) > self.threshold(j, cycle) else 0.0
+                reply.append(f"d{j}_{cycle} = {VDD / 2 if j in self.middle else level:.6e}")
+        return reply
 
 
-def run(tmp_path, thresholds, searches, inverted=()):
-    env = dict(os.environ)
-    return comparator.run_searches(tmp_path, "fake", fake_flash(thresholds, inverted), env, VDD, searches)
+def controller(flash):
+    control = comparator.Controller(flash, VDD, 1e-6)
+    control.start()
+    return control
 
 
-def test_raw_and_trimmed_thresholds_of_a_known_flash(tmp_path):
-    true = [c + offset for c, offset in zip(CENTRES, (0.0213, -0.0047, 0.0306, -0.0294, 0.0004, 0.0154, -0.0385))]
-    codes = [-9, 5, -12, 14, 0, 3, 11]
-    found = run(tmp_path, true, [("raw", CENTRES, comparator.WINDOW, comparator.WIDE_STEPS, [0] * 7),
-                                 ("trimmed", [t + 0.0023 for t in true], comparator.NARROW_WINDOW, comparator.NARROW_STEPS, codes)])
+TRUE = [c + offset for c, offset in zip(CENTRES, (0.0213, -0.0047, 0.0306, -0.0294, 0.0004, 0.0154, -0.0385))]
+CODES = [-9, 5, -12, 14, 0, 3, 11]
+
+
+def test_raw_and_trimmed_thresholds_of_a_known_flash_by_interpolation():
+    control = controller(FakeFlash(TRUE))
+    assert control.gain == pytest.approx(HOLD_GAIN, rel=1e-6)
+    raw, raw_cycles = control.search(comparator.searcher(CENTRES, False, False), [0] * 7)
+    trimmed, trimmed_cycles = control.search(comparator.searcher(raw, False, True), CODES)
     for j in range(7):
-        assert found["raw"][j] == pytest.approx(true[j] * 1e3, abs=0.5)
-        assert found["trimmed"][j] == pytest.approx(true[j] * 1e3 + codes[j], abs=0.5)
-    assert found["raw_cycles"] == 8 * comparator.WIDE_STEPS
-    assert found["trimmed_cycles"] == 8 * comparator.NARROW_STEPS + 1
-    assert found["front_gain"] == pytest.approx(0.8, rel=1e-3)
-    assert found["fingerprint_uv"] == pytest.approx(1000.0, rel=1e-3)
-    assert "trimmed_widened" not in found
+        assert raw[j] == pytest.approx(TRUE[j], abs=0.5e-3)
+        assert trimmed[j] == pytest.approx(TRUE[j] + 1e-3 * CODES[j], abs=0.5e-3)
+    assert raw_cycles % 8 == 0 and raw_cycles <= 8 * 5
+    # the new codes take one extra cycle at the low level
+    assert trimmed_cycles % 8 == 1 and trimmed_cycles <= 8 * 4 + 1
 
 
-def test_threshold_outside_the_narrow_window_is_searched_again(tmp_path):
-    true = [c + (0.0303 if j == 4 else 0.0002) for j, c in enumerate(CENTRES)]
-    found = run(tmp_path, true, [("trimmed", CENTRES, comparator.NARROW_WINDOW, comparator.NARROW_STEPS, [0] * 7)])
-    assert found["trimmed"][4] == pytest.approx(true[4] * 1e3, abs=0.5)
-    assert found["trimmed_widened"] == 1
+def test_raw_thresholds_by_bisection_within_half_a_millivolt():
+    control = controller(FakeFlash(TRUE))
+    raw, cycles = control.search(comparator.searcher(CENTRES, True, False), [0] * 7)
+    assert all(abs(f - t) <= 0.5e-3 for f, t in zip(raw, TRUE))
+    assert cycles == 8 * comparator.WIDE_STEPS
 
 
-def test_inverted_comparator_fails(tmp_path):
-    with pytest.raises(MeasurementError):
-        run(tmp_path, [c + 0.0002 for c in CENTRES], [("raw", CENTRES, comparator.WINDOW, 2, [0] * 7)],
-            inverted=(2,))
+def test_searcher_kinds():
+    assert isinstance(comparator.searcher(CENTRES, False, True), Interpolation)
+    assert isinstance(comparator.searcher(CENTRES, True, True), Bisection)
+
+
+def test_missing_decision_fails():
+    with pytest.raises(MeasurementError, match="d3_0"):
+        controller(FakeFlash(TRUE, drop=(3,)))
+
+
+def test_output_between_the_rails_fails():
+    with pytest.raises(MeasurementError, match="comparator 5"):
+        controller(FakeFlash(TRUE, middle=(5,)))

@@ -22,8 +22,8 @@ module trim_bench (
     logic busy;
     logic [6:0] failed_comparator;
 
-    // A new code reaches the comparators 850 ps before they next evaluate, and the decision that
-    // counts is the second one at that code, so no settling word is needed.
+    // The bench clocks this twice a comparator cycle, so the decision that counts is the first
+    // one at each new code and a bit takes one cycle; no settling word is needed.
     rx_trim #(.COMPARATORS(7), .DECISIONS(1), .SETTLE_WORDS(0)) trim (
         .clk, .rst_n, .start, .decision, .decision_valid,
         .code, .busy, .done, .failed, .failed_comparator);
