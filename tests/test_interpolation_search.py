@@ -171,3 +171,16 @@ def test_unfound_threshold_fails_after_the_last_round():
         while (levels := search.round_levels()) is not None:
             rows = [decide(level) for level in levels]
             search.record_round(levels, [r[0] for r in rows], [r[1] for r in rows])
+
+
+def test_held_values_whose_miss_moves_with_the_round_do_not_stall_the_search():
+    cycles = {"count": 0}
+
+    def hold(level):
+        cycles["count"] += 1
+        return level + (-1.3e-3 if cycles["count"] // 8 % 2 else 0.2e-3)
+
+    true = [c + 0.0057 for c in CENTRES]
+    found, rounds = search(true, hold=hold)
+    assert rounds <= 6
+    assert all(abs(f - t) <= 1.5e-3 for f, t in zip(found, true)), found

@@ -178,31 +178,26 @@ class Interpolation:
                     self.next[j] = self.found[j]
 
     def _step(self, j):
-        """The threshold once found, else None and the next trial level.
+        """The threshold once found, else None and the level of the next trial.
 
-        The trials are placed by held value, and each level asked for is corrected by what the
-        held value of the nearest trial missed its own level by, since the hold's gain and
-        offset move a little with the level and the search's history."""
-        found, estimate = self._estimate(j)
-        if found is not None:
-            return found, None
-        nearest = min(self.trials[j], key=lambda t: abs(t[0] - estimate))
-        return None, estimate - (nearest[0] - nearest[3])
-
-    def _estimate(self, j):
+        Brackets are kept and halved in the levels asked for, as in Bisection, because the held
+        value misses its level by a millivolt or so, by an amount that moves with the level
+        and the search's history, and a bracket kept in held values can stall. A trial placed
+        by the imbalance is placed in held value and corrected by the miss of the last trial."""
         zeros = [t for t in self.trials[j] if t[1] == 0]
         ones = [t for t in self.trials[j] if t[1] == 1]
-        low = max(zeros, default=None)
-        high = min(ones, default=None)
+        low = max(zeros, default=None, key=lambda t: t[3])
+        high = min(ones, default=None, key=lambda t: t[3])
+        last = self.trials[j][-1]
         if low is not None and high is not None:
-            if high[0] < low[0] - INVERSION:
+            if high[0] < max(zeros)[0] - INVERSION:
                 raise MeasurementError(f"comparator {j} decided 1 at {high[0] * 1e3:.2f} mV and 0 at "
-                                       f"{low[0] * 1e3:.2f} mV, each after a 0")
-            width = high[0] - low[0]
+                                       f"{max(zeros)[0] * 1e3:.2f} mV, each after a 0")
+            width = high[3] - low[3]
             if width <= self.resolution * (1 + 1e-9):
                 return (low[0] + high[0]) / 2, None
             if width <= 4 * self.resolution:
-                return None, (low[0] + high[0]) / 2
+                return None, (low[3] + high[3]) / 2
             # a wide bracket is closed from the end that the imbalance puts nearer the threshold
             zero = self._zero(low, high)
             if zero is None:
@@ -210,9 +205,9 @@ class Interpolation:
             else:
                 near, far = (low, high) if zero - low[0] <= high[0] - zero else (high, low)
                 if abs(zero - near[0]) > 2 * self.resolution:
-                    return None, zero
+                    return None, self._inside(zero - (last[0] - last[3]), low, high)
             towards = 1 if far is high else -1
-            return None, near[0] + towards * 2 * self.resolution
+            return None, self._inside(near[3] + towards * 2 * self.resolution, low, high)
         side = low if high is None else high
         same = sorted(zeros if high is None else ones, key=lambda t: abs(t[0] - side[0]))
         gain = self.gain
@@ -228,7 +223,12 @@ class Interpolation:
         if not centre - self.window <= estimate <= centre + self.window:
             edge = "high" if estimate > centre else "low"
             raise EdgeError(f"the search of comparator {j} left the {edge} edge of its window")
-        return None, estimate
+        level = estimate - (last[0] - last[3])
+        return None, max(level, side[3] + self.offset / 2) if towards > 0 else min(level, side[3] - self.offset / 2)
+
+    def _inside(self, level, low, high):
+        margin = self.resolution / 4
+        return min(max(level, low[3] + margin), high[3] - margin)
 
     def _zero(self, low, high):
         """Where the imbalance crosses zero between a 0 and a 1, or None where it does not."""
