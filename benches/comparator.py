@@ -445,8 +445,6 @@ def offset_lines(reference, raw, trimmed):
             raise MeasurementError(f"expected {COMPARATORS} finite thresholds, got {values}")
     errors = thresholds.offsets(trimmed, reference)
     lines = [f"trimmed_error{j}_mv = {value:.3f}" for j, value in enumerate(errors)]
-    # one name for all seven as well, so that sign-off takes the sigma over every threshold of a corner
-    lines += [f"trimmed_error_mv = {value:.3f}" for value in errors]
     lines.append(f"offset_raw_mv = {abs(thresholds.worst(thresholds.offsets(raw, reference))):.3f}")
     lines.append(f"offset_trimmed_mv = {abs(thresholds.worst(errors)):.3f}")
     return lines

@@ -80,8 +80,8 @@ def test_offset_lines_known_answer():
     assert found["offset_trimmed_mv"] == pytest.approx(4.0)
     assert found["trimmed_error0_mv"] == pytest.approx(2.5)
     assert found["trimmed_error6_mv"] == pytest.approx(4.0)
-    assert [line for line in lines if line.startswith("trimmed_error_mv")] == [
-        f"trimmed_error_mv = {value:.3f}" for value in (2.5, 0, 0, 0, 0, 0, 4.0)]
+    assert [line for line in lines if line.startswith("trimmed_error")] == [
+        f"trimmed_error{j}_mv = {value:.3f}" for j, value in enumerate((2.5, 0, 0, 0, 0, 0, 4.0))]
 
 
 def test_offset_lines_worst_in_both_orders():
