@@ -254,11 +254,14 @@ Comparator bench
 ~~~~~~~~~~~~~~~~
 
 ``benches/comparator.py`` is the command bench behind the comparator rows. Each invocation
-measures one mismatch sample of one flash at one corner. The bias block feeds the CTLE and the ladder, the
-bench driver sends PRBS7 into the termination and the CTLE, and the CTLE output feeds the
-flash through the same bootstrapped-like hold as the block decks. A transmission gate across
-the CTLE outputs and one across the hold pair stand in for the track-and-hold's input short
-and its hold-pair short.
+measures one mismatch sample of flash 0 at one corner, behind the real track-and-hold. The
+bias block feeds the CTLE and the ladder, the bench driver sends PRBS7 into the termination
+and the CTLE, and the CTLE output feeds ``th_quad``. Slice 0 is clocked from a 640 MHz source
+through 50 ohm with 50 ps edges, in the middle of the 40 to 60 ps that the product's slice
+clocks have, and the other three slices hold, their clocks tied low through 50 ohm. The flash
+is clocked by th_quad's own CKC0, and SHORT reaches th_quad and the ladder as in the product.
+Under sign-off th_quad is its extraction, and outside it ``--extracted`` takes
+``build/extracted/th_quad.spice`` (``make extract``).
 
 A sample takes three ngspice runs:
 
@@ -271,93 +274,153 @@ sample     with mismatch   the thresholds at code 0 (raw), then at the trim code
                            (trimmed), in one transient
 =========  ==============  ========================================================
 
-The trim comes from ``rx_trim`` itself. Icarus runs it inside ngspice through d_cosim with
-seven comparators, one decision a step and no settling word. With SHORT asserted, the CTLE in
-TRIM and PRBS7 at the pads, rx_trim is clocked 100 ps into each comparator cycle, where the SR
-latches still hold the last decisions, and d_cosim's output delay is set to 10 ps (its default
-is 1 ns). A new code then reaches the comparators 850 ps before they evaluate again, and the
-decision that counts is the second one at that code. The search takes a start edge and two
-edges a bit, and the transient stops one cycle after the twelfth edge, at 20.4 ns. ngspice
-lowers trtol to 1 for the whole circuit when it finds XSPICE devices, which made this run
-half again as long, so the run sets ``xtrtol=7``, the default that the other runs keep.
+For the trim, SHORT is asserted, the CTLE is in TRIM and PRBS7 is at the pads, so the flash
+sees th_quad's input short, its hold pair shorted through every hold and the shorted ladder.
+``rx_trim`` runs in Icarus through d_cosim with seven comparators, one decision a step and no
+settling word. The bench clocks it twice a comparator cycle, 850 and 950 ps after slice 0's
+clock rises. The first edge reads the decision, which the SR latches hold until CKC0 rises
+again 300 to 430 ps later, and sets the next code. The second edge only arms the next count. A
+bit thus takes one cycle, the decision that counts is the first one at each new code, and the
+run stops 150 ps after the sixth bit, at 10.5 ns. The bench with the bench switch counted the
+second decision at each code and took two cycles a bit.
 
 For the searches both shorts are released, the CTLE is switched off and its outputs are
 driven through 50 ohm at its normal common mode, because its own swing ends near +-200 mV,
-short of the outer thresholds plus their offsets. A search runs in rounds of eight cycles: a
-cycle at -250 mV held, which every comparator decides as 0, then one trial level for each
-comparator, in rising order. Every comparator therefore meets its trial after a 0, as the
-memory of the last decision requires, and sees the same order of levels in every search and
-every run. Each round halves every comparator's window, and the threshold is the middle of
-the held values of the last trial that gave 0 and the last that gave 1. Where two thresholds
-have crossed, a comparator can decide 1 at a level below its own trial. Only its first 1 in a
-round counts, and its window then ends at that level.
+short of the outer thresholds plus their offsets. A cycle's level arrives 200 ps after slice 0
+starts to track. Its held value is read as CKC0 passes 10 % of the supply, before the kick
+dummies conduct, and its decisions 950 ps into the next cycle, when the slowest decision at
+slow has landed and CKC0 has not yet risen again.
 
-==========  ==================================  =======  ======
-Search      Window                              Rounds   Cycles
-==========  ==================================  =======  ======
-reference   (j - 3) x 50 mV, +-16 mV            5        40
-raw         (j - 3) x 50 mV, +-64 mV            7        56
-trimmed     the reference threshold, +-16 mV    5        41
-==========  ==================================  =======  ======
+A search runs in rounds of eight cycles, as before: a cycle at -250 mV held, which every
+comparator decides as 0, then one trial level for each comparator in rising order, so every
+comparator meets its trial after a 0. Only its first 1 in a round counts. The trials are
+placed with the help of the latch imbalance, the difference of the two latch nodes as their
+common mode falls through 0.8 of the supply. It runs at about -2.2 V/V against the held value
+near a threshold at typical (about -1.4 V/V at fast), and a trial that gave the same decision
+as every earlier one sends the next trial 1.5 mV past the imbalance's zero. Once a 0 and a 1
+bracket the threshold, a bracket wider than 4 mV is closed 2 mV in from the end that the
+imbalance puts nearer the threshold, and a narrower one is halved. As in the bisection, the
+brackets are kept in the levels asked for, and the threshold is the middle of the held values
+of a 0 and a 1 whose levels lie at most 1 mV apart. A trial placed from the imbalance is
+corrected by what the comparator's last held value missed its level by, about a millivolt.
 
-Every search ends with a bracket of 1 mV, so a threshold is known to 0.5 mV. When a narrow
-search ends at an edge of its window, the same transient searches that label again over
-+-64 mV, and ``LABEL_widened = 1`` is printed. When a search over +-64 mV ends at an edge, when
-``rx_trim`` does not finish, when a comparator output is not at a logic level where it is read,
-or when a comparator decides 1 at the low level, the bench fails.
+==========  ==================================  =======
+Search      First trials                        Window
+==========  ==================================  =======
+reference   (j - 3) x 50 mV                     +-64 mV
+raw         the reference thresholds            +-64 mV
+trimmed     the reference thresholds            +-64 mV
+==========  ==================================  =======
 
-ngspice runs the search decks in pipe mode. The bench starts the transient, stops it in the
-low cycle of every round, reads the held values and decisions of the round with ``meas``, and
-sets the next round's levels with ``alter`` on the search sources before it resumes. A cycle's
-level arrives 300 ps into the cycle, while the hold tracks, its held value is read at 975 ps,
-just before the comparator clock, and its decisions 600 ps into the next cycle. One transient
-serves every step, where the earlier bench started a transient, with its own operating point,
-for each. New trim codes arrive in an extra low cycle. The largest time step is 100 ps, and a
-run's first cycle, at the low level, gives the gain from the search source to the hold.
+A search that leaves its window, a comparator not found after seven rounds, an imbalance of
+more than 20 mV against its own decision, a comparator that decides 1 at the low level or an
+output that is not at a logic level where it is read fails the bench, as does a trim that does
+not finish. ``--bisection`` runs the same bench with the earlier bench's bisection (+-16 mV
+in five halvings for the reference and trimmed searches, widened to +-64 mV where a threshold
+lies outside, and +-64 mV in seven halvings for the raw search), as the tighter run that the
+placement is checked against.
 
-Icarus hangs when d_cosim is set up a second time in one ngspice run, so the trim is a run of
-its own, and the searches have the codes on plain sources. The kit draws the mismatch in
-netlist order, and the runs of one sample keep every device in the same order. The trim and
-sample runs print the bandgap amplifier's offset at time 0 as a fingerprint, and the bench
-fails unless they agree within 20 uV and the sample differs from the run without mismatch.
-The two configurations agree within 0.1 uV.
-
-Outside sign-off, ``--seed`` picks the mismatch, which the bench takes from the kit's
-``_mismatch`` model sections (every section but the diodes', which has none). Under sign-off it
-takes the sample's model sections from the header that sign-off writes. The Icarus bridge
-hangs on any port wider than 32 bits, so the bench's wrapper
-(``benches/comparator/trim_bench.sv``) gives each comparator's code its own port.
+Besides ``offset_raw_mv`` and ``offset_trimmed_mv``, the worst deviations from the
+mismatch-free thresholds, the bench prints each comparator's ``trimmed_errorJ_mv``, its
+trimmed threshold less the mismatch-free one, with its sign.
 
 Cost
 ^^^^
 
-The bench printed these CPU seconds at typical for seed 1
-(``python benches/comparator.py --corner typical --seed 1``, schematic, three runs side by
-side on a loaded machine):
+The bench prints the CPU seconds of each run and the cycles of each search. Behind the
+extracted th_quad, with two runs side by side on a shared machine, a sample took (typical from
+``signoff sim``, slow and fast from ``benches/comparator.py --corner C --seed N --extracted``):
 
-=========================  ===========================  ===================================
-Run                        Before                       Now
-=========================  ===========================  ===================================
-trim                       51 (40 ns, 25 ps step)       20 (20.4 ns, 100 ps step)
-sample, raw and trimmed    223 (an operating point and  90 (1 operating point, 98 cycles)
-                           21 transients, each from
-                           its own operating point)
-reference                  121 (an operating point and  37 (1 operating point, 41 cycles)
-                           11 transients)
-whole sample               395                          147
-=========================  ===========================  ===================================
+=========================  ============  ============  ============
+CPU seconds                Typical       Slow          Fast
+=========================  ============  ============  ============
+trim (10.5 ns)             42 to 56      42 to 51      60 to 75
+reference (40 to 48 cyc.)  173 to 241    148 to 203    169 to 210
+sample (81 to 105 cyc.)    286 to 488    326 to 400    398 to 461
+whole sample               515 to 772    525 to 645    643 to 735
+=========================  ============  ============  ============
 
-A comparator cycle costs about 0.8 CPU seconds and an operating point about 2.5. Most of it is
-the PSP evaluation of the flash's 273 MOS devices, and the two search runs need 139 cycles at
-one decision of each comparator a cycle. The plan's 20 CPU seconds a sample would not even
-cover the trim.
+A comparator cycle costs about 4 CPU seconds here (3.4 in a probe run alone), five times the
+bench switch's 0.8. The extraction of th_quad lists 828 MOS devices, every finger on its own,
+and 1801 capacitors, against the flash's 273 MOS devices, and the held slices' devices are
+evaluated at every time step as the clocked slice's are. An operating point with the bandgap costs about 8 seconds and the
+netlist's expansion about 4. Three runs' start and the trim alone thus come to about 60 CPU
+seconds, the plan's whole budget for a sample, before any search. The searches took 121 to
+145 cycles a sample, against 137 to 152 with the bisection (40 for the reference, 56 for the
+raw search and 41 to 56 for the trimmed one, which the bisection widens when a trimmed
+threshold lies outside +-16 mV). The placement saves mostly in the raw search, where a
+bisection over +-64 mV takes seven rounds. The trim run went from 13 cycles to 6.7. The search
+source's level steps take 100 ps in place of 10 ps, because in a probe run a 10 ps step drew
+about 8 of the 58 time points of a cycle; the saving was not measured on its own.
 
-Under sign-off (below), with three samples at a time on a loaded machine, a sample took 125
-to 252 CPU seconds, and the 60 samples took 167 CPU minutes (54, 56 and 57 at typical, slow
-and fast), nearly the CI's whole budget of 180 CPU minutes for every bench.
+The plan's 60 CPU seconds a sample are out of reach with this deck. What would get closer is
+a cheaper deck rather than fewer cycles: th_quad's held slices replaced by their input load
+would save about a third of the devices, but the bench would then no longer hold th_quad as
+a block, and the reference run, which is the same at every sample of a corner, cannot be
+shared because benches share no results.
+
+Results on the real slice
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Typical comes from ``signoff sim signoff/yelma.toml comparator --corner typical --samples 3
+-j 1``, whose third sample ran past the bench's time-out of 15 minutes at the time (now 30),
+and slow and fast from ``benches/comparator.py --corner C --seed N --extracted``. Both take
+th_quad from its extraction, and sample N under sign-off is seed N outside it (the same trim
+codes and thresholds). All figures are in mV, and the columns 0 to 6 give each comparator's
+trimmed error, its trimmed threshold less the mismatch-free one. Fast seed 1 ran with the
+first version of the placement, which kept its brackets in held values.
+
+==================  =====  =======  =====  =====  =====  =====  =====  =====  =====
+Sample              Raw    Trimmed  0      1      2      3      4      5      6
+==================  =====  =======  =====  =====  =====  =====  =====  =====  =====
+typical, sample 1   31.31  20.32    -13.0  -7.8   1.9    -12.3  -20.3  6.9    -0.1
+typical, sample 2   26.06  20.54    -17.9  -5.2   -3.6   -3.9   2.2    -20.5  -16.8
+slow, seed 1        29.32  15.10    -15.1  -5.9   -2.0   -10.4  -14.9  8.3    0.0
+slow, seed 2        24.52  18.91    -14.7  -0.7   -1.1   -4.1   3.6    -18.9  -16.5
+fast, seed 1        38.17  32.95    -11.8  -14.0  4.8    -21.4  -32.9  8.3    6.8
+fast, seed 2        35.63  23.87    -13.3  -5.8   -4.6   -5.8   0.0    -23.9  -23.7
+fast, seed 3        27.37  18.56    0.5    6.8    -4.1   -1.9   -18.6  -7.9   0.2
+==================  =====  =======  =====  =====  =====  =====  =====  =====  =====
+
+Trim codes and the CPU seconds of each sample:
+
+==================  ===========================  ===========
+Sample              Trim codes 0 to 6            CPU seconds
+==================  ===========================  ===========
+typical, sample 1   -7, 0, 0, 0, 3, -3, 0        772
+typical, sample 2   -6, -6, -2, 0, -8, 1, 3      515
+slow, seed 1        -10, 0, -1, 0, 5, -3, 0      525
+slow, seed 2        -7, -6, -1, 0, -8, 1, 4      645
+fast, seed 1        -6, 0, 0, 0, 3, -2, -1       643
+fast, seed 2        -4, -6, -2, 0, -8, 1, 2      716
+fast, seed 3        0, 0, 0, -4, 0, 0, -4        735
+==================  ===========================  ===========
+
+Every sample misses the specification's 12 mV after trim, by 3 to 21 mV, and the trim often
+falls well short: comparator 4 of typical sample 1 sits 31.3 mV low at code 0, and the trim in
+SHORT found code +3, which raised it by 11.0 mV, where about +8 would have nulled it. The
+trimmed errors lean negative at every corner (their mean is -7.9, -6.6 and -7.7 mV at
+typical, slow and fast), and comparator 3, whose references are the same in the trim and at
+its own reference, is among the worst (see Open points). Over these samples the trimmed
+error's sigma about its mean is 9.0, 8.5 and 11.5 mV (14, 14 and 21 thresholds), computed
+from the printed errors. Sign-off cannot pool them: a statistic takes one value a sample, and
+a name printed seven times is refused, so ``signoff/yelma.toml`` carries one stretch row a
+comparator, ``comparator_trimmed_sigma0`` to ``comparator_trimmed_sigma6``, each the sigma of
+that comparator's error over the 20 samples of a corner.
+
+The placement was checked against the bisection at typical, seed 1
+(``benches/comparator.py --corner typical --seed 1 --extracted --bisection``, 1037 CPU
+seconds, its trimmed search widened). The 21 thresholds agreed within 1.04 mV, 17 of them
+within 0.5 mV, the trim codes were the same, and the offsets were 31.52 and 19.79 mV raw and
+trimmed against 31.31 and 20.32 mV. Each search places a threshold within 0.5 mV of where its
+decisions change, so the two may differ by about 1 mV.
 
 Seed 1 against the earlier bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+This section and the next two were measured before th_quad came into the bench, with a
+bench switch onto cap_cmim and an ideal gate pulse as the slice, a bench pulse with 37.5 ps
+edges as the comparator clock, and searches by bisection.
 
 Both benches at typical, seed 1, on this netlist. The termination's precharge devices came in
 after the sample of the earlier note (3.4 mV trimmed, 27.3 mV raw), and they moved the
@@ -641,6 +704,29 @@ now read 600 ps into the next cycle. A search that left finished comparators out
 changed the levels that the others saw before their trials, and the outer thresholds moved by
 up to 3 mV. Every round now holds all seven trials.
 
+The first searches on the real slice took each threshold from the drain imbalance, read as
+the drains' common mode fell through 0.35 of the supply, as the blocks bench does. Its zero
+lay 3 to 4 mV above the decisions' threshold at comparators 0 to 2 of the mismatch-free flash
+at typical (comparator 0 decided 1 at -151.2 mV with +3.9 mV of imbalance), and it moved with
+the level at which it was read: -143.5, -147.6 and -151.3 mV at 0.5, 0.35 and 0.2 of the
+supply, while the decisions changed between -151.9 and -154.8 mV. The latch nodes' imbalance
+came closer but not close enough, since with mismatch comparator 4 of typical seed 1 decided
+1 with +5.1 mV of it. The thresholds now come from the decisions alone, and the imbalance only
+places the trials.
+
+The held value of a trial misses the level asked for by about a millivolt near the outer
+thresholds, by an amount that moves with the level and the search's history. A search that
+kept its brackets in held values asked for the middle of a 2.2 mV bracket at slow and got a
+held value below the bracket's 0, four rounds in a row, and comparator 0 was not found after
+seven rounds (``benches/comparator.py --corner slow --seed 1 --extracted``). The brackets are
+now kept and halved in the levels asked for, as the bisection does, and only the threshold is
+taken from the held values.
+
+A check that failed a trial whose latch imbalance had the wrong sign for its decision by more
+than 0.5 mV, and then 2 mV, stopped the first runs at typical and fast, because near a
+threshold the imbalance is not bound to the decision. It now allows 20 mV, which a comparator
+shows about 10 mV from its threshold, so a reversed imbalance still fails.
+
 Open points
 -----------
 
@@ -662,8 +748,19 @@ it. A trim pair with more range on units of the input devices' own finger width 
 failures), a faster comparator clock, a common mode that does not follow VDD, or a seventh trim
 bit could close it.
 
-The offset after trim misses the specification's 12 mV (see Outer comparators). Its largest
-part is the gain mismatch between the two pairs at the outer references, about 0.38 of their
+Behind th_quad the offset after trim misses the specification's 12 mV by far more than with
+the bench switch, and at every comparator, the centre one included (see Results on the real
+slice). Comparator 3 sees the same references in the trim and at its own reference, yet
+after trim it sits 1.9 to 21.4 mV below its mismatch-free threshold in the samples run. The trim
+condition therefore differs from operation in more than the ladder. We think the largest
+difference is the hold pair: with SHORT asserted, RESET shorts it through every evaluation,
+so the comparators' kick onto the hold nodes, and the mismatch of the kick dummies on them,
+cannot move the input while a comparator integrates, while in operation the hold nodes float
+on about 100 fF. A trim with the input shorted but the hold pair released once the switch is
+off would test this, and would need a change to th_quad's RESET logic.
+
+With the bench switch, the offset after trim missed the specification's 12 mV as well (see
+Outer comparators). Its largest part there was the gain mismatch between the two pairs at the outer references, about 0.38 of their
 summed threshold mismatch, which the trim at the shorted ladder cannot see. Larger pairs did
 not close it (see Design failures). A trim at each comparator's own reference would take the
 residue out, but the lane has no way to drive its input to each reference in turn. Input
@@ -678,8 +775,9 @@ After the release from SHORT, TAP3 settles within 0.5 mV in 63, 85 and 63 ns at 
 and fast (``ladder_settle.sp``), and the lane's decisions in that time see taps that are still
 moving.
 
-The comparator bench costs 125 to 252 CPU seconds a sample against the plan's 20 (see Cost),
-and its 60 samples about 170 CPU minutes, which the CI's budget cannot hold.
+The comparator bench costs 515 to 772 CPU seconds a sample behind the extracted th_quad against
+the plan's 60 (see Cost), so its 60 samples would take about 650 CPU minutes, more than the
+CI's whole budget of 300.
 
 At ss, 1.14 V and 0 C, one of the crossed corners, the comparator makes no decision at 0.6 V
 input common mode within the 550 ps clock-high phase of ``adc_trim.sp``. It decides from
