@@ -334,7 +334,7 @@ extracted th_quad, with two runs side by side on a shared machine, a sample took
 =========================  ============  ============  ============
 CPU seconds                Typical       Slow          Fast
 =========================  ============  ============  ============
-trim (10.5 ns)             42 to 56      42 to 51      60 to 75
+trim (10.5 ns)             42 to 73      42 to 51      60 to 75
 reference (40 to 48 cyc.)  173 to 241    148 to 203    169 to 210
 sample (81 to 105 cyc.)    286 to 488    326 to 400    398 to 461
 whole sample               515 to 772    525 to 645    643 to 735
@@ -363,10 +363,12 @@ Results on the real slice
 ^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Typical comes from ``signoff sim signoff/yelma.toml comparator --corner typical --samples 3
--j 1``, whose third sample ran past the bench's time-out of 15 minutes at the time (now 30),
-and slow and fast from ``benches/comparator.py --corner C --seed N --extracted``. Both take
-th_quad from its extraction, and sample N under sign-off is seed N outside it (the same trim
-codes and thresholds). All figures are in mV, and the columns 0 to 6 give each comparator's
+-j 1``, whose third sample ran past the bench's time-out of 15 minutes at the time (now 30).
+The same command with ``--samples 2 -j 2`` on the committed bench printed the same offsets for
+samples 1 and 2 and filled the seven sigma rows. Slow and fast come from
+``benches/comparator.py --corner C --seed N --extracted``. Both take th_quad from its
+extraction, and sample N under sign-off is seed N outside it (the same trim codes and
+thresholds). All figures are in mV, and the columns 0 to 6 give each comparator's
 trimmed error, its trimmed threshold less the mismatch-free one. Fast seed 1 ran with the
 first version of the placement, which kept its brackets in held values.
 
