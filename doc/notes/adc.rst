@@ -750,21 +750,23 @@ it. A trim pair with more range on units of the input devices' own finger width 
 failures), a faster comparator clock, a common mode that does not follow VDD, or a seventh trim
 bit could close it.
 
-Behind th_quad the offset after trim misses the specification's 12 mV by far more than with
-the bench switch, and at every comparator, the centre one included (see Results on the real
-slice). Comparator 3 sees the same references in the trim and at its own reference, yet
-after trim it sits 1.9 to 21.4 mV below its mismatch-free threshold in the samples run. The trim
-condition therefore differs from operation in more than the ladder. We think the largest
-difference is the hold pair: with SHORT asserted, RESET shorts it through every evaluation,
-so the comparators' kick onto the hold nodes, and the mismatch of the kick dummies on them,
+Behind th_quad the offset after trim misses the specification's 12 mV by more than with the
+bench switch, at inner comparators as well as outer ones (see Results on the real slice).
+Comparator 3 sees the same references in the trim and at its own reference, yet after trim it
+sits 1.9 to 21.4 mV below its mismatch-free threshold in the samples run, so the trim
+condition differs from operation in more than the ladder. The cause is not known yet. One
+candidate is the hold pair: with SHORT asserted, RESET shorts it through every evaluation, so
+the comparators' kick onto the hold nodes, and the mismatch of the kick dummies on them,
 cannot move the input while a comparator integrates, while in operation the hold nodes float
-on about 100 fF. A trim with the input shorted but the hold pair released once the switch is
-off would test this, and would need a change to th_quad's RESET logic.
+on about 100 fF. The bench switch's trim shorted its hold pair as well, though, so what
+th_quad adds (its pedestal compensation, its RESET timing, CKC0's slower edge) must enter too.
+A trim with the input shorted but the hold pair released once the switch is off would test
+the first candidate, and would need a change to th_quad's RESET logic.
 
 With the bench switch, the offset after trim missed the specification's 12 mV as well (see
-Outer comparators). Its largest part there was the gain mismatch between the two pairs at the outer references, about 0.38 of their
-summed threshold mismatch, which the trim at the shorted ladder cannot see. Larger pairs did
-not close it (see Design failures). A trim at each comparator's own reference would take the
+Outer comparators). Its largest part there was the gain mismatch between the two pairs at the
+outer references, about 0.38 of their summed threshold mismatch, which the trim at the
+shorted ladder cannot see. Larger pairs did not close it (see Design failures). A trim at each comparator's own reference would take the
 residue out, but the lane has no way to drive its input to each reference in turn. Input
 devices whose gm changes less over 75 mV (source degeneration, for example) would shrink it,
 at the cost of a larger trim step.
