@@ -188,21 +188,25 @@ differential converter with a duty loop per phase gave 5.4 to 17.6 ps of duty er
 blocks bench found no operating point with it at fast, so it is held back (interpolator design
 note, Differential converter with duty loops, held back).
 
-The `comparator` bench (`benches/comparator.py`) is not in `signoff/yelma.toml`, because its 60
-samples take about 170 CPU minutes. `signoff sim signoff/yelma.toml comparator -j 3 --corner C
---samples 20`, run with the bench listed, gave on the schematic:
+The `comparator` bench (`benches/comparator.py`) now holds flash 0 behind th_quad, clocked by
+th_quad's own CKC0, with the trim codes from rx_trim's own search in SHORT. A sample costs 515
+to 772 CPU seconds behind the extracted th_quad, so the 60 samples of the locked rows would take
+about 650 CPU minutes, and the bench is not in `signoff/yelma.toml`. On the few samples run
+(`benches/comparator.py --corner C --seed N --extracted`, and `signoff sim` with the bench
+listed at typical) no sample meets the offset row:
 
 | Figure | Typical | Slow | Fast | Limit | Row |
 |---|---|---|---|---|---|
-| Comparator offset after trim, worst of 20 samples (mV) | 17.63 (median 7.77) | 16.81 (median 8.44) | 14.66 (median 10.33) | at most 12 (missed) | `comparator_offset` |
-| Comparator offset before trim, worst of 20 samples (mV) | 50.08 (median 25.5) | 51.06 (median 24.2) | 52.10 (median 27.1) | | `comparator_offset_raw` |
-| CPU seconds a sample | 125 to 212 | 153 to 211 | 133 to 252 | budget 20 | |
+| Samples run | 2 | 2 | 3 | 20 | |
+| Comparator offset after trim, worst sample (mV) | 20.54 | 18.91 | 32.95 | at most 12 (missed) | `comparator_offset` |
+| Comparator offset before trim, worst sample (mV) | 31.31 | 29.32 | 38.17 | | `comparator_offset_raw` |
+| Sigma of the trimmed error, pooled (mV) | 9.0 | 8.5 | 11.5 | | |
+| CPU seconds a sample | 515 to 772 | 525 to 645 | 643 to 735 | budget 60 | |
 
-The misses are nearly all at the outer comparators 0 and 6 (design note on the flash). Those
-runs were made before the ladder's TAP3 buffer was compensated (it oscillated near 28 MHz). On
-the present flash the same command at typical gave 15.99 mV after trim (median 7.67) and
-50.08 mV before (median 25.2), missing in samples 3, 11 and 13. Slow and fast were not run
-again.
+The trimmed errors lean about 7 mV negative at every corner, so the trim in SHORT does not see
+the comparators as they work behind the slice in operation. With the earlier bench switch in
+place of the slice, the 20 samples at typical gave 15.99 mV after trim (design note on the
+flash, Comparator bench).
 
 The `pi` bench takes 6 to 10 CPU minutes a corner against its budget of 3, and with
 mismatch the sampling instants miss the 10 ps stretch goal by far. The design note on the
