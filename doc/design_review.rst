@@ -381,8 +381,11 @@ and each names the deck that made it. The lane figures come from ``make lane``
        (``tests/test_clock_measure.py`` checks the duty error on known pulses and a missing
        edge). A converter with a duty loop per phase gave 5.4 to 17.6 ps of duty error and
        2.7 to 34.2 ps of spacing over them, but is held back because the blocks bench found no
-       operating point with it at fast (interpolator design note; ``signoff/pending``,
-       ``clock``).
+       operating point with it at fast. Holding each loop open until an activity detector sees
+       the clock gave the fast deck its operating point, but 6 of 17 mismatch samples of the
+       clock bench lost theirs, and the duty centre does not follow the corners (62 ps at slow
+       without mismatch), so the lane keeps the single-ended buffer (interpolator design note;
+       ``signoff/pending``, ``clock``).
    * - C2
      - At slow most samples have a comparator still deciding after the hold has ended.
      - moderate
@@ -410,7 +413,12 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - serious
      - The bench runs th_quad with its own CKC at about 60 CPU seconds a sample, 20 samples a
        corner, in sign-off.
-     - Not built yet (``signoff/pending``, ``comparator``).
+     - The bench holds flash 0 behind th_quad and its own CKC0, with the codes from
+       ``rx_trim`` in SHORT (``tests/test_comparator*.py``, ``tests/test_interpolation_search.py``).
+       A sample costs 515 to 772 CPU seconds, out of reach of the 60 after three recorded
+       attempts, so it is not in sign-off. On seven samples the offset after trim is 15.1 to
+       33.0 mV (``signoff/pending``, ``comparator``, ``comparator_cpu_budget`` and
+       ``comparator_offset``).
    * - C5
      - The equaliser carries no data: the tap choice picks no taps at every corner.
      - moderate
@@ -438,7 +446,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - The comparator bench at 30 CPU seconds a sample was not credible.
      - serious
      - A CPU ledger with 60 CPU seconds a sample for the comparator bench.
-     - Not built yet, as C4.
+     - As C4: the real slice costs 515 to 772 CPU seconds a sample.
    * - Q3
      - A fault aimed at the ``blocks`` bench can never be caught, since the bench fails on any
        change.
