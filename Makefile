@@ -65,12 +65,12 @@ CROSSINGS := slow_cold fast_hot slow_mos_fast_passives fast_mos_slow_passives
 CROSSED_DECKS := bias frontend_dc frontend_ac rx_powerup th_transient th_settling th_decision thresholds \
 	adc_trim demux_window demux_reset pi_glitch pi_shaping clk_buffer
 
-crossed: $(VENV)/stamp
+crossed: $(VENV)/stamp extract
 	@failed=""; \
 	for crossing in $(CROSSINGS); do \
 		for deck in $(CROSSED_DECKS); do \
 			echo "== $$deck ($$crossing)"; \
-			$(PYTHON) -m yelma.crossed benches/blocks/$$deck.sp --crossing $$crossing \
+			$(PYTHON) -m yelma.crossed benches/blocks/$$deck.sp --crossing $$crossing --extracted \
 				--rundir build/runs/crossed/$$deck-$$crossing | grep -E '^[a-z0-9_]+ = ' \
 				|| failed="$$failed $$deck-$$crossing"; \
 		done; \

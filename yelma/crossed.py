@@ -45,7 +45,8 @@ def main(argv=None):
 
     deck = pathlib.Path(args.deck).resolve()
     rundir = args.rundir or ROOT / "build" / "runs" / "crossed" / f"{deck.stem}-{args.crossing}"
-    env = Environment(args.crossing, rundir, cell_list(args.cells), entry=crossing(args.crossing))
+    env = Environment(args.crossing, rundir, cell_list(args.cells), entry=crossing(args.crossing),
+                      drawn=args.extracted)
     return run(deck, env)
 
 

@@ -24,6 +24,8 @@ def arguments(parser):
     parser.add_argument("--rundir")
     parser.add_argument("--cells", default=",".join(CELLS),
                         help="leaf blocks to put in cells.spice, comma-separated")
+    parser.add_argument("--extracted", action="store_true",
+                        help="th_quad from its extraction, build/extracted/th_quad.spice (outside signoff)")
 
 
 def cell_list(text):
@@ -52,8 +54,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     arguments(parser)
     parser.add_argument("--corner", default="typical")
-    parser.add_argument("--extracted", action="store_true",
-                        help="th_quad from its extraction, build/extracted/th_quad.spice (outside signoff)")
     args = parser.parse_args(argv)
     deck = pathlib.Path(args.deck).resolve()
     rundir = args.rundir or ROOT / "build" / "runs" / f"{deck.stem}-{args.corner}"
