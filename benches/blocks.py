@@ -377,9 +377,8 @@ def threshold_deck(env, cells, name, pads, codes):
 
 def decision(level, balance, vdd):
     """A comparator's decision from its output half a period after its clock. An output still
-    between 0.2 and 0.8 of the supply then holds a level within a fraction of a millivolt of the
-    threshold, and the decision is the sign of its drain imbalance early in the evaluation,
-    negative for 1."""
+    between 0.2 and 0.8 of the supply then has not regenerated, and the decision is taken as the
+    sign of its drain imbalance early in the evaluation, negative for 1."""
     if not (np.isfinite(level) and np.isfinite(balance)):
         raise MeasurementError("a decision needs a finite output level and drain imbalance")
     if abs(level - vdd / 2) >= 0.3 * vdd:
