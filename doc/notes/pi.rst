@@ -389,6 +389,43 @@ Differential converter with duty loops, held back
     insensitive to a mid-rail CK. A wider CK inverter NMOS (4 um) and fuller ``.nodeset``
     lines did not help.
 
+    A second round held each loop open until the clock runs. While a signal ACTIVE is low,
+    PMOS switches bias both comparator gates from a 0.9 V divider, the two averages are tied
+    together, and a weak sink rests every CK high. ACTIVE comes from a charge pump that every
+    phase feeds through a PMOS while its divider tap is low and an NMOS while it is high, so a
+    tap stuck between the rails lifts the pump node no higher than a threshold below it. With
+    that, the blocks bench's clock deck at fast found its operating point on the extracted
+    th_quad (by source stepping, in 50 s). Over 17 of the clock row's samples at typical
+    (``benches/clock.py --corner typical --seed N``, schematic) 11 gave a duty error of 2.9 to
+    15.1 ps and a spacing of 2.0 to 25.9 ps, at 145 to 226 CPU seconds a sample with fourteen
+    cycles, because the loops close two to four cycles after the clock starts. Six samples
+    (seeds 3, 7, 9, 10, 14 and 17) found no operating point, failing at the bias block's
+    npn13G2 after gmin and source stepping.
+
+    The detector itself caused those failures: with ACTIVE and IDLE on ideal sources, seeds 3
+    and 9 converged by plain gmin stepping, while with the real detector ACTIVE changed state
+    partway through the solver's stepping. The pump capacitor was then driven from the tap
+    and cleared to VSS while the tap is low, so that no channel ties PUMP to VDD, its sink took
+    its gate from VDD instead of IBIAS, and the first detector inverter was widened to 8u/2u so
+    that gmin stepping cannot override IDLE. With that, all 20 samples at typical converged by
+    gmin stepping and gave a duty error of 3.2 to 16.6 ps (median 8.7) and a spacing of 2.1 to
+    25.7 ps (median 10.3), at 113 to 177 CPU seconds a sample. At slow, though, the NMOS pass
+    switch left PUMP at 0.45 V against a 0.42 V trip, ACTIVE never rose and two phases never
+    passed the clock. A PMOS pass switch gated by the tap's complement lifts PUMP to about 1 V
+    and ACTIVE then rises in the fourth cycle, but seed 3 again needs source stepping. The
+    blocks bench's clock deck found its operating point at all three corners on the extracted
+    th_quad (gmin stepping at typical and slow, source stepping in 131 s at fast).
+
+    Two things remain. Without mismatch the duty error is 3.1, 45.4 and -25.7 ps at typical,
+    slow and fast, since the loop gain is still about 2.5 and one trimmed divider resistor
+    centres typical alone. An integrating error amplifier overshot to -300 ps after closing,
+    and an integrating path beside the loop left CK high 117 ps too long at slow. The loops
+    also need about twelve cycles in the clock bench, since ACTIVE rises in the fourth or fifth
+    cycle and the loops then start about 60 mV off their settled averages, so the clock row
+    would cost about 45 CPU minutes against 22 today, which the CI budget cannot take. This
+    version stays in the project history (merged without its changes into the main line), and
+    the lane keeps the single-ended buffer.
+
 Differential converter, not adopted
     We tried a clock buffer that converts each interpolator pair differentially. Both sides
     are AC-coupled through 620 fF onto a pre-amplifier (32u/0.4u pair, 160 uA, 4.4 kohm

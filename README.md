@@ -183,10 +183,12 @@ extracted in `input` and `clock`, `clock` at typical with the row's 20 mismatch 
 | CPU seconds (a corner, or a sample for `clock`) | 377, 50.0 to 62.9 | 357 | 372 | budget 180 for `pi`, 30 for `clock` | `pi`, `clock` |
 
 The spacing and duty errors come from the single-ended inputs of the clock buffer. A
-differential converter with a duty loop per phase gave 5.4 to 17.6 ps of duty error and 2.7 to
-34.2 ps of spacing over the same 20 samples (`benches/clock.py --seed N`, schematic), but the
-blocks bench found no operating point with it at fast, so it is held back (interpolator design
-note, Differential converter with duty loops, held back).
+differential converter with a duty loop per phase, held open by an activity detector until the
+clock runs, gave 3.2 to 16.6 ps of duty error and 2.1 to 25.7 ps of spacing over the same 20
+samples (`benches/clock.py --seed N`, schematic). It is held back because without mismatch its
+duty error is 45.4 ps at slow and -25.7 ps at fast, and because its loops need about twelve
+cycles of the clock bench, which would double that bench's CPU time (interpolator design note,
+Differential converter with duty loops, held back).
 
 The `comparator` bench (`benches/comparator.py`) now holds flash 0 behind th_quad, clocked by
 th_quad's own CKC0, with the trim codes from rx_trim's own search in SHORT. A sample costs 515
