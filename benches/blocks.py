@@ -155,7 +155,7 @@ def front_end(cells):
              "xpadp RXP PADP VDD_PAD 0 rx_pad",
              "xpadn RXN PADN VDD_PAD 0 rx_pad",
              cells.instance("xterm", "rx_term", term),
-             "xbias IBCTLE IBPII IBPIQ IBLAD0 IBLAD1 IBLAD2 IBLAD3 VDD_BIAS 0 bias",
+             "xbias IBCTLE IBPII IBPIQ IBLAD0 IBLAD1 IBLAD2 IBLAD3 IBCLK VDD_BIAS 0 bias",
              "xctle PADP PADN VCMT CTP CTN IBCTLE EN TRIM VDD_CTLE 0 ctle",
              "cwctp CTP 0 20f ; estimated wire load, CTLE to the four slices",
              "cwctn CTN 0 20f ; estimated wire load, CTLE to the four slices",
@@ -277,7 +277,7 @@ def code_sources(vdd, blocks):
 def clock_nets(cells):
     weights = " ".join(f"W{unit}" for unit in range(pi_code.UNITS))
     buffer = {"IOP": "IOP", "ION": "ION", "QOP": "QOP", "QON": "QON", "RSTB": "RSTB", "CLKHALF": "CLKHALF",
-              "CLKWORD": "CLKWORD", "RSTD": "RSTD", "VDD": "VDD_CLK", "VSS": "0"}
+              "CLKWORD": "CLKWORD", "RSTD": "RSTD", "IBIAS": "IBCLK", "VDD": "VDD_CLK", "VSS": "0"}
     buffer.update({f"CK{k}": f"CK{k}" for k in range(4)})
     buffer.update({f"CKC{k}": f"CKC{k}" for k in range(4)})
     return [f"xpii CKIP CKIN CKQP CKQN {weights} SI SQ IOP ION IBPII VDD_PI VDD_PI 0 pi",

@@ -18,9 +18,9 @@ from yelma import clock_measure, pi_code, rawfile, spice  # noqa: E402
 
 PERIOD = pi.PERIOD
 UI = PERIOD / 4
-# The AC-coupled buffer inputs settle to within a picosecond of their last spacing by the
-# fourth cycle, and the last two and a half cycles are read.
-CYCLES = 6
+# The clock buffer's duty loops settle to within a picosecond by the eighth cycle, and the
+# last two and a half cycles are read.
+CYCLES = 10
 READ_CYCLES = 2
 MAX_STEP = 20e-12
 # Code 16 has equal weights on both pairs, so the interpolator output is at its smallest and
@@ -72,10 +72,10 @@ def deck(env, header, code, stop, max_step=MAX_STEP):
               "* interpolators, Q fed with its inputs rotated by 90 degrees",
               f"xpii ckip ckin ckqp ckqn {weights} {signs} iop ion ibpii vddck vddck vss pi",
               f"xpiq ckqp ckqn ckin ckip {weights} {signs} qop qon ibpiq vddck vddck vss pi",
-              "xbias ibctle ibpii ibpiq iblad0 iblad1 iblad2 iblad3 vdda vss bias",
+              "xbias ibctle ibpii ibpiq iblad0 iblad1 iblad2 iblad3 ibclk vdda vss bias",
               "",
               "* clock buffer, dividers held in reset",
-              "xclk iop ion qop qon vss ck0 ck1 ck2 ck3 clkhalf clkword rstd vddck vss clk_buffer",
+              "xclk iop ion qop qon vss ck0 ck1 ck2 ck3 clkhalf clkword rstd ibclk vddck vss clk_buffer",
               "",
               "* each slice clock's demux clock pin (release flop and divider), held in reset"]
     for k in range(4):

@@ -97,7 +97,7 @@ def circuit(header, netlist, vdd, trim):
 * supplies and bias
 vdd vdd 0 {vdd}
 vddflash vddflash 0 {vdd}
-xbias ibctle spare1 spare2 ibias spare3 spare4 spare5 vdd 0 bias
+xbias ibctle spare1 spare2 ibias spare3 spare4 spare5 spare6 vdd 0 bias
 vspare1 spare1 0 0.5
 vspare2 spare2 0 0.5
 vspare3 spare3 0 0.5

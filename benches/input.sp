@@ -18,7 +18,7 @@ vsensen sensen rxn 0
 xpadp rxp padp vdda vss rx_pad
 xpadn rxn padn vdda vss rx_pad
 xterm padp padn vcmt vss vdda vss rx_term
-xbias ibctle ibpii ibpiq iblad0 iblad1 iblad2 iblad3 vdda vss bias
+xbias ibctle ibpii ibpiq iblad0 iblad1 iblad2 iblad3 ibclk vdda vss bias
 xctle padp padn vcmt ctp ctn ibctle vdda vss vdda vss ctle
 cwctp ctp vss 20f ; estimated wire load, CTLE to the four slices
 cwctn ctn vss 20f ; estimated wire load, CTLE to the four slices

@@ -159,10 +159,10 @@ def deck(env, schedule, max_step=MAX_STEP):
               "* interpolators, Q fed with its inputs rotated by 90 degrees",
               f"xpii ckip ckin ckqp ckqn {weights} si sq iop ion ibpii vddck vddck vss pi",
               f"xpiq ckqp ckqn ckin ckip {weights} si sq qop qon ibpiq vddck vddck vss pi",
-              "xbias ibctle ibpii ibpiq iblad0 iblad1 iblad2 iblad3 vdda vss bias",
+              "xbias ibctle ibpii ibpiq iblad0 iblad1 iblad2 iblad3 ibclk vdda vss bias",
               "",
               "* clock buffer as the load, dividers held in reset",
-              "xclk iop ion qop qon vss ck0 ck1 ck2 ck3 clkhalf clkword rstd vddck vss clk_buffer"]
+              "xclk iop ion qop qon vss ck0 ck1 ck2 ck3 clkhalf clkword rstd ibclk vddck vss clk_buffer"]
     for k in range(4):
         lines.append(f"cck{k} ck{k} vss 50f ; estimated, th_quad clock pin, demux clock and wire")
     lines += ["cclkhalf clkhalf vss 20f ; estimated, logic clock root",

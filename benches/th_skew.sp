@@ -57,7 +57,7 @@ cwh3n h3n 0 10f ; estimated wire load, hold node to its flash
 cwckc3 ckc3 0 30f ; estimated wire load, comparator clock along the flash
 
 * ladder bias
-xbias ibctle ibpii ibpiq iblad0 iblad1 iblad2 iblad3 vdd 0 bias
+xbias ibctle ibpii ibpiq iblad0 iblad1 iblad2 iblad3 ibclk vdd 0 bias
 vspare_ctle ibctle 0 0.5
 vspare_pii ibpii 0 0.5
 vspare_piq ibpiq 0 0.5

@@ -13,7 +13,7 @@ xr5 m5 m6 VSS rppd w=1u l=7.2u
 xr6 m6 B VSS rppd w=1u l=7.2u
 .ends bias_string7
 
-.subckt bias IBCTLE IBPII IBPIQ IBLAD0 IBLAD1 IBLAD2 IBLAD3 VDD VSS
+.subckt bias IBCTLE IBPII IBPIQ IBLAD0 IBLAD1 IBLAD2 IBLAD3 IBCLK VDD VSS
 
 * core mirror
 xpa A G VDD VDD sg13_lv_pmos w=32u l=2u ng=8 ; unit, 25 uA, long for the ratio against the outputs
@@ -75,4 +75,5 @@ xplad0 IBLAD0 G VDD VDD sg13_lv_pmos w=60u l=2u ng=15
 xplad1 IBLAD1 G VDD VDD sg13_lv_pmos w=60u l=2u ng=15
 xplad2 IBLAD2 G VDD VDD sg13_lv_pmos w=60u l=2u ng=15
 xplad3 IBLAD3 G VDD VDD sg13_lv_pmos w=60u l=2u ng=15
+xpclk IBCLK G VDD VDD sg13_lv_pmos w=60u l=2u ng=15
 .ends bias

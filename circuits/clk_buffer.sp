@@ -1,28 +1,60 @@
 * clk_buffer: CML-to-CMOS slice clocks, reset synchroniser and logic clock dividers
-* Every inverter here has its PMOS twice the NMOS width, to balance rise and fall.
+* Every inverter here has its PMOS twice the NMOS width, to balance rise and fall, except the
+* first limiter stage of each phase.
 
-* one phase
-.subckt clk_buffer_phase IN TRIP CK TAP VDD VSS
+* one phase, a mirror-load comparator on the AC-coupled pair and a CMOS chain
+* Each phase trims its own duty cycle. The comparator gates are biased from the averaged CK
+* and its averaged complement, crossed, so a CK that stays high too long lowers the positive
+* gate and shortens the next high time. The comparator offset, the chain's rise and fall
+* mismatch and the load on CK are all inside this loop, whose gain is about 2.5.
+.subckt clk_buffer_phase INP INN BIASN CK TAP VDD VSS
 
-* input coupling, biased from the replica
-xcin IN gate cap_cmim w=8u l=8u ; about 100 fF, large against the 5 fF gate so little swing is lost
-xrbias TRIP gate VSS rppd w=0.5u l=9u ; about 5 kohm, high-pass near 320 MHz so the bias settles in three periods after start-up
-xn1 stage1 gate VSS VSS sg13_lv_nmos w=1u l=0.13u ; same as the replica so the trip points agree
-xp1 stage1 gate VDD VDD sg13_lv_pmos w=2u l=0.13u
+* input coupling
+xcouple_p INP gate_p cap_cmim w=14u l=14u ; about 300 fF, ten times the comparator gate
+xcouple_n INN gate_n cap_cmim w=14u l=14u
+xbias_p sense_n gate_p VSS rppd w=0.5u l=6u ; about 3 kohm
+xbias_n sense_p gate_n VSS rppd w=0.5u l=6u
+
+* comparator, OUT follows INN - INP, CK follows INP - INN
+xcmp_p mirror gate_n ctail VSS sg13_lv_nmos w=8u l=0.3u ng=2
+xcmp_n out gate_p ctail VSS sg13_lv_nmos w=8u l=0.3u ng=2
+xmirror_d mirror mirror VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2 ; small gate on the mirror node, which sets the delay
+xmirror_o out mirror VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2
+xctail ctail BIASN VSS VSS sg13_lv_nmos w=24u l=1u ng=12 ; 150 uA, 12 mirror fingers
 
 * limiter
-xn2 stage2 stage1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; same ratio as the input stage
+xn1 stage1 out VSS VSS sg13_lv_nmos w=2u l=0.13u ; trips low, where the slow rise of OUT reaches early
+xp1 stage1 out VDD VDD sg13_lv_pmos w=2u l=0.13u
+xn2 stage2 stage1 VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives the two taps below
 xp2 stage2 stage1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn3 stage3 stage2 VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives the two taps below
-xp3 stage3 stage2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * slice clock
-xn4 CK stage3 VSS VSS sg13_lv_nmos w=3u l=0.13u ; about 55 ps edges into 50 fF
-xp4 CK stage3 VDD VDD sg13_lv_pmos w=6u l=0.13u
+xn4 CK stage2 VSS VSS sg13_lv_nmos w=3u l=0.13u ; about 55 ps edges into 50 fF
+xp4 CK stage2 VDD VDD sg13_lv_pmos w=6u l=0.13u
 
 * divider clock tap
-xn7 TAP stage3 VSS VSS sg13_lv_nmos w=1u l=0.13u ; sharp edges into three flops and an inverter
-xp7 TAP stage3 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xn7 TAP stage2 VSS VSS sg13_lv_nmos w=1u l=0.13u ; sharp edges into three flops and an inverter
+xp7 TAP stage2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* duty sense
+* Each side averages its clock halfway up to VDD, which keeps the comparator gates near
+* 0.9 V. A picosecond of duty error moves the two sides 0.77 mV apart.
+xsense_p_in CK sense_p VSS rppd w=0.5u l=60u ; about 30 kohm
+xsense_p_top VDD sense_p VSS rppd w=0.5u l=60u
+xsense_n_in stage2 sense_n VSS rppd w=0.5u l=60u
+xsense_n_top VDD sense_n VSS rppd w=0.5u l=72u ; 20 % long, see below
+* With equal dividers the loop left CK high 34 ps too long at typical, so the comparator
+* and chain alone are about 120 ps off. The longer top resistor lowers the positive gate by
+* about 30 mV, which centres the duty at typical.
+xfilter_p sense_p VSS cap_cmim w=11u l=11u ; about 190 fF, 3 ns with the divider
+xfilter_n sense_n VSS cap_cmim w=11u l=11u
+
+* operating point
+* At DC the loop holds the whole chain at its trip points. Some mismatch samples and the fast
+* corner found no operating point from there (gmin and source stepping failed), so the
+* solver starts from the balanced state.
+.nodeset v(sense_p)=0.9 v(sense_n)=0.9 v(gate_p)=0.9 v(gate_n)=0.9
+.nodeset v(out)=0.6 v(stage1)=0.6 v(stage2)=0.6 v(CK)=0.6
 .ends clk_buffer_phase
 
 * TSPC flop with active-low clear
@@ -50,18 +82,17 @@ xn7 Q QB VSS VSS sg13_lv_nmos w=1u l=0.13u ; 30 fF of reset or logic clock load
 xp6 Q QB VDD VDD sg13_lv_pmos w=2u l=0.13u
 .ends clk_buffer_flop
 
-.subckt clk_buffer IOP ION QOP QON RSTB CK0 CK1 CK2 CK3 CLKHALF CLKWORD RSTD VDD VSS
+.subckt clk_buffer IOP ION QOP QON RSTB CK0 CK1 CK2 CK3 CLKHALF CLKWORD RSTD IBIAS VDD VSS
 
-* trip-point replica
-xn1 trip trip VSS VSS sg13_lv_nmos w=1u l=0.13u ; matches the input inverters, 22 uA
-xp1 trip trip VDD VDD sg13_lv_pmos w=2u l=0.13u ; matches the input inverters
-xctrip trip VSS cap_cmim w=12u l=12u ; about 220 fF against the input feedthrough
+* tail mirror, 50 uA from the bias block
+xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=4
+xcbias IBIAS VSS cap_cmim w=12u l=12u ; about 220 fF, holds the mirror line against the tails' kicks
 
-* four phases
-xphase0 IOP trip CK0 divider_clock VDD VSS clk_buffer_phase
-xphase1 QOP trip CK1 tap1 VDD VSS clk_buffer_phase
-xphase2 ION trip CK2 tap2 VDD VSS clk_buffer_phase
-xphase3 QON trip CK3 tap3 VDD VSS clk_buffer_phase
+* four phases, each pair's two phases on opposite inputs
+xphase0 IOP ION IBIAS CK0 divider_clock VDD VSS clk_buffer_phase
+xphase1 QOP QON IBIAS CK1 tap1 VDD VSS clk_buffer_phase
+xphase2 ION IOP IBIAS CK2 tap2 VDD VSS clk_buffer_phase
+xphase3 QON QOP IBIAS CK3 tap3 VDD VSS clk_buffer_phase
 
 * dummy tap loads
 * The three unused taps carry a capacitor like the flop clock inputs on phase 0. Without

@@ -104,7 +104,7 @@ def netlist(circuits=CIRCUITS):
     out += instance("xpadn", "rx_pad", {"PAD": "RXN", "CORE": "PADN", "VDD": "VDDA", "VSS": "VSS"}, circuits)
     out += instance("xterm", "rx_term", {"INP": "PADP", "INN": "PADN", "VCM": "VCMT", "PRECHARGE": "PRECHARGE",
                                          "VDD": "VDDA", "VSS": "VSS"}, circuits)
-    bias = {"IBCTLE": "IBCTLE", "IBPII": "IBPII", "IBPIQ": "IBPIQ", "VDD": "VDDA", "VSS": "VSS"}
+    bias = {"IBCTLE": "IBCTLE", "IBPII": "IBPII", "IBPIQ": "IBPIQ", "IBCLK": "IBCLK", "VDD": "VDDA", "VSS": "VSS"}
     bias.update({f"IBLAD{k}": f"IBLAD{k}" for k in range(SLICES)})
     out += instance("xbias", "bias", bias, circuits)
     out += instance("xctle", "ctle", {"INP": "PADP", "INN": "PADN", "VCMIN": "VCMT", "OUTP": "CTP", "OUTN": "CTN",
@@ -137,7 +137,7 @@ def netlist(circuits=CIRCUITS):
     out += instance("xpii", "pi", pi_nets(["CKIP", "CKIN", "CKQP", "CKQN"], ["IOP", "ION"], "IBPII"), circuits)
     out += instance("xpiq", "pi", pi_nets(["CKQP", "CKQN", "CKIN", "CKIP"], ["QOP", "QON"], "IBPIQ"), circuits)
     clock = {"IOP": "IOP", "ION": "ION", "QOP": "QOP", "QON": "QON", "RSTB": "RSTB", "CLKHALF": "CLKHALF",
-             "CLKWORD": "CLKWORD", "RSTD": "RSTD", "VDD": "VDDCK", "VSS": "VSS"}
+             "CLKWORD": "CLKWORD", "RSTD": "RSTD", "IBIAS": "IBCLK", "VDD": "VDDCK", "VSS": "VSS"}
     clock.update({f"CK{k}": f"CK{k}" for k in range(SLICES)})
     out += instance("xclk", "clk_buffer", clock, circuits)
     for k in range(SLICES):

@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 vddladder vddladder 0 {vdd}
 vddflash vddflash 0 {vdd}
-xbias spare0 ibladder spare1 ibflash spare2 spare3 spare4 vdd 0 bias
+xbias spare0 ibladder spare1 ibflash spare2 spare3 spare4 spare9 vdd 0 bias
 vspare0 spare0 0 0.5
 vspare1 spare1 0 0.5
 vspare2 spare2 0 0.5
@@ -23,7 +23,7 @@ vshortladder shortladder 0 0
 xladder shortladder tap0 tap1 tap2 tap3 tap4 tap5 tap6 cmpladder cmnladder ibladder vddladder 0 adc_ladder
 
 * two more ladders at the ends of the common-mode range, and one in SHORT
-xbiasends ibends600 ibends750 ibendsshort spare5 spare6 spare7 spare8 vdd 0 bias
+xbiasends ibends600 ibends750 ibendsshort spare5 spare6 spare7 spare8 spare10 vdd 0 bias
 vspare5 spare5 0 0.5
 vspare6 spare6 0 0.5
 vspare7 spare7 0 0.5

@@ -5,7 +5,7 @@
 * supplies, bias and ladder for the references
 vdd vdd 0 {vdd}
 vddcomp vddcomp 0 {vdd}
-xbias spare0 spare1 spare2 ibias spare3 spare4 spare5 vdd 0 bias
+xbias spare0 spare1 spare2 ibias spare3 spare4 spare5 spare6 vdd 0 bias
 vspare0 spare0 0 0.5
 vspare1 spare1 0 0.5
 vspare2 spare2 0 0.5

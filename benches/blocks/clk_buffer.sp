@@ -27,7 +27,8 @@ cpqon qon 0 20f
 vrstb srstb 0 pwl(0 0 20.3n 0 20.35n {vdd} 50n {vdd} 50.05n 0)
 rrstb srstb rstb 1k
 
-xdut iopin ion qop qon rstb ck0 ck1 ck2 ck3 clkhalf clkword rstd vdd vss clk_buffer
+xbias spare0 spare1 spare2 spare3 spare4 spare5 spare6 ibias vdd vss bias
+xdut iopin ion qop qon rstb ck0 ck1 ck2 ck3 clkhalf clkword rstd ibias vdd vss clk_buffer
 
 * loads: th_quad clock pin (11 fF), demux clock and wire on CKk
 cck0 ck0 0 50f

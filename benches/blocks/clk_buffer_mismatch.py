@@ -18,7 +18,8 @@ PERIOD = clock.PERIOD
 # 84 mV a side at 640 MHz slopes at 0.34 mV/ps, as the interpolator output does at code 16.
 AMPLITUDE = 0.084
 COMMON_MODE = 1.0
-CYCLES = 5
+# The duty loops settle by the eighth cycle.
+CYCLES = 10
 
 
 def deck(header, netlist, stop):
@@ -30,7 +31,7 @@ def deck(header, netlist, stop):
         lines.append(f"v{name} {name}_source 0 sin({COMMON_MODE} {AMPLITUDE} {1 / PERIOD:.6e} 0 0 {phase})")
         lines.append(f"r{name} {name}_source {name} 570")
         lines.append(f"c{name} {name} vss 10f")
-    lines += ["", "xclk iop ion qop qon vss ck0 ck1 ck2 ck3 clkhalf clkword rstd vdd vss clk_buffer"]
+    lines += ["", "xbias spare0 spare1 spare2 spare3 spare4 spare5 spare6 ibias vdd vss bias", "xclk iop ion qop qon vss ck0 ck1 ck2 ck3 clkhalf clkword rstd ibias vdd vss clk_buffer"]
     for k in range(4):
         lines.append(f"cck{k} ck{k} vss 50f ; estimated, th_quad clock pin, demux clock and wire")
     lines += ["cclkhalf clkhalf vss 20f", "cclkword clkword vss 20f", "crstd rstd vss 30f", "",
@@ -57,7 +58,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     rundir = pathlib.Path(args.rundir or ROOT / "build" / "runs" / "clock" / f"buffer-mismatch-{args.corner}")
-    env = spice.Environment(args.corner, rundir, cells=["clk_buffer"])
+    env = spice.Environment(args.corner, rundir, cells=["clk_buffer", "bias"])
     stop = CYCLES * PERIOD
     skews, duties = [], []
     for seed in range(1, args.samples + 1):

@@ -16,7 +16,7 @@ xchannel txp txn rxp rxn channel
 xpadp rxp padp vdd 0 rx_pad
 xpadn rxn padn vdd 0 rx_pad
 xterm padp padn vcmt precharge vdd 0 rx_term
-xbias ibctle spare spare spare spare spare spare vdd 0 bias
+xbias ibctle spare spare spare spare spare spare spare vdd 0 bias
 vspare spare 0 0
 xctle padp padn vcmt ctp ctn ibctle vdd 0 vdd 0 ctle
 cctp ctp 0 80f ; th_quad input and wire

@@ -56,7 +56,7 @@ cckc2 ckc2 0 160f
 cckc3 ckc3 0 160f
 
 * slice 0 flash at trim code 0, biased from the bias block
-xbias spare spare spare iblad spare spare spare vddflash 0 bias
+xbias spare spare spare iblad spare spare spare spare vddflash 0 bias
 vspare spare 0 0
 cwckc0 ckc0 0 30f ; estimated wire load, comparator clock along the flash
 xflash h0p h0n ckc0 short inp inn iblad 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

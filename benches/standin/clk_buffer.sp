@@ -1,5 +1,5 @@
 * clk_buffer behavioural stand-in
-.subckt clk_buffer IOP ION QOP QON RSTB CK0 CK1 CK2 CK3 CLKHALF CLKWORD RSTD VDD VSS
+.subckt clk_buffer IOP ION QOP QON RSTB CK0 CK1 CK2 CK3 CLKHALF CLKWORD RSTD IBIAS VDD VSS
 bi IDF VSS v=v(IOP)-v(ION)
 bq QDF VSS v=v(QOP)-v(QON)
 .model ckadc adc_bridge(in_low=-0.001 in_high=0.001 rise_delay=1e-12 fall_delay=1e-12)

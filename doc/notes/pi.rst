@@ -192,7 +192,7 @@ weights on both pairs, where the interpolator output is smallest and slowest, so
 in the clock buffer costs the most time there. Slice k samples when the gate of its switch
 falls to 0.4 V above the CTLE output (about its threshold). ``skew_ps`` is the worst deviation
 of the four spacings from one UI, and ``duty_error_ps`` the worst deviation of the CK0..CK3
-high time from half a period. The run is six cycles long and reads the last two and a half.
+high time from half a period. The run is ten cycles long and reads the last two and a half.
 The same spacings are also printed at the clock buffer outputs (``buffer_skew_ps``) and at the
 interpolator outputs, where each side falls through its own mean as the AC-coupled buffer
 input sees it (``interpolator_skew_ps``).
@@ -269,6 +269,170 @@ seconds with six cycles against 52 and 53 with seven, the two lengths run side b
 loaded machine, so the cut saves about 11 % of a sample. Reltol 2e-3 saves only 2 %
 of the Newton iterations, and skipping the direct Newton attempt ahead of gmin stepping
 (``noopiter``) about 3 % of the CPU time, so neither is used.
+
+Clock buffer with duty loops
+----------------------------
+
+The clock buffer converts each interpolator pair differentially, and every phase holds its
+own duty cycle with a loop. Phase k has its own pair of coupling capacitors from the
+interpolator outputs onto a mirror-load comparator, which drives a limiter inverter and then
+the last stages of the single-ended buffer, unchanged (a 1u/2u inverter, then 3u/6u onto CK
+and 1u/2u onto the divider tap, the stages that ``benches/th_skew.sp`` copies). Phases 0 and
+2 take IOP and ION on opposite inputs, phases 1 and 3 take QOP and QON.
+
+The comparator gates are biased through 3 kohm from two averaging nodes. One averages CK and
+the other the node that drives the CK inverter, its complement. Each node hangs from its clock
+through 31 kohm and from VDD through another 31 kohm, with 190 fF to ground, so both sit near
+0.9 V. The CK average biases the negative gate and the complement the positive one, so a CK
+that stays high too long lowers the positive gate and shortens the next high time. One
+picosecond of duty error moves the two nodes 0.77 mV apart, and a millivolt across the gates
+moves the duty by about 3.3 ps at code 16, so the loop gain is about 2.5 and the loop leaves
+about 30 % of the duty error that the open chain would have. Everything from the coupling
+capacitors to the CK pin is inside the loop: the comparator's offset, the limiter's trip point,
+rise and fall mismatch of the chain and the load on CK.
+
+With equal dividers the loop left CK high 34 ps too long at typical without mismatch, so the
+comparator and its chain alone would be about 120 ps off. The comparator output is slow: it
+crosses the limiter's trip point at about 0.6 mV/ps, so where it crosses depends strongly on
+the trip point and on the shape of its waveform. The top resistor of the
+complement's divider is therefore 20 % longer (72 um against 60 um), which lowers the positive
+gate's bias by about 30 mV and brings the mismatch-free duty error to -2.1 ps at typical. This
+centring holds at typical only (see the corners below).
+
+=====================================  ================  ===============================================
+Device                                 Size              Reason
+=====================================  ================  ===============================================
+coupling capacitors                    cap_cmim 14u/14u  about 300 fF, ten times the comparator gate
+gate bias resistors                    rppd 0.5u/6u      3 kohm, 1 ns with the coupling capacitors, so the
+                                                         coupling's start-up offset is gone in a few cycles
+comparator pair                        8u/0.3u, ng=2     as in the earlier converter, 0.3 um long so the
+                                                         kit's 2 nm length spread stays small
+comparator mirror                      4u/0.3u, ng=2     small gate on the mirror node
+comparator tail                        24u/1u, ng=12     150 uA, 12 fingers of the 8u/1u, 4-finger diode
+                                                         that takes IBIAS
+limiter                                2u/2u, 1u/2u      the first trips low, where the slow rise of OUT
+                                                         reaches early, and the second is th_skew's copy
+averaging resistors                    rppd 0.5u/60u     31 kohm, 3 ns with 190 fF, so the loop
+                                                         settles within ten cycles and the ripple stays
+                                                         small at the gates
+complement's top resistor              rppd 0.5u/72u     centring at typical, see above
+=====================================  ================  ===============================================
+
+IBIAS takes 50 uA from the bias block's new output IBCLK, a 15-finger copy of its other
+outputs. At DC the loop holds the whole chain at its trip points, and without help some
+mismatch samples and the fast corner found no operating point (see below), so every phase
+carries ``.nodeset`` lines that start the solver from the balanced state.
+
+The clock bench now runs ten cycles, because the loops settle to within about a picosecond by
+the eighth. The row's 20 samples, run as ``.venv/bin/python benches/clock.py --corner typical
+--seed N`` for N = 1 to 20 outside signoff (schematic, typical), give:
+
+======  ===========  ==================  ========================  =================  ===========
+Sample  ``skew_ps``  ``buffer_skew_ps``  ``interpolator_skew_ps``  ``duty_error_ps``  CPU seconds
+======  ===========  ==================  ========================  =================  ===========
+1       15.00        18.86               7.00                      14.92              100
+2       16.37        17.56               3.63                      10.98              81
+3       16.79        15.94               2.23                      11.36              97
+4       20.19        21.42               3.02                      15.96              72
+5       12.48        10.77               2.37                      7.31               66
+6       2.69         2.75                5.10                      9.70               67
+7       13.94        7.58                6.76                      11.99              90
+8       12.51        13.87               5.83                      14.32              78
+9       17.92        17.88               4.91                      7.70               72
+10      6.95         6.50                1.95                      11.69              87
+11      16.61        15.45               5.39                      13.20              66
+12      19.99        19.22               5.93                      17.62              99
+13      23.22        21.46               1.33                      13.12              61
+14      34.23        36.46               9.25                      7.82               91
+15      11.23        4.76                7.37                      5.66               101
+16      5.87         9.24                4.15                      8.75               127
+17      14.88        11.17               2.16                      5.40               94
+18      7.06         4.73                2.54                      6.30               80
+19      16.55        10.39               1.28                      9.52               75
+20      15.67        14.99               4.31                      6.73               93
+======  ===========  ==================  ========================  =================  ===========
+
+The duty error stays between 5.4 and 17.6 ps (median 10.3), below 20 ps in every sample. The
+worst spacing error is 2.7 to 34.2 ps (median 15.3) against the 10 ps stretch goal, and the
+interpolators' own share is 1.3 to 9.3 ps (median 4.2). Almost all of the rest is the buffer
+(``buffer_skew_ps`` is within a few picoseconds of ``skew_ps``): the loops remove offsets that
+move the two edges of a phase apart, but not a delay that moves both edges alike, and the
+comparator's slow output turns its current and load mismatch into such a delay (sample 14
+has 34 ps of spacing error with 7.8 ps of duty error). A per-slice delay trim is the way
+past it. Samples 10, 12, 14, 15, 16, 18 and 20 ran with the ``.nodeset`` lines, the others
+before them. The lines only guide the operating point. Sample 1 run again with them gives
+the same ``skew_ps`` and ``duty_error_ps`` to the last digit, and the mismatch-free figures
+move by about 0.1 ps (below).
+
+A sample costs 61 to 127 CPU seconds (median 84) with two runs at a time, against 33 to 48
+with six cycles and the single-ended buffer, and 30 in the plan.
+
+Without mismatch (``.venv/bin/python benches/clock.py --corner C``, schematic, ten cycles):
+
+================================  ========  ========  ========
+Figure                            typical   slow      fast
+================================  ========  ========  ========
+``skew_ps``                       0.60      1.41      1.31
+``buffer_skew_ps``                0.74      1.16      0.96
+``interpolator_skew_ps``          0.02      0.11      0.04
+``duty_error_ps``                 2.08      48.19     25.19
+CPU seconds                       71        61        124
+================================  ========  ========  ========
+
+The block deck drives the buffer from 0.2 V sines through 300 ohm, a larger swing than code
+16 gives, and runs the dividers (``.venv/bin/python -m yelma.run_deck
+benches/blocks/clk_buffer.sp --corner C``, schematic, bias block included):
+
+====================================  ==============  ==============  ==============
+Figure                                typical         slow            fast
+====================================  ==============  ==============  ==============
+CK0..CK3 duty (%)                     49.18 to 49.20  50.88 to 50.93  48.02 to 48.03
+phase spacing (ps)                    390.4 to 390.7  390.2 to 390.8  390.6 to 390.7
+CK0 rise after the input crossing     293 ps          375 ps          238 ps
+CLKHALF, CLKWORD period (ps)          3125, 6250      3125, 6250      3125, 6250
+supply current (uA)                   1260            1124            1436
+IOP input capacitance (fF)            132             129             133
+====================================  ==============  ==============  ==============
+
+The buffer converts and spaces its phases at every corner, but the centring does not follow
+the corners: CK is high 48 ps too long at slow and 25 ps too short at fast, the same on all
+four phases. At typical the run before the ``.nodeset`` lines gave 0.72, 0.69, 0.02 and
+2.13, so the lines move these figures by about 0.1 ps. The slow figures were taken before
+the lines, the fast ones need them.
+
+The interpolator rows hold at typical with the new load (``.venv/bin/python benches/pi.py
+--corner typical``, schematic, 473 CPU seconds): no reversals, steps 0.914 to 1.322 of
+12.2 ps, no glitch edges at the interpolators or at CK0 to CK3, a quadrature error of 2.94 ps
+(0.52 ps before) and 557 ps from CKIP to the I output at code 0 (537 ps before). The
+interpolators and the clock buffer draw 3.97 mA from VDDCK against 3.38 mA with the
+single-ended buffer, 0.71 mW more. Nearly all of it is the four 150 uA comparator tails. At
+2.56 Gb/s that adds about 0.28 pJ/bit to the lane's 6.13 pJ/bit. Slow and fast were not run
+on the pi bench.
+
+Design failures
+    With equal dividers the mismatch-free duty error was 34 ps at typical in
+    ``benches/blocks/clk_buffer_mismatch.py``, the systematic error of the open chain cut by
+    the loop gain of 2.5. The complement's top resistor at 75 um overshot to -8.7 ps, and 72 um
+    gives -1.4 ps there and -2.1 ps in the clock bench.
+
+    An integrating error amplifier (a mirror-load pair on the two averages, driving the
+    positive gate's bias) was tried for a loop gain far above 2.5. Onto the coupling
+    capacitor alone it rang with a period of about eight cycles (gates swinging 50 mV,
+    duty errors up to 160 ps), and the positive gate, biased only from a high-impedance node,
+    kept the coupling's start-up offset. With 2 pF on that node and a 12.5 uA tail it no longer
+    rang but was still 95 ps off after ten cycles without mismatch. It was dropped, because a
+    loop slow enough to be stable needs far more cycles than the bench can afford.
+
+    A comparator with 8 kohm rppd loads in place of the mirror, meant to give an output that
+    is symmetric by construction, swung only 0.45 to 0.77 V, left -31 ps at typical and did not
+    toggle at slow. The mirror load stayed.
+
+    Samples 10, 12 and 15 and the fast corner found no operating point (gmin and source
+    stepping failed, then the transient operating point stopped at the interpolator bias or
+    a sign switch). The bias block alone already needs source stepping at fast, and the loops,
+    which hold every chain at its trip point at DC, tipped it over. A 100 kohm or 1 Mohm
+    resistor around the first limiter did not help. With ``.nodeset`` lines inside each phase
+    at the balanced state, gmin stepping finishes at once.
 
 Design notes
 ------------
@@ -348,8 +512,8 @@ Clock skew with mismatch
     load in place of each input inverter (8 um / 0.5 um to 16 um / 0.25 um, 50 to 200 uA)
     still left 38 to 49 ps in sample 12 with only the clock buffer's mismatch, because its
     output is a near-sine of about 0.35 V amplitude and the 1 um / 0.13 um inverters behind it
-    keep their trip offsets on a slow edge. The fix is open (see the differential converter
-    below).
+    keep their trip offsets on a slow edge. The clock buffer with duty loops above replaced
+    it.
 
 Differential converter with duty loops, held back
     Each phase AC-coupled its interpolator pair through 300 fF onto a mirror-load comparator
