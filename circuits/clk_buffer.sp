@@ -7,13 +7,13 @@
 * and its averaged complement, crossed, so a CK that stays high too long lowers the positive
 * gate and shortens the next high time. The comparator offset, the chain's rise and fall
 * mismatch and the load on CK are all inside this loop, whose gain is about 2.5.
-.subckt clk_buffer_phase INP INN BIASN CK TAP VDD VSS
+.subckt clk_buffer_phase INP INN BIASN VREF ACTIVE IDLE CK TAP TAPN VDD VSS
 
 * input coupling
 xcouple_p INP gate_p cap_cmim w=14u l=14u ; about 300 fF, ten times the comparator gate
 xcouple_n INN gate_n cap_cmim w=14u l=14u
-xbias_p sense_n gate_p VSS rppd w=0.5u l=6u ; about 3 kohm
-xbias_n sense_p gate_n VSS rppd w=0.5u l=6u
+xbias_p bias_p gate_p VSS rppd w=0.5u l=6u ; about 3 kohm
+xbias_n bias_n gate_n VSS rppd w=0.5u l=6u
 
 * comparator, OUT follows INN - INP, CK follows INP - INN
 xcmp_p mirror gate_n ctail VSS sg13_lv_nmos w=8u l=0.3u ng=2
@@ -36,6 +36,13 @@ xp4 CK stage2 VDD VDD sg13_lv_pmos w=6u l=0.13u
 xn7 TAP stage2 VSS VSS sg13_lv_nmos w=1u l=0.13u ; sharp edges into three flops and an inverter
 xp7 TAP stage2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 
+* activity pump
+* A small capacitor is charged while TAP is high and emptied into TAPN while it is low.
+* Neither happens with a static TAP.
+xcharge charge stage2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xshare charge TAP TAPN VDD sg13_lv_pmos w=0.5u l=0.13u
+xcharge_cap charge VSS cap_cmim w=3u l=3u ; about 14 fF
+
 * duty sense
 * Each side averages its clock halfway up to VDD, which keeps the comparator gates near
 * 0.9 V. A picosecond of duty error moves the two sides 0.77 mV apart.
@@ -49,12 +56,17 @@ xsense_n_top VDD sense_n VSS rppd w=0.5u l=72u ; 20 % long, see below
 xfilter_p sense_p VSS cap_cmim w=11u l=11u ; about 190 fF, 3 ns with the divider
 xfilter_n sense_n VSS cap_cmim w=11u l=11u
 
-* operating point
-* At DC the loop holds the whole chain at its trip points. Some mismatch samples and the fast
-* corner found no operating point from there (gmin and source stepping failed), so the
-* solver starts from the balanced state.
-.nodeset v(sense_p)=0.9 v(sense_n)=0.9 v(gate_p)=0.9 v(gate_n)=0.9
-.nodeset v(out)=0.6 v(stage1)=0.6 v(stage2)=0.6 v(CK)=0.6
+* loop held open until the clock runs
+* With no clock the closed loop would park CK at the last inverter's trip point. Until
+* ACTIVE rises, both gates are biased from VREF, the two averages are tied together, and a
+* weak sink pulls OUT low, so CK rests high. The clock steers the whole tail current and
+* still passes, though with the largest open-loop duty errors not in every phase.
+xclose_p sense_n IDLE bias_p VDD sg13_lv_pmos w=1u l=0.13u
+xclose_n sense_p IDLE bias_n VDD sg13_lv_pmos w=1u l=0.13u
+xopen_p bias_p ACTIVE VREF VDD sg13_lv_pmos w=1u l=0.13u
+xopen_n bias_n ACTIVE VREF VDD sg13_lv_pmos w=1u l=0.13u
+xopen_sense sense_p ACTIVE sense_n VDD sg13_lv_pmos w=1u l=0.13u ; both averages start level once the loop closes
+xrest out IDLE VSS VSS sg13_lv_nmos w=0.3u l=4u ; a few uA, far less than the clock steers
 .ends clk_buffer_phase
 
 * TSPC flop with active-low clear
@@ -88,11 +100,27 @@ xp6 Q QB VDD VDD sg13_lv_pmos w=2u l=0.13u
 xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 xcbias IBIAS VSS cap_cmim w=12u l=12u ; about 220 fF, holds the mirror line against the tails' kicks
 
+* comparator bias while the loops are open, 0.9 V
+xref_top VDD vref VSS rppd w=0.5u l=40u
+xref_bottom vref VSS VSS rppd w=0.5u l=120u
+xcref vref VSS cap_cmim w=20u l=20u ; about 600 fF, eight comparator gates hang on it
+
 * four phases, each pair's two phases on opposite inputs
-xphase0 IOP ION IBIAS CK0 divider_clock VDD VSS clk_buffer_phase
-xphase1 QOP QON IBIAS CK1 tap1 VDD VSS clk_buffer_phase
-xphase2 ION IOP IBIAS CK2 tap2 VDD VSS clk_buffer_phase
-xphase3 QON QOP IBIAS CK3 tap3 VDD VSS clk_buffer_phase
+xphase0 IOP ION IBIAS vref active pump_n CK0 divider_clock pump VDD VSS clk_buffer_phase
+xphase1 QOP QON IBIAS vref active pump_n CK1 tap1 pump VDD VSS clk_buffer_phase
+xphase2 ION IOP IBIAS vref active pump_n CK2 tap2 pump VDD VSS clk_buffer_phase
+xphase3 QON QOP IBIAS vref active pump_n CK3 tap3 pump VDD VSS clk_buffer_phase
+
+* clock activity
+* Each phase pumps charge into PUMP while its clock runs, and a weak sink drains it, so
+* ACTIVE rises within a few cycles of any phase running and stays low at DC. With the loops
+* open, the phase with the largest open-loop duty error may not pass the clock.
+xpump_hold pump VSS cap_cmim w=4u l=4u ; about 25 fF
+xpump_sink pump IBIAS VSS VSS sg13_lv_nmos w=0.3u l=8u ; about 0.2 uA
+xn8 pump_n pump VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xp8 pump_n pump VDD VDD sg13_lv_pmos w=1u l=0.13u
+xn9 active pump_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xp9 active pump_n VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * dummy tap loads
 * The three unused taps carry a capacitor like the flop clock inputs on phase 0. Without

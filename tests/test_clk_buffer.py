@@ -35,22 +35,34 @@ def driven_by(lines, node):
     return gates.pop()
 
 
+def through_switch(lines, node, control):
+    """The far side of the PMOS switch on node gated by control, or node itself if there is none."""
+    switches = [words for words in lines if words[5:6] == ["sg13_lv_pmos"] and words[2] == control
+                and node in (words[1], words[3])]
+    if len(switches) > 1:
+        raise ValueError(f"{node} has {len(switches)} switches on {control}")
+    if not switches:
+        return node
+    return switches[0][3] if switches[0][1] == node else switches[0][1]
+
+
 def feedback(text):
-    """For each comparator input, the clock that its bias averages, followed back from the gate."""
+    """For each comparator input, the clock that its bias averages once the loop is closed."""
     _, lines = subckt(text, "clk_buffer_phase")
-    resistors = [words for words in lines if words[-3:-2] == ["rppd"] or "rppd" in words]
+    resistors = [words for words in lines if "rppd" in words]
     result = {}
     for transistor in ("xcmp_p", "xcmp_n"):
         gate = device(lines, transistor)[2]
         bias = [words for words in resistors if gate in words[1:3]]
         if len(bias) != 1:
             raise ValueError(f"{gate} has no single bias resistor")
-        sense = next(node for node in bias[0][1:3] if node != gate)
+        near = next(node for node in bias[0][1:3] if node != gate)
+        sense = through_switch(lines, near, "IDLE")
         inputs = [node for words in resistors if sense in words[1:3]
                   for node in words[1:3] if node not in (sense, "VDD")]
-        if len(inputs) != 2:
+        if len(inputs) != 1:
             raise ValueError(f"{sense} does not average one clock")
-        result[transistor] = next(node for node in inputs if node != gate)
+        result[transistor] = inputs[0]
     return result, lines
 
 
@@ -72,7 +84,55 @@ def test_duty_loop_check_sees_a_swapped_sense():
     result, _ = feedback(swapped)
     assert result == {"xcmp_n": "CK", "xcmp_p": "stage2"}
     with pytest.raises(ValueError):
-        feedback(text.replace("xbias_p sense_n gate_p", "xbias_p sense_n gate_x", 1))
+        feedback(text.replace("xbias_p bias_p gate_p", "xbias_p bias_p gate_x", 1))
+
+
+def idle_state(text):
+    """Where each comparator bias and the sense pair go while ACTIVE is low, and what the IDLE switches close."""
+    _, lines = subckt(text, "clk_buffer_phase")
+    opened = {}
+    for words in lines:
+        if words[5:6] == ["sg13_lv_pmos"] and words[2] == "ACTIVE":
+            opened[words[1]] = words[3]
+    closed = {words[1]: words[3] for words in lines if words[5:6] == ["sg13_lv_pmos"] and words[2] == "IDLE"}
+    rest = [words for words in lines if words[2] == "IDLE" and words[5:6] == ["sg13_lv_nmos"]]
+    return opened, closed, rest
+
+
+def test_open_loop_holds_both_gates_on_the_reference_and_cuts_the_averages():
+    opened, closed, rest = idle_state(BUFFER.read_text())
+    assert opened == {"bias_p": "VREF", "bias_n": "VREF", "sense_p": "sense_n"}
+    assert closed == {"sense_n": "bias_p", "sense_p": "bias_n"}
+    # the sink pulls OUT low, which is CK high, three inverters on
+    assert [(words[1], words[3]) for words in rest] == [("out", "VSS")]
+
+
+def test_open_loop_check_sees_a_gate_left_on_its_average():
+    text = BUFFER.read_text().replace("xopen_n bias_n ACTIVE VREF", "xopen_n bias_n IDLE VREF", 1)
+    opened, closed, _ = idle_state(text)
+    assert opened != {"bias_p": "VREF", "bias_n": "VREF", "sense_p": "sense_n"}
+    assert "bias_n" in closed
+
+
+def test_activity_detector_drives_the_loop_switches_and_is_low_with_a_static_clock():
+    ports, lines = subckt(BUFFER.read_text(), "clk_buffer")
+    phases = [words for words in lines if words[-1] == "clk_buffer_phase"]
+    phase_ports, phase_lines = subckt(BUFFER.read_text(), "clk_buffer_phase")
+    assert len(phases) == 4
+    for words in phases:
+        nets = dict(zip(phase_ports, words[1:-1]))
+        assert (nets["ACTIVE"], nets["IDLE"], nets["TAPN"]) == ("active", "pump_n", "pump")
+    # ACTIVE follows PUMP through two inverters, and a mirror sink drains PUMP
+    assert driven_by(lines, "pump_n") == "pump"
+    assert driven_by(lines, "active") == "pump_n"
+    sink = device(lines, "xpump_sink")
+    assert (sink[1], sink[2], sink[3]) == ("pump", "IBIAS", "VSS")
+    # each phase charges its capacitor while TAP is high and shares it while TAP is low
+    charge = device(phase_lines, "xcharge")
+    share = device(phase_lines, "xshare")
+    assert driven_by(phase_lines, "TAP") == charge[2] == "stage2"
+    assert (charge[3], share[2], share[3]) == ("VDD", "TAP", "TAPN")
+    assert charge[1] == share[1]
 
 
 def test_last_stages_are_the_ones_th_skew_copies():
