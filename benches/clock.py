@@ -18,9 +18,9 @@ from yelma import clock_measure, pi_code, rawfile, spice  # noqa: E402
 
 PERIOD = pi.PERIOD
 UI = PERIOD / 4
-# The clock buffer's duty loops settle to within a picosecond by the eighth cycle, and the
-# last two and a half cycles are read.
-CYCLES = 10
+# The clock buffer's duty loops close a few cycles after the clock starts, four at slow, and
+# settle within about six more, so the last two and a half of fourteen cycles are read.
+CYCLES = 14
 READ_CYCLES = 2
 MAX_STEP = 20e-12
 # Code 16 has equal weights on both pairs, so the interpolator output is at its smallest and
