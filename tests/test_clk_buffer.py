@@ -114,10 +114,10 @@ def test_open_loop_check_sees_a_gate_left_on_its_average():
     assert "bias_n" in closed
 
 
-def test_activity_detector_drives_the_loop_switches_and_is_low_with_a_static_clock():
-    ports, lines = subckt(BUFFER.read_text(), "clk_buffer")
+def check_activity_detector(text):
+    ports, lines = subckt(text, "clk_buffer")
     phases = [words for words in lines if words[-1] == "clk_buffer_phase"]
-    phase_ports, phase_lines = subckt(BUFFER.read_text(), "clk_buffer_phase")
+    phase_ports, phase_lines = subckt(text, "clk_buffer_phase")
     assert len(phases) == 4
     for words in phases:
         nets = dict(zip(phase_ports, words[1:-1]))
@@ -127,12 +127,25 @@ def test_activity_detector_drives_the_loop_switches_and_is_low_with_a_static_clo
     assert driven_by(lines, "active") == "pump_n"
     sink = device(lines, "xpump_sink")
     assert (sink[1], sink[2], sink[3]) == ("pump", "IBIAS", "VSS")
-    # each phase charges its capacitor while TAP is high and shares it while TAP is low
+    # each phase charges its capacitor from VDD while TAP is low and passes it on through an
+    # NMOS while TAP is high, so a TAP stuck between the rails lifts PUMP a threshold less
     charge = device(phase_lines, "xcharge")
     share = device(phase_lines, "xshare")
-    assert driven_by(phase_lines, "TAP") == charge[2] == "stage2"
-    assert (charge[3], share[2], share[3]) == ("VDD", "TAP", "TAPN")
+    assert (charge[5], charge[2], charge[3]) == ("sg13_lv_pmos", "TAP", "VDD")
+    assert (share[5], share[2], share[3]) == ("sg13_lv_nmos", "TAP", "TAPN")
     assert charge[1] == share[1]
+
+
+def test_activity_check_sees_a_pump_that_charges_from_a_mid_rail_tap():
+    text = BUFFER.read_text().replace("xshare charge TAP TAPN VSS sg13_lv_nmos", "xshare charge TAP TAPN VDD sg13_lv_pmos", 1)
+    _, phase_lines = subckt(text, "clk_buffer_phase")
+    assert device(phase_lines, "xshare")[5] == "sg13_lv_pmos"
+    with pytest.raises(AssertionError):
+        check_activity_detector(text)
+
+
+def test_activity_detector_drives_the_loop_switches_and_is_low_with_a_static_clock():
+    check_activity_detector(BUFFER.read_text())
 
 
 def test_last_stages_are_the_ones_th_skew_copies():
