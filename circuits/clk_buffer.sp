@@ -68,6 +68,11 @@ xopen_p bias_p ACTIVE VREF VDD sg13_lv_pmos w=1u l=0.13u
 xopen_n bias_n ACTIVE VREF VDD sg13_lv_pmos w=1u l=0.13u
 xopen_sense sense_p ACTIVE sense_n VDD sg13_lv_pmos w=1u l=0.13u ; both averages start level once the loop closes
 xrest out IDLE VSS VSS sg13_lv_nmos w=0.3u l=4u ; a few uA, far less than the clock steers
+
+* operating point
+* The open loop has one state at DC, with CK high. Some mismatch samples of the clock bench
+* still failed gmin and source stepping from the solver's own start, so it starts here.
+.nodeset v(out)=0.3 v(stage1)=1.2 v(stage2)=0 v(CK)=1.2 v(TAP)=1.2
 .ends clk_buffer_phase
 
 * TSPC flop with active-low clear
@@ -122,6 +127,7 @@ xn8 pump_n pump VSS VSS sg13_lv_nmos w=1u l=0.13u ; trips near 0.4 V
 xp8 pump_n pump VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xn9 active pump_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xp9 active pump_n VDD VDD sg13_lv_pmos w=1u l=0.13u
+.nodeset v(pump)=0 v(pump_n)=1.2 v(active)=0
 
 * dummy tap loads
 * The three unused taps carry a capacitor like the flop clock inputs on phase 0. Without
