@@ -192,7 +192,7 @@ weights on both pairs, where the interpolator output is smallest and slowest, so
 in the clock buffer costs the most time there. Slice k samples when the gate of its switch
 falls to 0.4 V above the CTLE output (about its threshold). ``skew_ps`` is the worst deviation
 of the four spacings from one UI, and ``duty_error_ps`` the worst deviation of the CK0..CK3
-high time from half a period. The run is ten cycles long and reads the last two and a half.
+high time from half a period. The run is fourteen cycles long and reads the last two and a half.
 The same spacings are also printed at the clock buffer outputs (``buffer_skew_ps``) and at the
 interpolator outputs, where each side falls through its own mean as the AC-coupled buffer
 input sees it (``interpolator_skew_ps``).
@@ -313,70 +313,122 @@ comparator tail                        24u/1u, ng=12     150 uA, 12 fingers of t
 limiter                                2u/2u, 1u/2u      the first trips low, where the slow rise of OUT
                                                          reaches early, and the second is th_skew's copy
 averaging resistors                    rppd 0.5u/60u     31 kohm, 3 ns with 190 fF, so the loop
-                                                         settles within ten cycles and the ripple stays
+                                                         settles within six cycles and the ripple stays
                                                          small at the gates
 complement's top resistor              rppd 0.5u/72u     centring at typical, see above
 =====================================  ================  ===============================================
 
 IBIAS takes 50 uA from the bias block's new output IBCLK, a 15-finger copy of its other
-outputs. At DC the loop holds the whole chain at its trip points, and without help some
-mismatch samples and the fast corner found no operating point (see below), so every phase
-carries ``.nodeset`` lines that start the solver from the balanced state.
+outputs.
 
-The clock bench now runs ten cycles, because the loops settle to within about a picosecond by
-the eighth. The row's 20 samples, run as ``.venv/bin/python benches/clock.py --corner typical
---seed N`` for N = 1 to 20 outside signoff (schematic, typical), give:
+A closed duty loop has no defined state without a clock. At DC it holds CK at the last
+inverter's trip point, where th_quad's input inverters conduct, and with the drawn th_quad
+the blocks bench's clock deck found no operating point at fast. The loops are therefore held
+open until the clock runs. While ACTIVE is low, switches bias both comparator gates from a
+0.9 V reference (VREF, a 40u/120u rppd divider with 600 fF), disconnect the two averages from
+the gates and tie them together, and a weak sink pulls the comparator output low, so every
+CK rests high at DC. The clock steers the whole 150 uA tail and still gets through, although
+at slow the phases with the largest open-loop duty error pass it only after a few cycles.
+
+ACTIVE comes from a charge pump fed by every phase. Each phase charges a 14 fF capacitor
+from VDD through a PMOS while its divider tap is low and passes it through an NMOS into a
+shared node (PUMP) while the tap is high. With the tap at a rail one of the two is off and no
+charge moves. With the tap stuck between the rails, as in a chain held at its trip points,
+the NMOS lifts PUMP at most a threshold below the tap, which stays under the 0.4 V trip point
+of the first detector inverter, so the closed-loop state cannot hold itself at DC. A 0.2 uA
+mirror sink drains PUMP, and two inverters turn it into ACTIVE and its complement IDLE. With
+the clock running, ACTIVE rises after two to three cycles at typical and later at slow, where
+the phases pass the clock late with their loops open. When the loop closes, both averages
+start level, so the loop has to move only the open-loop duty error.
+
+=====================================  ================  ===============================================
+Device                                 Size              Reason
+=====================================  ================  ===============================================
+loop switches (five a phase)           PMOS 1u/0.13u     pass 0.9 V with the gate at 0 V and stay off with
+                                                         it at VDD
+output sink                            NMOS 0.3u/4u      a few uA, far below the 150 uA that the clock
+                                                         steers
+pump capacitor                         cap_cmim 3u/3u    about 14 fF a phase
+pump switches                          0.5u/0.13u        a PMOS and an NMOS on every tap, the same load on
+                                                         all four
+PUMP hold capacitor                    cap_cmim 4u/4u    about 25 fF
+PUMP sink                              NMOS 0.3u/8u      about 0.2 uA from IBIAS, so PUMP falls over tens
+                                                         of nanoseconds once the clock stops
+first detector inverter                1u/0.13u, 0.3u/   trips near 0.4 V, above what a mid-rail tap
+                                       0.5u              gives PUMP
+=====================================  ================  ===============================================
+
+With the loops open, the blocks bench's clock deck (extracted th_quad) finds its operating
+point at every corner. Run as an operating point alone, with the transient taken out of the
+deck that ``.venv/bin/python benches/blocks.py --corner C --extracted --no-model`` writes, it
+needs gmin stepping at typical and slow (10 and 17 s) and source stepping at fast (60 s). The
+blocks bench itself at fast ran its clock transient through (340 s) and went on to its next
+deck. These runs used the first version of the pump (two PMOS switches, see below). With the
+final pump and without the ``.nodeset`` lines, the fast operating point was found again by
+source stepping in 50 s. The lane's decks were not run.
+
+Each phase and the detector carry ``.nodeset`` lines at the open loop's resting state (OUT
+low, CK and TAP high, PUMP and ACTIVE low). They only tell the solver where to start, and
+mismatch sample 1 of the clock bench needs them.
+
+The clock bench now runs fourteen cycles, because the loops close a few cycles after the
+clock starts and then settle within about six. The row's 20 samples, run as
+``.venv/bin/python benches/clock.py --corner typical --seed N`` for N = 1 to 20 outside
+signoff (schematic, typical), give:
 
 ======  ===========  ==================  ========================  =================  ===========
 Sample  ``skew_ps``  ``buffer_skew_ps``  ``interpolator_skew_ps``  ``duty_error_ps``  CPU seconds
 ======  ===========  ==================  ========================  =================  ===========
-1       15.00        18.86               7.00                      14.92              100
-2       16.37        17.56               3.63                      10.98              81
-3       16.79        15.94               2.23                      11.36              97
-4       20.19        21.42               3.02                      15.96              72
-5       12.48        10.77               2.37                      7.31               66
-6       2.69         2.75                5.10                      9.70               67
-7       13.94        7.58                6.76                      11.99              90
-8       12.51        13.87               5.83                      14.32              78
-9       17.92        17.88               4.91                      7.70               72
-10      6.95         6.50                1.95                      11.69              87
-11      16.61        15.45               5.39                      13.20              66
-12      19.99        19.22               5.93                      17.62              99
-13      23.22        21.46               1.33                      13.12              61
-14      34.23        36.46               9.25                      7.82               91
-15      11.23        4.76                7.37                      5.66               101
-16      5.87         9.24                4.15                      8.75               127
-17      14.88        11.17               2.16                      5.40               94
-18      7.06         4.73                2.54                      6.30               80
-19      16.55        10.39               1.28                      9.52               75
-20      15.67        14.99               4.31                      6.73               93
+1       5.70         5.83                6.99                      9.13               199
+2       25.91        28.82               4.51                      15.13              170
+3       no operating point
+4       15.81        16.54               3.57                      9.27               218
+5       2.00         3.12                2.82                      7.99               194
+6       7.71         9.46                5.39                      10.51              226
+7       no operating point
+8       4.50         7.30                5.09                      7.53               155
+9       no operating point
+10      no operating point
+11      6.79         6.52                5.58                      6.80               164
+12      6.96         7.12                6.11                      8.65               147
+13      9.28         9.31                1.67                      5.32               145
+14      no operating point
+15      13.28        15.22               7.33                      6.57               184
+16      6.88         6.26                4.61                      2.86               195
+17      no operating point
+18      not run
+19      not run
+20      not run
 ======  ===========  ==================  ========================  =================  ===========
 
-The duty error stays between 5.4 and 17.6 ps (median 10.3), below 20 ps in every sample. The
-worst spacing error is 2.7 to 34.2 ps (median 15.3) against the 10 ps stretch goal, and the
-interpolators' own share is 1.3 to 9.3 ps (median 4.2). Almost all of the rest is the buffer
-(``buffer_skew_ps`` is within a few picoseconds of ``skew_ps``): the loops remove offsets that
-move the two edges of a phase apart, but not a delay that moves both edges alike, and the
-comparator's slow output turns its current and load mismatch into such a delay (sample 14
-has 34 ps of spacing error with 7.8 ps of duty error). A per-slice delay trim is the way
-past it. Samples 10, 12, 14, 15, 16, 18 and 20 ran with the ``.nodeset`` lines, the others
-before them. The lines only guide the operating point. Sample 1 run again with them gives
-the same ``skew_ps`` and ``duty_error_ps`` to the last digit, and the mismatch-free figures
-move by about 0.1 ps (below).
+Over the 11 samples that ran, the duty error stays between 2.9 and 15.1 ps (median 8.0), below
+20 ps in every one. The worst spacing error is 2.0 to 25.9 ps (median 7.0) against the 10 ps
+stretch goal, and the interpolators' own share is 1.7 to 7.3 ps (median 5.1). Almost all of
+the rest is the buffer (``buffer_skew_ps`` is within a few picoseconds of ``skew_ps``). The
+loops remove offsets that move the two edges of a phase apart, but not a delay that moves both
+edges alike, and the comparator's slow output turns its current and load mismatch into such a
+delay. A per-slice delay trim is the way past it. Samples 3, 7, 9, 10, 14 and 17 found no
+operating point (gmin and source stepping failed, and the transient operating point stopped at
+the bias block's npn13G2 or at the interpolator bias), so the repair is not complete. The open
+loop gives CK a defined level, but the whole deck, with the bias block, both interpolators and
+th_quad, still sits close to the solver's limit in some samples. Samples 18, 19 and 20 were not
+run.
 
-A sample costs 61 to 127 CPU seconds (median 84) with two runs at a time, against 33 to 48
+A sample costs 145 to 226 CPU seconds (median 184) with fourteen cycles and two runs at a time
+on a shared machine, against 61 to 127 with ten cycles and the loops closed at DC, 33 to 48
 with six cycles and the single-ended buffer, and 30 in the plan.
 
-Without mismatch (``.venv/bin/python benches/clock.py --corner C``, schematic, ten cycles):
+Without mismatch (``.venv/bin/python benches/clock.py --corner C``, schematic, fourteen
+cycles):
 
 ================================  ========  ========  ========
 Figure                            typical   slow      fast
 ================================  ========  ========  ========
-``skew_ps``                       0.60      1.41      1.31
-``buffer_skew_ps``                0.74      1.16      0.96
-``interpolator_skew_ps``          0.02      0.11      0.04
-``duty_error_ps``                 2.08      48.19     25.19
-CPU seconds                       71        61        124
+``skew_ps``                       1.33      0.88      1.75
+``buffer_skew_ps``                1.14      1.88      0.91
+``interpolator_skew_ps``          0.06      0.23      0.05
+``duty_error_ps``                 3.60      44.85     25.87
+CPU seconds                       84        75        141
 ================================  ========  ========  ========
 
 The block deck drives the buffer from 0.2 V sines through 300 ohm, a larger swing than code
@@ -394,11 +446,13 @@ supply current (uA)                   1260            1124            1436
 IOP input capacitance (fF)            132             129             133
 ====================================  ==============  ==============  ==============
 
+The block deck's figures were taken with the loops closed at DC and were not run again.
 The buffer converts and spaces its phases at every corner, but the centring does not follow
-the corners: CK is high 48 ps too long at slow and 25 ps too short at fast, the same on all
-four phases. At typical the run before the ``.nodeset`` lines gave 0.72, 0.69, 0.02 and
-2.13, so the lines move these figures by about 0.1 ps. The slow figures were taken before
-the lines, the fast ones need them.
+the corners: CK is high 45 ps too long at slow and 26 ps too short at fast, the same on all
+four phases, because the loop gain of about 2.5 leaves 30 % of an open-loop duty error that
+changes with the corner. Well below 20 ps at every corner needs a loop gain near 15 or an
+open chain whose duty error does not move with the corner. The integrating amplifiers tried
+so far (see below) were too slow for a bench of this length.
 
 The interpolator rows hold at typical with the new load (``.venv/bin/python benches/pi.py
 --corner typical``, schematic, 473 CPU seconds): no reversals, steps 0.914 to 1.322 of
@@ -406,8 +460,10 @@ The interpolator rows hold at typical with the new load (``.venv/bin/python benc
 (0.52 ps before) and 557 ps from CKIP to the I output at code 0 (537 ps before). The
 interpolators and the clock buffer draw 3.97 mA from VDDCK against 3.38 mA with the
 single-ended buffer, 0.71 mW more. Nearly all of it is the four 150 uA comparator tails. At
-2.56 Gb/s that adds about 0.28 pJ/bit to the lane's 6.13 pJ/bit. Slow and fast were not run
-on the pi bench.
+2.56 Gb/s that adds about 0.28 pJ/bit to the lane's 6.13 pJ/bit. These figures were taken with
+the loops closed at DC, and the pi bench was not run again with the open-loop start. The open
+loop adds the VREF divider (about 15 uA) and the 0.2 uA PUMP sink, and its switches carry no
+current once the loops are closed, so the supply figure should move by under 1 %.
 
 Design failures
     With equal dividers the mismatch-free duty error was 34 ps at typical in
@@ -427,12 +483,40 @@ Design failures
     is symmetric by construction, swung only 0.45 to 0.77 V, left -31 ps at typical and did not
     toggle at slow. The mirror load stayed.
 
-    Samples 10, 12 and 15 and the fast corner found no operating point (gmin and source
-    stepping failed, then the transient operating point stopped at the interpolator bias or
-    a sign switch). The bias block alone already needs source stepping at fast, and the loops,
-    which hold every chain at its trip point at DC, tipped it over. A 100 kohm or 1 Mohm
-    resistor around the first limiter did not help. With ``.nodeset`` lines inside each phase
-    at the balanced state, gmin stepping finishes at once.
+    With the loops closed at DC, every chain sat at its trip points. Samples 10, 12 and 15 of
+    the clock bench and the fast corner needed ``.nodeset`` lines at the balanced state, and
+    even with them the blocks bench's clock deck at fast, with the drawn th_quad, found no
+    operating point (gmin and source stepping failed, and the transient operating point
+    stopped at the bias block's npn13G2), because a CK at 0.626 V turns on th_quad's input
+    inverters. It converged with the comparator gates on a fixed 0.93 V. The loops are now
+    held open until the clock runs (see above), and the ``.nodeset`` lines are gone.
+
+    The open loop first rested on a gate offset alone. With the positive gate 30 mV under the
+    negative one, the comparator, whose gain is only about 3.5 at DC, left its output at
+    0.56 V and the first limiter at 0.86 V, and the fast deck still failed gmin and source
+    stepping. With the offset 30 or 65 mV the other way, the fast deck converged in 22 s, but
+    phase 0 no longer passed the clock at typical. A sink on the comparator output gives CK a
+    defined level and leaves the clock's full tail current to swing it.
+
+    The first pump on every phase used two PMOS switches, driven by the tap and by its
+    complement. With a tap between the rails both conduct, so the closed-loop state could
+    hold itself at DC through ACTIVE, and mismatch sample 6 of the clock bench found no
+    operating point (the transient operating point stopped at the bias block's npn13G2, as
+    before). The NMOS that now passes the charge limits PUMP below the detector's trip point
+    in that state, and sample 6 converges.
+
+    The first activity detector sat on phase 0 alone, and phase 0, whose open-loop duty error
+    is the largest at typical, did not pass the clock with its loop open. A self-biased
+    inverter on its comparator output, AC-coupled to a pump switch, had too little gain at
+    640 MHz (0.35 V out of 0.05 V at the input). Every phase now feeds the pump.
+
+    An integrating error amplifier was tried again for the corners, on averages filtered a
+    second time (30 kohm and 65 fF) so that its pair no longer switched on the ripple. Without
+    the second filter it settled on the ripple's shape, 26 mV off. With it, the extra lag of
+    about two cycles let the integrator wind up, and at typical the duty overshot to -300 ps
+    after the loop closed and was still -170 ps after ten cycles. The averages also start the
+    integrator from the open loop's extremes unless they are tied together while the loop is
+    open.
 
 Design notes
 ------------
@@ -514,44 +598,6 @@ Clock skew with mismatch
     output is a near-sine of about 0.35 V amplitude and the 1 um / 0.13 um inverters behind it
     keep their trip offsets on a slow edge. The clock buffer with duty loops above replaced
     it.
-
-Differential converter with duty loops, held back
-    Each phase AC-coupled its interpolator pair through 300 fF onto a mirror-load comparator
-    (8u/0.3u pair, 150 uA from a new 50 uA bias output, IBCLK), then two limiter inverters
-    and the present last stages. The comparator's gates were biased from the averaged CK and
-    its averaged complement, crossed over, so that each phase held its own duty cycle with a
-    loop gain of about 2.5, and one divider resistor 20 % longer centred the duty at typical.
-    Over the clock row's 20 samples at typical (``benches/clock.py --corner typical --seed N``,
-    schematic, outside signoff, ten cycles) the duty error was 5.4 to 17.6 ps (median 10.3)
-    and the worst spacing 2.7 to 34.2 ps (median 15.3), of which the interpolators took 1.3
-    to 9.3 ps. The rest is delay mismatch in the comparators, which moves both edges of a
-    phase alike, so the loops cannot see it. A sample cost 61 to 127 CPU seconds. Without
-    mismatch the duty error was 2.1, 48.2 and 25.2 ps at typical, slow and fast, since the
-    centring does not follow the corners. The interpolator bench held at all three corners
-    (no reversals, steps 0.842 to 1.345, no glitch edges), and the interpolators and buffer
-    drew 0.71 mW more at typical.
-
-    It was held back because the blocks bench's clock run at fast, with the bias block, the
-    CTLE, the extracted th_quad and both interpolators, found no operating point: gmin and
-    source stepping failed and the transient operating point stopped at the bias block's
-    npn13G2. Each phase already carried ``.nodeset`` lines at its balanced state, and a
-    ``.nodeset`` on the bias core did not help. The netlist, its tests and its full note stay
-    in the project history, in commit 5545464.
-
-    The same deck with the earlier th_quad, before its phase chain was sized for the drawn
-    wire, finds its operating point at every corner by gmin stepping, but only with the
-    phases' ``.nodeset`` lines. Without them it fails at fast exactly as above, with the
-    schematic th_quad too, with the buffer's tails on an ideal 50 uA, and with the bias block
-    alone converging. It converges once the loops are opened (the comparator gates on a fixed
-    0.93 V) or once th_quad's clock pins are held at a fixed level or driven through an ideal
-    buffer. At DC each loop holds its CK at the last inverter's trip point, 0.626 V at fast,
-    where th_quad's input inverters conduct, and the kit's gate and GIDL currents are the
-    only DC path from th_quad back into CK. Nudging the fast deck to -10 C or 1.29 V leaves
-    only source stepping, so the margin is thin, and the wider input inverter of the resized
-    chain most likely took it away. A repair has to give CK a defined level with no clock,
-    for example a loop held open until the clock runs, or make th_quad's input stage
-    insensitive to a mid-rail CK. A wider CK inverter NMOS (4 um) and fuller ``.nodeset``
-    lines did not help.
 
 Differential converter, not adopted
     We tried a clock buffer that converts each interpolator pair differentially. Both sides

@@ -182,11 +182,11 @@ extracted in `input` and `clock`, `clock` at typical with the row's 20 mismatch 
 | CK0..CK3 duty error, worst of 20 samples (ps) | 290 (median 110) | | | below 20 in the plan | `clock` |
 | CPU seconds (a corner, or a sample for `clock`) | 377, 50.0 to 62.9 | 357 | 372 | budget 180 for `pi`, 30 for `clock` | `pi`, `clock` |
 
-The spacing and duty errors come from the single-ended inputs of the clock buffer. A
-differential converter with a duty loop per phase gave 5.4 to 17.6 ps of duty error and 2.7 to
-34.2 ps of spacing over the same 20 samples (`benches/clock.py --seed N`, schematic), but the
-blocks bench found no operating point with it at fast, so it is held back (interpolator design
-note, Differential converter with duty loops, held back).
+The figures in the table were measured with the single-ended clock buffer. The buffer now
+converts each interpolator pair differentially with a duty loop per phase, held open until the
+clock runs. Over the same 20 samples it gives 2.9 to 15.1 ps of duty error and 2.0 to 25.9 ps of spacing, with no operating point in samples 3, 7, 9, 10, 14, 17 (`benches/clock.py --seed N`,
+schematic, outside signoff), and CI has not run it yet (interpolator design note, Clock buffer
+with duty loops).
 
 The `comparator` bench (`benches/comparator.py`) is not in `signoff/yelma.toml`, because its 60
 samples take about 170 CPU minutes. `signoff sim signoff/yelma.toml comparator -j 3 --corner C
