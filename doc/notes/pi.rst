@@ -419,16 +419,16 @@ on a shared machine, against 61 to 127 with ten cycles and the loops closed at D
 with six cycles and the single-ended buffer, and 30 in the plan.
 
 Without mismatch (``.venv/bin/python benches/clock.py --corner C``, schematic, fourteen
-cycles):
+cycles, before the ``.nodeset`` lines):
 
 ================================  ========  ========  ========
 Figure                            typical   slow      fast
 ================================  ========  ========  ========
-``skew_ps``                       1.33      0.88      1.75
-``buffer_skew_ps``                1.14      1.88      0.91
-``interpolator_skew_ps``          0.06      0.23      0.05
-``duty_error_ps``                 3.60      44.85     25.87
-CPU seconds                       84        75        141
+``skew_ps``                       1.10      3.11      1.13
+``buffer_skew_ps``                0.92      0.18      1.00
+``interpolator_skew_ps``          0.02      0.23      0.03
+``duty_error_ps``                 3.56      62.45     26.11
+CPU seconds                       107       66        138
 ================================  ========  ========  ========
 
 The block deck drives the buffer from 0.2 V sines through 300 ohm, a larger swing than code
@@ -448,8 +448,9 @@ IOP input capacitance (fF)            132             129             133
 
 The block deck's figures were taken with the loops closed at DC and were not run again.
 The buffer converts and spaces its phases at every corner, but the centring does not follow
-the corners: CK is high 45 ps too long at slow and 26 ps too short at fast, the same on all
-four phases, because the loop gain of about 2.5 leaves 30 % of an open-loop duty error that
+the corners: CK is high 55 to 62 ps too long at slow and 26 ps too short at fast. At slow
+the loops close only in the eighth cycle and are still settling at the end of the run (with
+the first pump they closed earlier and settled at 45 ps on all four phases), because the loop gain of about 2.5 leaves 30 % of an open-loop duty error that
 changes with the corner. Well below 20 ps at every corner needs a loop gain near 15 or an
 open chain whose duty error does not move with the corner. The integrating amplifiers tried
 so far (see below) were too slow for a bench of this length.
