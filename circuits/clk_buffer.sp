@@ -37,12 +37,12 @@ xn7 TAP stage2 VSS VSS sg13_lv_nmos w=1u l=0.13u ; sharp edges into three flops 
 xp7 TAP stage2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * activity pump
-* A small capacitor is charged while TAP is low and emptied into TAPN while it is high.
-* Nothing moves with TAP at a rail, and with TAP stuck between the rails the NMOS lifts TAPN
-* no higher than a threshold below TAP, under the detector's trip point.
-xcharge charge TAP VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* TAP drives the bottom plate of a small capacitor. Its top plate is cleared to VSS while TAP
+* is low and lifted by the rising TAP into TAPN. The pump has no DC path from VDD, so PUMP
+* is low at DC whatever state the chain is in, and the solver never sees the loop close.
+xpump_cap charge TAP cap_cmim w=3u l=3u ; about 14 fF
+xclear charge stage2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xshare charge TAP TAPN VSS sg13_lv_nmos w=0.5u l=0.13u
-xcharge_cap charge VSS cap_cmim w=3u l=3u ; about 14 fF
 
 * duty sense
 * Each side averages its clock halfway up to VDD, which keeps the comparator gates near
@@ -121,10 +121,10 @@ xphase3 QON QOP IBIAS vref active pump_n CK3 tap3 pump VDD VSS clk_buffer_phase
 * Each phase pumps charge into PUMP while its clock runs, and a weak sink drains it, so
 * ACTIVE rises within a few cycles of any phase running and stays low at DC. With the loops
 * open, the phase with the largest open-loop duty error may not pass the clock.
-xpump_hold pump VSS cap_cmim w=4u l=4u ; about 25 fF
+xpump_hold pump VSS cap_cmim w=3u l=3u ; about 14 fF, as one phase's pump capacitor
 xpump_sink pump IBIAS VSS VSS sg13_lv_nmos w=0.3u l=8u ; about 0.2 uA
-xn8 pump_n pump VSS VSS sg13_lv_nmos w=1u l=0.13u ; trips near 0.4 V
-xp8 pump_n pump VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xn8 pump_n pump VSS VSS sg13_lv_nmos w=2u l=0.13u ; trips near 0.4 V
+xp8 pump_n pump VDD VDD sg13_lv_pmos w=0.3u l=2u
 xn9 active pump_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xp9 active pump_n VDD VDD sg13_lv_pmos w=1u l=0.13u
 .nodeset v(pump)=0 v(pump_n)=1.2 v(active)=0

@@ -127,19 +127,32 @@ def check_activity_detector(text):
     assert driven_by(lines, "active") == "pump_n"
     sink = device(lines, "xpump_sink")
     assert (sink[1], sink[2], sink[3]) == ("pump", "IBIAS", "VSS")
-    # each phase charges its capacitor from VDD while TAP is low and passes it on through an
-    # NMOS while TAP is high, so a TAP stuck between the rails lifts PUMP a threshold less
-    charge = device(phase_lines, "xcharge")
+    # TAP lifts a capacitor's top plate, which is cleared while TAP is low and passed on
+    # while it is high; nothing in the pump reaches VDD, so PUMP has no DC source
+    capacitor = device(phase_lines, "xpump_cap")
+    clear = device(phase_lines, "xclear")
     share = device(phase_lines, "xshare")
-    assert (charge[5], charge[2], charge[3]) == ("sg13_lv_pmos", "TAP", "VDD")
-    assert (share[5], share[2], share[3]) == ("sg13_lv_nmos", "TAP", "TAPN")
-    assert charge[1] == share[1]
+    charge = capacitor[1]
+    assert (capacitor[2], capacitor[3]) == ("TAP", "cap_cmim")
+    assert (clear[5], clear[1], clear[3]) == ("sg13_lv_nmos", charge, "VSS")
+    assert driven_by(phase_lines, "TAP") == clear[2]
+    assert (share[5], share[1], share[2], share[3]) == ("sg13_lv_nmos", charge, "TAP", "TAPN")
+    pump_nets = {charge, "TAPN"}
+    for words in phase_lines:
+        if words[5:6] and words[5].startswith("sg13_lv_") and pump_nets & {words[1], words[3]}:
+            assert "VDD" not in (words[1], words[3]), f"{words[0]} ties the pump to VDD"
 
 
-def test_activity_check_sees_a_pump_that_charges_from_a_mid_rail_tap():
-    text = BUFFER.read_text().replace("xshare charge TAP TAPN VSS sg13_lv_nmos", "xshare charge TAP TAPN VDD sg13_lv_pmos", 1)
+def test_activity_check_sees_a_pump_with_a_path_from_vdd():
+    text = BUFFER.read_text().replace("xclear charge stage2 VSS VSS sg13_lv_nmos", "xclear charge TAP VDD VDD sg13_lv_pmos", 1)
     _, phase_lines = subckt(text, "clk_buffer_phase")
-    assert device(phase_lines, "xshare")[5] == "sg13_lv_pmos"
+    assert device(phase_lines, "xclear")[5] == "sg13_lv_pmos"
+    with pytest.raises(AssertionError):
+        check_activity_detector(text)
+
+
+def test_activity_check_sees_a_clear_on_the_wrong_phase():
+    text = BUFFER.read_text().replace("xclear charge stage2 VSS", "xclear charge TAP VSS", 1)
     with pytest.raises(AssertionError):
         check_activity_detector(text)
 
