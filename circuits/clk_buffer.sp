@@ -121,10 +121,16 @@ xphase3 QON QOP IBIAS vref active pump_n CK3 tap3 pump VDD VSS clk_buffer_phase
 * Each phase pumps charge into PUMP while its clock runs, and a weak sink drains it, so
 * ACTIVE rises within a few cycles of any phase running and stays low at DC. With the loops
 * open, the phase with the largest open-loop duty error may not pass the clock.
-xpump_hold pump VSS cap_cmim w=3u l=3u ; about 14 fF, as one phase's pump capacitor
-xpump_sink pump IBIAS VSS VSS sg13_lv_nmos w=0.3u l=8u ; about 0.2 uA
-xn8 pump_n pump VSS VSS sg13_lv_nmos w=2u l=0.13u ; trips near 0.4 V
-xp8 pump_n pump VDD VDD sg13_lv_pmos w=0.3u l=2u
+* The sink's gate is on VDD, not on the IBIAS mirror. While the solver steps towards the
+* operating point the bias block may still be off, and a PUMP held by nothing left ACTIVE,
+* and with it every loop switch, undefined (mismatch samples 9, 14 and 17).
+xpump_hold pump VSS cap_cmim w=2u l=2u ; about 6 fF, with about 10 fF of detector gate
+xpump_sink pump VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ; about 1 uA
+* IDLE is pulled up by about 100 uA. Gmin stepping starts with every node tied towards VSS,
+* and a pull-up of a few uA let IDLE fall there, so the loops closed half-way through the
+* stepping and it failed.
+xn8 pump_n pump VSS VSS sg13_lv_nmos w=8u l=0.13u ; trips near 0.43 V
+xp8 pump_n pump VDD VDD sg13_lv_pmos w=2u l=0.5u
 xn9 active pump_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xp9 active pump_n VDD VDD sg13_lv_pmos w=1u l=0.13u
 .nodeset v(pump)=0 v(pump_n)=1.2 v(active)=0

@@ -122,11 +122,11 @@ def check_activity_detector(text):
     for words in phases:
         nets = dict(zip(phase_ports, words[1:-1]))
         assert (nets["ACTIVE"], nets["IDLE"], nets["TAPN"]) == ("active", "pump_n", "pump")
-    # ACTIVE follows PUMP through two inverters, and a mirror sink drains PUMP
+    # ACTIVE follows PUMP through two inverters, and a sink that needs no bias drains PUMP
     assert driven_by(lines, "pump_n") == "pump"
     assert driven_by(lines, "active") == "pump_n"
     sink = device(lines, "xpump_sink")
-    assert (sink[1], sink[2], sink[3]) == ("pump", "IBIAS", "VSS")
+    assert (sink[1], sink[2], sink[3], sink[5]) == ("pump", "VDD", "VSS", "sg13_lv_nmos")
     # TAP lifts a capacitor's top plate, which is cleared while TAP is low and passed on
     # while it is high; nothing in the pump reaches VDD, so PUMP has no DC source
     capacitor = device(phase_lines, "xpump_cap")
@@ -147,6 +147,12 @@ def test_activity_check_sees_a_pump_with_a_path_from_vdd():
     text = BUFFER.read_text().replace("xclear charge stage2 VSS VSS sg13_lv_nmos", "xclear charge TAP VDD VDD sg13_lv_pmos", 1)
     _, phase_lines = subckt(text, "clk_buffer_phase")
     assert device(phase_lines, "xclear")[5] == "sg13_lv_pmos"
+    with pytest.raises(AssertionError):
+        check_activity_detector(text)
+
+
+def test_activity_check_sees_a_sink_on_the_bias_mirror():
+    text = BUFFER.read_text().replace("xpump_sink pump VDD VSS", "xpump_sink pump IBIAS VSS", 1)
     with pytest.raises(AssertionError):
         check_activity_detector(text)
 
