@@ -40,9 +40,11 @@ xp7 TAP stage2 VDD VDD sg13_lv_pmos w=2u l=0.13u
 * TAP drives the bottom plate of a small capacitor. Its top plate is cleared to VSS while TAP
 * is low and lifted by the rising TAP into TAPN. The pump has no DC path from VDD, so PUMP
 * is low at DC whatever state the chain is in, and the solver never sees the loop close.
+* The charge passes through a PMOS, because an NMOS on TAP held PUMP a threshold below VDD
+* and at slow it stopped at the detector's trip point.
 xpump_cap charge TAP cap_cmim w=3u l=3u ; about 14 fF
 xclear charge stage2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xshare charge TAP TAPN VSS sg13_lv_nmos w=0.5u l=0.13u
+xshare charge stage2 TAPN VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * duty sense
 * Each side averages its clock halfway up to VDD, which keeps the comparator gates near

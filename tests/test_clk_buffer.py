@@ -128,7 +128,8 @@ def check_activity_detector(text):
     sink = device(lines, "xpump_sink")
     assert (sink[1], sink[2], sink[3], sink[5]) == ("pump", "VDD", "VSS", "sg13_lv_nmos")
     # TAP lifts a capacitor's top plate, which is cleared while TAP is low and passed on
-    # while it is high; nothing in the pump reaches VDD, so PUMP has no DC source
+    # through a PMOS while it is high; no channel in the pump reaches VDD, so PUMP has no
+    # DC source
     capacitor = device(phase_lines, "xpump_cap")
     clear = device(phase_lines, "xclear")
     share = device(phase_lines, "xshare")
@@ -136,7 +137,7 @@ def check_activity_detector(text):
     assert (capacitor[2], capacitor[3]) == ("TAP", "cap_cmim")
     assert (clear[5], clear[1], clear[3]) == ("sg13_lv_nmos", charge, "VSS")
     assert driven_by(phase_lines, "TAP") == clear[2]
-    assert (share[5], share[1], share[2], share[3]) == ("sg13_lv_nmos", charge, "TAP", "TAPN")
+    assert (share[5], share[1], share[2], share[3]) == ("sg13_lv_pmos", charge, clear[2], "TAPN")
     pump_nets = {charge, "TAPN"}
     for words in phase_lines:
         if words[5:6] and words[5].startswith("sg13_lv_") and pump_nets & {words[1], words[3]}:
