@@ -327,19 +327,27 @@ the blocks bench's clock deck found no operating point at fast. The loops are th
 open until the clock runs. While ACTIVE is low, switches bias both comparator gates from a
 0.9 V reference (VREF, a 40u/120u rppd divider with 600 fF), disconnect the two averages from
 the gates and tie them together, and a weak sink pulls the comparator output low, so every
-CK rests high at DC. The clock steers the whole 150 uA tail and still gets through, although
-at slow the phases with the largest open-loop duty error pass it only after a few cycles.
+CK rests high at DC. The clock steers the whole 150 uA tail and gets through most phases,
+but the phases with the largest open-loop duty error (phases 0 and 1 at code 16, mismatch-free)
+do not pass it until their loops close, and at slow the others pass it only for the first
+three cycles, so ACTIVE must rise within them.
 
-ACTIVE comes from a charge pump fed by every phase. Each phase charges a 14 fF capacitor
-from VDD through a PMOS while its divider tap is low and passes it through an NMOS into a
-shared node (PUMP) while the tap is high. With the tap at a rail one of the two is off and no
-charge moves. With the tap stuck between the rails, as in a chain held at its trip points,
-the NMOS lifts PUMP at most a threshold below the tap, which stays under the 0.4 V trip point
-of the first detector inverter, so the closed-loop state cannot hold itself at DC. A 0.2 uA
-mirror sink drains PUMP, and two inverters turn it into ACTIVE and its complement IDLE. With
-the clock running, ACTIVE rises after two to three cycles at typical and later at slow, where
-the phases pass the clock late with their loops open. When the loop closes, both averages
-start level, so the loop has to move only the open-loop duty error.
+ACTIVE comes from a charge pump fed by every phase. Each phase's divider tap drives the bottom
+plate of a 14 fF capacitor. While the tap is low, an NMOS gated by the tap's complement clears
+the top plate to VSS, and when the tap rises it lifts the top plate, whose charge an NMOS gated
+by the tap passes into a shared node (PUMP). Nothing in the pump connects to VDD, so PUMP has
+no DC source at all and is low at DC in every state of the chains, including one held at its
+trip points. A 1 uA sink, an NMOS with its gate on VDD, drains PUMP, and two inverters turn it
+into ACTIVE and its complement IDLE. With the clock running, PUMP climbs to about 0.7 V and
+ACTIVE rises in the fourth cycle at typical and the fifth at slow (mismatch-free clock bench).
+When the loop closes, both averages start level, so the loop has to move only the open-loop
+duty error.
+
+The detector is sized for the solver as much as for the clock. Gmin stepping starts with every
+node tied towards VSS, so a node that must be high at DC needs a strong pull-up, and the sink
+must not depend on the bias block, which may still be off while the solver steps. IDLE is
+therefore pulled up by about 100 uA, and the first inverter's 8 um NMOS still puts its trip
+point near 0.43 V.
 
 =====================================  ================  ===============================================
 Device                                 Size              Reason
@@ -348,87 +356,90 @@ loop switches (five a phase)           PMOS 1u/0.13u     pass 0.9 V with the gat
                                                          it at VDD
 output sink                            NMOS 0.3u/4u      a few uA, far below the 150 uA that the clock
                                                          steers
-pump capacitor                         cap_cmim 3u/3u    about 14 fF a phase
-pump switches                          0.5u/0.13u        a PMOS and an NMOS on every tap, the same load on
-                                                         all four
-PUMP hold capacitor                    cap_cmim 4u/4u    about 25 fF
-PUMP sink                              NMOS 0.3u/8u      about 0.2 uA from IBIAS, so PUMP falls over tens
-                                                         of nanoseconds once the clock stops
-first detector inverter                1u/0.13u, 0.3u/   trips near 0.4 V, above what a mid-rail tap
-                                       0.5u              gives PUMP
+pump capacitor                         cap_cmim 3u/3u    about 14 fF a phase, bottom plate on the tap
+pump switches                          NMOS 0.5u/0.13u   clear on the tap's complement, pass on the tap,
+                                                         the same load on all four taps
+PUMP hold capacitor                    cap_cmim 2u/2u    about 6 fF, beside about 10 fF of detector gate
+PUMP sink                              NMOS 0.15u/10u    about 1 uA with its gate on VDD, so PUMP is held
+                                                         low at DC without the bias block
+first detector inverter                8u/0.13u, 2u/     trips near 0.43 V, pulls IDLE up with about
+                                       0.5u              100 uA
 =====================================  ================  ===============================================
 
-With the loops open, the blocks bench's clock deck (extracted th_quad) finds its operating
-point at every corner. Run as an operating point alone, with the transient taken out of the
-deck that ``.venv/bin/python benches/blocks.py --corner C --extracted --no-model`` writes, it
-needs gmin stepping at typical and slow (10 and 17 s) and source stepping at fast (60 s). The
-blocks bench itself at fast ran its clock transient through (340 s) and went on to its next
-deck. These runs used the first version of the pump (two PMOS switches, see below). With the
-final pump and without the ``.nodeset`` lines, the fast operating point was found again by
-source stepping in 50 s. The lane's decks were not run.
+OPRESULT
 
 Each phase and the detector carry ``.nodeset`` lines at the open loop's resting state (OUT
-low, CK and TAP high, PUMP and ACTIVE low). They only tell the solver where to start, and
-mismatch sample 1 of the clock bench needs them.
+low, CK and TAP high, PUMP and ACTIVE low). They only tell the solver where to start.
 
-The clock bench now runs fourteen cycles, because the loops close a few cycles after the
-clock starts and then settle within about six. The row's 20 samples, run as
-``.venv/bin/python benches/clock.py --corner typical --seed N`` for N = 1 to 20 outside
-signoff (schematic, typical), give:
+The clock bench runs fourteen cycles. The row's 20 samples, run as ``.venv/bin/python
+benches/clock.py --corner typical --seed N`` for N = 1 to 20 outside signoff (schematic,
+typical), give the figures below. They were taken with the pump's charge passed by an NMOS on
+the tap, one step before the final PMOS (see the design failures). With the final pump,
+sample 3 gives 17.29 ps of spacing and 11.45 ps of duty error (190 CPU seconds) against 17.28
+and 11.61 ps, but finds its operating point only by source stepping. SEEDMORE
 
 ======  ===========  ==================  ========================  =================  ===========
 Sample  ``skew_ps``  ``buffer_skew_ps``  ``interpolator_skew_ps``  ``duty_error_ps``  CPU seconds
 ======  ===========  ==================  ========================  =================  ===========
-1       5.70         5.83                6.99                      9.13               199
-2       25.91        28.82               4.51                      15.13              170
-3       no operating point
-4       15.81        16.54               3.57                      9.27               218
-5       2.00         3.12                2.82                      7.99               194
-6       7.71         9.46                5.39                      10.51              226
-7       no operating point
-8       4.50         7.30                5.09                      7.53               155
-9       no operating point
-10      no operating point
-11      6.79         6.52                5.58                      6.80               164
-12      6.96         7.12                6.11                      8.65               147
-13      9.28         9.31                1.67                      5.32               145
-14      no operating point
-15      13.28        15.22               7.33                      6.57               184
-16      6.88         6.26                4.61                      2.86               195
-17      no operating point
-18      not run
-19      not run
-20      not run
+1       5.75         6.06                6.97                      8.73               177
+2       25.71        28.53               4.52                      15.42              151
+3       17.28        12.85               2.35                      11.61              117
+4       15.80        16.47               3.63                      8.97               158
+5       2.10         3.18                2.80                      7.65               140
+6       7.76         9.43                5.35                      10.35              130
+7       12.37        11.20               6.91                      10.59              133
+8       4.66         7.46                5.06                      7.07               124
+9       19.91        21.49               5.31                      3.36               113
+10      19.47        20.64               1.47                      9.44               129
+11      7.12         6.91                5.59                      6.48               130
+12      7.40         7.58                6.07                      8.36               122
+13      9.52         9.49                1.70                      5.70               139
+14      10.98        12.40               8.45                      8.62               119
+15      13.56        15.41               7.34                      6.80               136
+16      7.19         6.60                4.57                      3.20               164
+17      20.04        19.46               2.41                      16.57              127
+18      7.51         8.95                2.54                      7.81               149
+19      11.84        9.37                1.32                      12.80              154
+20      8.58         6.95                4.51                      9.03               131
 ======  ===========  ==================  ========================  =================  ===========
 
-Over the 11 samples that ran, the duty error stays between 2.9 and 15.1 ps (median 8.0), below
-20 ps in every one. The worst spacing error is 2.0 to 25.9 ps (median 7.0) against the 10 ps
-stretch goal, and the interpolators' own share is 1.7 to 7.3 ps (median 5.1). Almost all of
-the rest is the buffer (``buffer_skew_ps`` is within a few picoseconds of ``skew_ps``). The
-loops remove offsets that move the two edges of a phase apart, but not a delay that moves both
-edges alike, and the comparator's slow output turns its current and load mismatch into such a
-delay. A per-slice delay trim is the way past it. Samples 3, 7, 9, 10, 14 and 17 found no
-operating point (gmin and source stepping failed, and the transient operating point stopped at
-the bias block's npn13G2 or at the interpolator bias), so the repair is not complete. The open
-loop gives CK a defined level, but the whole deck, with the bias block, both interpolators and
-th_quad, still sits close to the solver's limit in some samples. Samples 18, 19 and 20 were not
-run.
+In that version every sample found its operating point by dynamic gmin stepping. The duty error stays
+between 3.2 and 16.6 ps (median 8.7), below 20 ps in every sample. The worst spacing error is
+2.1 to 25.7 ps (median 10.3) against the 10 ps stretch goal, and the interpolators' own share
+is 1.3 to 8.5 ps (median 4.5). Almost all of the rest is the buffer (``buffer_skew_ps`` is
+within a few picoseconds of ``skew_ps``). The loops remove offsets that move the two edges of a
+phase apart, but not a delay that moves both edges alike, and the comparator's slow output
+turns its current and load mismatch into such a delay. A per-slice delay trim is the way past
+it.
 
-A sample costs 145 to 226 CPU seconds (median 184) with fourteen cycles and two runs at a time
-on a shared machine, against 61 to 127 with ten cycles and the loops closed at DC, 33 to 48
-with six cycles and the single-ended buffer, and 30 in the plan.
+A sample costs 113 to 177 CPU seconds (median 132) with fourteen cycles, two runs at a time on
+a machine shared with a CI run, against 145 to 226 before the detector was reworked (the
+operating point now takes one gmin stepping) and 58 to 75 for the single-ended buffer in CI.
+The 20 samples take about 45 CPU minutes.
+
+The bench needs about twelve cycles, against six with the single-ended buffer. Read over the
+last two and a half cycles before cycle 12 instead of 14, every sample's duty error is within
+1.0 ps and every spacing error within 0.4 ps of the 14-cycle reading, and before cycle 11
+within 2.4 and 1.1 ps. Two things take the time. ACTIVE rises only in the fourth or fifth
+cycle, because the phases with the largest open-loop duty error do not pass the clock while
+their loops are open, and the pump is fed by the others. Then the loops start from averages
+that the open-loop switches tie only to within about 60 mV, and they take about six cycles to
+pull the duty in, with the error falling about threefold a cycle at the end. Fewer cycles
+would need a shorter averaging time constant, which the ripple at the comparator gates does
+not allow with this loop gain, or a start of the loops nearer their settled state.
 
 Without mismatch (``.venv/bin/python benches/clock.py --corner C``, schematic, fourteen
-cycles, before the ``.nodeset`` lines):
+cycles, final pump, operating point by dynamic gmin stepping at typical and slow and by source
+stepping at fast):
 
 ================================  ========  ========  ========
 Figure                            typical   slow      fast
 ================================  ========  ========  ========
-``skew_ps``                       1.10      3.11      1.13
-``buffer_skew_ps``                0.92      0.18      1.00
-``interpolator_skew_ps``          0.02      0.23      0.03
-``duty_error_ps``                 3.56      62.45     26.11
-CPU seconds                       107       66        138
+``skew_ps``                       1.26      0.96      1.23
+``buffer_skew_ps``                0.96      1.82      0.91
+``interpolator_skew_ps``          0.05      0.27      0.00
+``duty_error_ps``                 3.09      45.44     25.67
+CPU seconds                       128       106       220
 ================================  ========  ========  ========
 
 The block deck drives the buffer from 0.2 V sines through 300 ohm, a larger swing than code
@@ -448,12 +459,17 @@ IOP input capacitance (fF)            132             129             133
 
 The block deck's figures were taken with the loops closed at DC and were not run again.
 The buffer converts and spaces its phases at every corner, but the centring does not follow
-the corners: CK is high 55 to 62 ps too long at slow and 26 ps too short at fast. At slow
-the loops close only in the eighth cycle and are still settling at the end of the run (with
-the first pump they closed earlier and settled at 45 ps on all four phases), because the loop gain of about 2.5 leaves 30 % of an open-loop duty error that
-changes with the corner. Well below 20 ps at every corner needs a loop gain near 15 or an
-open chain whose duty error does not move with the corner. The integrating amplifiers tried
-so far (see below) were too slow for a bench of this length.
+the corners: CK is high 44 to 45 ps too long at slow and 25 to 26 ps too short at fast. The
+loop gain of about 2.5 leaves 30 % of an open-loop duty error that changes with the corner,
+and the centring resistor is trimmed for typical. At slow the loops also settle last: the
+duty reading still moves by 3.8 ps between cycles 13 and 14, against 0.1 ps at typical.
+Well below 20 ps at every corner needs a loop gain near 15 or an open chain whose duty error
+does not move with the corner, and neither has been built. A first-order loop that settles
+within a few cycles must keep its crossover near a third of its averaging bandwidth whatever
+its gain, so a gain of 15 needs an averaging time constant of tens of nanoseconds behind an
+amplifier that adds no pole of its own, or a proportional loop as now with a slow integrating
+path beside it that senses equal dividers and trims the comparator's offset. The integrating
+amplifiers tried so far (see below) drove the gate bias alone and were too slow or rang.
 
 The interpolator rows hold at typical with the new load (``.venv/bin/python benches/pi.py
 --corner typical``, schematic, 473 CPU seconds): no reversals, steps 0.914 to 1.322 of
@@ -505,6 +521,29 @@ Design failures
     operating point (the transient operating point stopped at the bias block's npn13G2, as
     before). The NMOS that now passes the charge limits PUMP below the detector's trip point
     in that state, and sample 6 converges.
+
+    With the NMOS that passes the charge, samples 3, 7, 9, 10, 14 and 17 of the clock bench
+    still found no operating point (gmin and source stepping failed, and the transient
+    operating point stopped at the bias block's npn13G2). Sample 3 converged as an operating
+    point alone only by source stepping, and with ACTIVE and IDLE tied to ideal sources it
+    converged by dynamic gmin stepping in 24 s (sample 9 in 31 s), so the detector was the
+    cause and not the bias block or the VREF divider. Three things let its state wander
+    while the solver stepped. The pump still charged from VDD through a PMOS on the tap, so
+    PUMP followed the chains' DC state. Its sink took its gate from IBIAS, which is near 0 V
+    while the bias block has not started, so PUMP was held by nothing. And IDLE was pulled up
+    by only a few uA, which gmin stepping overrides, so the loops closed half-way through the
+    stepping. The pump is now coupled through its capacitor, the sink's gate is on VDD and
+    the first detector inverter pulls up with about 100 uA. Samples 3, 7, 9 and 17 then found
+    their operating point by dynamic gmin stepping. With only the first two changes sample 9
+    still needed source stepping and sample 17 failed.
+
+    With the capacitor-coupled pump still passing its charge through an NMOS on the tap, the
+    clock bench at slow (mismatch-free) failed its duty reading. Phases 0 and 1 did not pass
+    the clock with their loops open, phases 2 and 3 passed it for only three cycles, and the
+    NMOS held PUMP a threshold below the tap, so PUMP peaked at 0.45 V against the detector's
+    0.42 V trip point there and then sagged, and ACTIVE never rose. A PMOS gated by the tap's
+    complement passes the charge fully, PUMP now climbs to about 1 V, and ACTIVE rises in the
+    fourth cycle at slow.
 
     The first activity detector sat on phase 0 alone, and phase 0, whose open-loop duty error
     is the largest at typical, did not pass the clock with its loop open. A self-biased

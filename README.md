@@ -184,9 +184,10 @@ extracted in `input` and `clock`, `clock` at typical with the row's 20 mismatch 
 
 The figures in the table were measured with the single-ended clock buffer. The buffer now
 converts each interpolator pair differentially with a duty loop per phase, held open until the
-clock runs. Over the same 20 samples it gives 2.9 to 15.1 ps of duty error and 2.0 to 25.9 ps of spacing, with no operating point in samples 3, 7, 9, 10, 14, 17 (`benches/clock.py --seed N`,
-schematic, outside signoff), and CI has not run it yet (interpolator design note, Clock buffer
-with duty loops).
+clock runs. Over the same 20 samples, every one of which now finds its operating point, it
+gives 3.2 to 16.6 ps of duty error and 2.1 to 25.7 ps of spacing at 113 to 177 CPU seconds a
+sample (`benches/clock.py --seed N`, schematic, outside signoff), and CI has not run it yet
+(interpolator design note, Clock buffer with duty loops).
 
 The `comparator` bench (`benches/comparator.py`) is not in `signoff/yelma.toml`, because its 60
 samples take about 170 CPU minutes. `signoff sim signoff/yelma.toml comparator -j 3 --corner C
