@@ -334,13 +334,13 @@ three cycles, so ACTIVE must rise within them.
 
 ACTIVE comes from a charge pump fed by every phase. Each phase's divider tap drives the bottom
 plate of a 14 fF capacitor. While the tap is low, an NMOS gated by the tap's complement clears
-the top plate to VSS, and when the tap rises it lifts the top plate, whose charge an NMOS gated
-by the tap passes into a shared node (PUMP). Nothing in the pump connects to VDD, so PUMP has
-no DC source at all and is low at DC in every state of the chains, including one held at its
-trip points. A 1 uA sink, an NMOS with its gate on VDD, drains PUMP, and two inverters turn it
-into ACTIVE and its complement IDLE. With the clock running, PUMP climbs to about 0.7 V and
-ACTIVE rises in the fourth cycle at typical and the fifth at slow (mismatch-free clock bench).
-When the loop closes, both averages start level, so the loop has to move only the open-loop
+the top plate to VSS, and when the tap rises it lifts the top plate, whose charge a PMOS gated
+by the tap's complement passes into a shared node (PUMP). No channel in the pump connects to
+VDD, so PUMP has no DC source at all and is low at DC in every state of the chains, including
+one held at its trip points. A 1 uA sink, an NMOS with its gate on VDD, drains PUMP, and two
+inverters turn it into ACTIVE and its complement IDLE. With the clock running, PUMP climbs to
+about 1 V and ACTIVE rises in the fourth cycle at slow (mismatch-free). When the loop closes,
+both averages start close together, so the loop has to move little more than the open-loop
 duty error.
 
 The detector is sized for the solver as much as for the clock. Gmin stepping starts with every
@@ -357,8 +357,8 @@ loop switches (five a phase)           PMOS 1u/0.13u     pass 0.9 V with the gat
 output sink                            NMOS 0.3u/4u      a few uA, far below the 150 uA that the clock
                                                          steers
 pump capacitor                         cap_cmim 3u/3u    about 14 fF a phase, bottom plate on the tap
-pump switches                          NMOS 0.5u/0.13u   clear on the tap's complement, pass on the tap,
-                                                         the same load on all four taps
+pump switches                          0.5u/0.13u        an NMOS clears and a PMOS passes, both gated by
+                                                         the tap's complement, the same on all four taps
 PUMP hold capacitor                    cap_cmim 2u/2u    about 6 fF, beside about 10 fF of detector gate
 PUMP sink                              NMOS 0.15u/10u    about 1 uA with its gate on VDD, so PUMP is held
                                                          low at DC without the bias block
@@ -366,7 +366,12 @@ first detector inverter                8u/0.13u, 2u/     trips near 0.43 V, pull
                                        0.5u              100 uA
 =====================================  ================  ===============================================
 
-OPRESULT
+With the loops open, the blocks bench's clock deck (extracted th_quad) finds its operating
+point at every corner. Run as an operating point alone, with the transient taken out of the
+deck that ``.venv/bin/python benches/blocks.py --corner C --extracted --no-model`` writes, the
+final circuit converges by dynamic gmin stepping at typical and slow (35 and 30 s) and by source
+stepping at fast (131 s), with ACTIVE and PUMP below 1 mV and every CK within 4 mV of VDD.
+The blocks bench itself and the lane's decks were not run.
 
 Each phase and the detector carry ``.nodeset`` lines at the open loop's resting state (OUT
 low, CK and TAP high, PUMP and ACTIVE low). They only tell the solver where to start.
@@ -376,7 +381,10 @@ benches/clock.py --corner typical --seed N`` for N = 1 to 20 outside signoff (sc
 typical), give the figures below. They were taken with the pump's charge passed by an NMOS on
 the tap, one step before the final PMOS (see the design failures). With the final pump,
 sample 3 gives 17.29 ps of spacing and 11.45 ps of duty error (190 CPU seconds) against 17.28
-and 11.61 ps, but finds its operating point only by source stepping. SEEDMORE
+and 11.61 ps, but finds its operating point only by source stepping. Samples 9, 14 and 17 give 20.44, 10.93
+and 20.07 ps of spacing and 3.40, 8.54 and 16.48 ps of duty error (129, 158 and 143 CPU
+seconds), 9 and 14 by dynamic gmin stepping. The other samples were not run again with the
+final pump.
 
 ======  ===========  ==================  ========================  =================  ===========
 Sample  ``skew_ps``  ``buffer_skew_ps``  ``interpolator_skew_ps``  ``duty_error_ps``  CPU seconds
@@ -543,7 +551,9 @@ Design failures
     NMOS held PUMP a threshold below the tap, so PUMP peaked at 0.45 V against the detector's
     0.42 V trip point there and then sagged, and ACTIVE never rose. A PMOS gated by the tap's
     complement passes the charge fully, PUMP now climbs to about 1 V, and ACTIVE rises in the
-    fourth cycle at slow.
+    fourth cycle at slow. With it, sample 3 needs source stepping again (gmin stepping
+    fails), so the operating point is less robust than with the NMOS, and the cause has not
+    been found yet. The mismatch-free fast corner needed source stepping with both.
 
     The first activity detector sat on phase 0 alone, and phase 0, whose open-loop duty error
     is the largest at typical, did not pass the clock with its loop open. A self-biased
