@@ -18,8 +18,9 @@ from yelma import clock_measure, pi_code, rawfile, spice  # noqa: E402
 
 PERIOD = pi.PERIOD
 UI = PERIOD / 4
-# The clock buffer's duty loops close a few cycles after the clock starts, four at slow, and
-# settle within about six more, so the last two and a half of fourteen cycles are read.
+# The clock buffer's duty loops close in the fourth or fifth cycle and settle about seven
+# cycles later at typical (slow still moves a few ps at the end), so the last two and a half
+# of fourteen cycles are read.
 CYCLES = 14
 READ_CYCLES = 2
 MAX_STEP = 20e-12
