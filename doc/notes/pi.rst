@@ -555,6 +555,14 @@ Design failures
     fails), so the operating point is less robust than with the NMOS, and the cause has not
     been found yet. The mismatch-free fast corner needed source stepping with both.
 
+    A proportional loop with an integrating path beside it was tried once for the corners,
+    without the trimmed resistor. A mirror-load OTA (4u/1u pair, 12.5 uA) compared the two
+    equal averages and charged 190 fF, reset to VREF while the loop was open, and drove a
+    small trim pair (1u/0.5u, 6 uA) from the comparator's mirror and output nodes against
+    VREF. In the mismatch-free clock bench (schematic, fourteen cycles) it left CK high
+    117 ps too long at slow and stopped one phase at typical. Whether the trim pair's sign or
+    range is at fault was not found, and the variant was dropped for now.
+
     The first activity detector sat on phase 0 alone, and phase 0, whose open-loop duty error
     is the largest at typical, did not pass the clock with its loop open. A self-biased
     inverter on its comparator output, AC-coupled to a pump switch, had too little gain at
