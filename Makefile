@@ -27,17 +27,15 @@ test: pytest rebuilt signoff pending
 pytest: $(VENV)/stamp
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole and side by side; OPEN passes only because its failures are all on signoff/pending
+# every configuration, whole; OPEN passes only because its failures are all on signoff/pending
 signoff: $(VENV)/stamp layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
-		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
-	done; wait
-	@status=0; for config in $(CONFIGS); do \
 		log=build/signoff-$$(basename $$config .toml).log; \
-		echo "== signoff run $$config"; cat $$log; \
-		tail -n 1 $$log | grep -q -E '^SIGNOFF (PASS|OPEN)' || status=1; \
-	done; exit $$status
+		echo "== signoff run $$config"; \
+		signoff run $$config 2>&1 | tee $$log || exit 1; \
+		tail -n 1 $$log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 # generated files made again beside the committed ones, for signoff's rebuilt check
 rebuilt: $(VENV)/stamp

@@ -3,7 +3,6 @@
 
 import argparse
 import json
-from concurrent.futures import ThreadPoolExecutor
 import pathlib
 import resource
 import sys
@@ -433,7 +432,7 @@ def threshold_levels(env, run, name, segments):
             "waves": waves, "falls": falls, "first_fall": first_fall}
 
 
-def run_thresholds(env, run, dc):
+def run_thresholds(env, run, dc, aperture):
     """Seven thresholds of flash 0 at trim code 0, and comparator 3 at both ends of its trim.
 
     A first run brackets every threshold between levels placed from the ladder's tap step and
@@ -472,17 +471,13 @@ def run_thresholds(env, run, dc):
     trim_high = block_figures.decision_threshold(fine["held"][high], fine["balance"][3, high], fine["decisions"][3, high])
 
     waves = coarse["waves"]
+    time = waves["time"]
+    sampled = np.interp(coarse["falls"] + aperture, time, waves["v(ctp)"] - waves["v(ctn)"])
+    held_gain = np.polyfit(sampled, coarse["held"], 1)[0]
     return {"thresholds": np.array(thresholds), "trim_high": trim_high - thresholds[3],
-            "trim_low": trim_low - thresholds[3], "coarse": coarse,
+            "trim_low": trim_low - thresholds[3], "held_gain": float(held_gain),
             "integration": float(np.median(coarse["windows"])),
-            "currents": domain_currents(waves, coarse["first_fall"], waves["time"][-1])}
-
-
-def hold_gain(coarse, aperture):
-    """Held value against the CTLE output at the sampling instant, over the coarse run's levels."""
-    waves = coarse["waves"]
-    sampled = np.interp(coarse["falls"] + aperture, waves["time"], waves["v(ctp)"] - waves["v(ctn)"])
-    return float(np.polyfit(sampled, coarse["held"], 1)[0])
+            "currents": domain_currents(waves, coarse["first_fall"], time[-1])}
 
 
 def threshold_deck_text(text, header, netlist):
@@ -997,34 +992,6 @@ def write_parameters(data, path):
     path.write_text("{\n" + ",\n".join(items) + "\n}\n")
 
 
-
-def run_decks(env, run, channel):
-    """Every deck of the corner, each as soon as the figures that it needs are measured.
-
-    The decks are independent ngspice runs, so their order only sets the wall time. The
-    threshold searches follow the DC run, the pulse run and the hold gain wait for the
-    clock run, and the noise runs need the held common mode and the comparators' integration."""
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        dc_run = pool.submit(run_dc, env, run)
-        clock_run = pool.submit(run_clock, env, run)
-        deck_run = pool.submit(run_threshold_deck, env, run)
-        short_run = pool.submit(run_short, env, run)
-        dc = dc_run.result()
-        threshold_run = pool.submit(run_thresholds, env, run, dc)
-        clock = clock_run.result()
-        aperture = clock["apertures"][0]
-        pulse_run = pool.submit(run_pulse, env, run, channel, aperture)
-        thresholds = threshold_run.result()
-        thresholds["held_gain"] = hold_gain(thresholds.pop("coarse"), aperture)
-        noise_run = pool.submit(run_noise, env, run, dc["ctle_output_cm_v"], thresholds["integration"], clock["stage"])
-        pulse = held_pulse(pulse_run.result(), thresholds["held_gain"])
-        deck = deck_run.result()
-        if deck is not None:
-            thresholds["in_place"] = thresholds["thresholds"]
-            thresholds["thresholds"] = deck
-        return dc, clock, thresholds, pulse, deck, noise_run.result(), short_run.result()
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical")
@@ -1055,7 +1022,16 @@ def main(argv=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         run = Runner(env, args.reuse)
-        dc, clock, thresholds, pulse, deck, noise, short = run_decks(env, run, args.channel)
+        dc = run_dc(env, run)
+        clock = run_clock(env, run)
+        thresholds = run_thresholds(env, run, dc, clock["apertures"][0])
+        pulse = held_pulse(run_pulse(env, run, args.channel, clock["apertures"][0]), thresholds["held_gain"])
+        deck = run_threshold_deck(env, run)
+        if deck is not None:
+            thresholds["in_place"] = thresholds["thresholds"]
+            thresholds["thresholds"] = deck
+        noise = run_noise(env, run, dc["ctle_output_cm_v"], thresholds["integration"], clock["stage"])
+        short = run_short(env, run)
         source = "extracted" if spice.drawn(env.netlist.read_text()) else "schematic"
         data = parameters(env.corner, run_line, source, pulse, dc, clock, thresholds, noise, short,
                           NOTES + (DECK_NOTE if deck is not None else IN_PLACE_NOTE))

@@ -348,13 +348,17 @@ CKC driver would not help, since the edge accounts for 1 % at most.
 CPU time
 --------
 
-The decks of a corner are independent ngspice runs, so the bench starts each one as soon as
-the figures that it needs are measured, four at a time: the DC run, the clock run, the
-thresholds deck and the short run at once, then the two threshold searches after the DC run,
-the pulse run after the clock run, and the noise runs after the searches. At typical on the
-extraction ``benches/blocks.py --corner typical --extracted`` took 7 min 57 s of wall time
-and 1077 CPU seconds this way, against about 20 minutes one run after another, and its
-parameter file equalled the committed one.
+The decks of a corner are independent ngspice runs, and for a while the bench started each one
+as soon as the figures that it needs were measured, four at a time. At typical on its own
+(``benches/blocks.py --corner typical --extracted``) that took 7 min 57 s of wall time and
+1077 CPU seconds, against about 20 minutes one run after another, with the same parameter
+file. In a whole CI run, though, with the two sign-off configurations also side by side and
+two more simulations on the machine, every ngspice run got about a third of a core, the fast
+corner's chain of DC run, threshold searches and noise runs took 44.5 minutes, and the bench
+passed its 45-minute time-out in the bring-up on the model. The CI run took 67 minutes and 288
+CPU minutes against 42 and 229 the run before. A chain of dependent decks gains nothing on a
+machine that is already full, so the bench runs its decks one after another again, and
+``make test`` runs the configurations one after another.
 
 The bench stays far above the 5 CPU minutes that the plan gives it. At typical,
 ``signoff sim signoff/yelma.toml blocks --corner typical`` took 988 CPU seconds with other
