@@ -3,6 +3,7 @@
 
 import argparse
 import json
+from concurrent.futures import ThreadPoolExecutor
 import pathlib
 import resource
 import sys
@@ -992,6 +993,37 @@ def write_parameters(data, path):
     path.write_text("{\n" + ",\n".join(items) + "\n}\n")
 
 
+
+def run_decks(env, run, channel):
+    """Every deck of the corner, in two chains of about equal length side by side.
+
+    The clock run and then the pulse run make one chain, and the DC run, the short run, the
+    thresholds deck, the threshold searches and the noise runs the other. Two chains and not
+    more: in a full CI run the machine is already busy, and a long chain of dependent runs
+    then sets the wall time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        clock_run = pool.submit(run_clock, env, run)
+
+        def other_chain():
+            dc = run_dc(env, run)
+            short = run_short(env, run)
+            deck = run_threshold_deck(env, run)
+            clock = clock_run.result()
+            thresholds = run_thresholds(env, run, dc, clock["apertures"][0])
+            noise = run_noise(env, run, dc["ctle_output_cm_v"], thresholds["integration"], clock["stage"])
+            return dc, short, deck, thresholds, noise
+
+        other = pool.submit(other_chain)
+        clock = clock_run.result()
+        pulse = run_pulse(env, run, channel, clock["apertures"][0])
+        dc, short, deck, thresholds, noise = other.result()
+    pulse = held_pulse(pulse, thresholds["held_gain"])
+    if deck is not None:
+        thresholds["in_place"] = thresholds["thresholds"]
+        thresholds["thresholds"] = deck
+    return dc, clock, thresholds, pulse, deck, noise, short
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical")
@@ -1022,16 +1054,7 @@ def main(argv=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         run = Runner(env, args.reuse)
-        dc = run_dc(env, run)
-        clock = run_clock(env, run)
-        thresholds = run_thresholds(env, run, dc, clock["apertures"][0])
-        pulse = held_pulse(run_pulse(env, run, args.channel, clock["apertures"][0]), thresholds["held_gain"])
-        deck = run_threshold_deck(env, run)
-        if deck is not None:
-            thresholds["in_place"] = thresholds["thresholds"]
-            thresholds["thresholds"] = deck
-        noise = run_noise(env, run, dc["ctle_output_cm_v"], thresholds["integration"], clock["stage"])
-        short = run_short(env, run)
+        dc, clock, thresholds, pulse, deck, noise, short = run_decks(env, run, args.channel)
         source = "extracted" if spice.drawn(env.netlist.read_text()) else "schematic"
         data = parameters(env.corner, run_line, source, pulse, dc, clock, thresholds, noise, short,
                           NOTES + (DECK_NOTE if deck is not None else IN_PLACE_NOTE))

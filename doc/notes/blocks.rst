@@ -357,8 +357,11 @@ two more simulations on the machine, every ngspice run got about a third of a co
 corner's chain of DC run, threshold searches and noise runs took 44.5 minutes, and the bench
 passed its 45-minute time-out in the bring-up on the model. The CI run took 67 minutes and 288
 CPU minutes against 42 and 229 the run before. A chain of dependent decks gains nothing on a
-machine that is already full, so the bench runs its decks one after another again, and
-``make test`` runs the configurations one after another.
+machine that is already full, so ``make test`` runs the configurations one after another
+again, and the bench runs two chains of about equal length side by side: the clock run and then
+the pulse run, and the DC run, the short run, the thresholds deck, the threshold searches and
+the noise runs. With the decks one after another, the next whole CI run (on 3d94568) took 48
+min 47 s, and the fast corner's bench ran for about 40 of them, so it set the wall time.
 
 The bench stays far above the 5 CPU minutes that the plan gives it. At typical,
 ``signoff sim signoff/yelma.toml blocks --corner typical`` took 988 CPU seconds with other

@@ -302,11 +302,13 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The last whole `.ci/run`, on a clean clone of 67cfd15 with an empty HOME and an otherwise idle
-8-core machine, exited 0 in 35 min 31 s and 190 CPU minutes (user and system time of `.ci/run`
-and its children, by /usr/bin/time), within the 45 minutes and 300 CPU minutes that CI may
-take. It ended SIGNOFF PASS for `signoff/th_quad.toml` and SIGNOFF OPEN with 16 of the 25
-binding rows met for `signoff/yelma.toml`. Every bench there that holds th_quad ran its
+The last whole `.ci/run`, on a clean clone of 3d94568 with an empty HOME and an otherwise idle
+8-core machine, exited 0 in 48 min 47 s and 266 CPU minutes (user and system time of `.ci/run`
+and its children, by /usr/bin/time, 545 % of a core on average). That is within the 300 CPU
+minutes but over the 45 minutes that CI may take. The same content took 41 min 46 s and 229 CPU
+minutes the run before (87a6cd1), and every bench took 15 to 25 % more CPU time this time, with
+the same figures. It ended SIGNOFF PASS for `signoff/th_quad.toml` and SIGNOFF OPEN with 16 of
+the 25 binding rows met for `signoff/yelma.toml`. Every bench there that holds th_quad ran its
 extraction. Sign-off still labels those rows "on the schematic", because the other blocks are
 not drawn, and its notes list every block but th_quad as simulated from its SPICE netlist.
 The lane printed the figures of the lane table at every corner, and the blocks bench found
@@ -314,15 +316,16 @@ the committed parameter files equal to its measurement. Its CPU time by bench:
 
 | Bench | Typical | Slow | Fast | Samples | Total (CPU min) |
 |---|---|---|---|---|---|
-| `lane` (logic on the model, transistor lane, sweep) | 776 s (30, 744) | 2854 s (30, 741, 2080) | 945 s (31, 913) | | 76.2 |
-| `blocks` | 1072 s | 981 s | 1509 s | | 59.4 |
-| `pi` | 377 s | 357 s | 372 s | | 18.4 |
-| `clock` | 50.0 to 62.9 s a sample | | | 20 at typical | 18.3 |
-| `th_quad.toml` (DRC, LVS, extraction, `skew` and its fault at three corners), `logic`, `input`, pytest (72 s wall) and the set-up | | | | | 17.8 |
+| `lane` (logic on the model, transistor lane, sweep) | 1115 s (49, 1064) | 3915 s (49, 1037, 2823) | 1349 s (50, 1297) | | 106.3 |
+| `blocks` | 1501 s | 1360 s | 1995 s | | 81.0 |
+| `pi` | 547 s | 515 s | 517 s | | 26.3 |
+| `clock` | 66.0 to 82.5 s a sample | | | 20 at typical | 24.3 |
+| `th_quad.toml` (DRC, LVS, extraction, `skew` and its fault at three corners), `logic`, `input`, pytest (122 s wall) and the set-up | | | | | 28.2 |
 
-The slow lane, with its sweep, and the fast blocks bench set the wall time. Against the CI
-run before, on the schematic th_quad, a clock sample took about 40 % more CPU time, and the
-blocks bench stayed within 10 % (1130, 898 and 1512 CPU seconds there).
+The fast blocks bench set the wall time: it ran its decks one after another for about 40
+minutes, and th_quad's sign-off ran alone for the first 11. Since that run the blocks bench
+runs its decks in two chains side by side (design note on the blocks bench, CPU time), which
+no whole CI run has timed yet, and its time-out is 60 minutes.
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
