@@ -463,3 +463,8 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - moderate
      - The overlap is judged separately for each previous decision.
      - As C3: the lane bench brackets each comparator once after a 0 and once after a 1.
+   * - D1
+     - The documents called the 50 mV LSB met from ``thresholds.sp`` alone.
+     - minor
+     - They give the in-place LSB beside it: 58.89 / 57.45 / 58.10 mV, not met.
+     - ``signoff/pending``, ``ladder_lsb_in_place``.

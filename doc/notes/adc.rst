@@ -244,7 +244,9 @@ The thresholds are -154.5, -103.3, -52.3, -1.4, 49.4, 100.7 and 152.9 mV at typi
 -2.2, 49.0, 100.1 and 152.8 mV at fast. With the ladder buffer oscillating (see Design
 failures) the same deck gave an LSB of 50.78, 50.49 and 51.54 mV and a gain of 1.003, 0.997
 and 1.017. The gain at fast is now just outside the plan's 2 % share for the kick
-cancellation, while the LSB stays within the specification's 5 %. The held common mode moves
+cancellation, while the LSB on this deck stays within the specification's 5 %. In place,
+behind the extracted th_quad and clocked by its own CKC, the LSB of flash 0 is 58.89 mV at
+typical (``ladder_lsb_in_place_mv``, blocks bench) and misses it. The held common mode moves
 with the level because
 the bench switch's charge depends on it, which is why the worst held-to-tap difference is
 larger than the pedestal left at zero input.

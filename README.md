@@ -58,7 +58,7 @@ figures, apart from its CPU seconds (the ledger there).
 | PRBS7 bits compared, mismatches in the alignment window | 143, 0 | 143, 0 | 143, 0 | at least 127 | `prbs7_bits` |
 | Interpolator code, taps pre, post, DFE (found on the model) | 4; 0, 0, 0 | 14; 0, 0, 0 | 119; 0, 0, 0 | | |
 | Inner eye of the logic's equalised samples (LSB) | 3.00 | 3.00 | 3.00 | at least 2 at slow | `eye_height_slow` |
-| Equalised eye of the held values, transistors / model (LSB) | 2.52 / 2.76 | 2.39 / 2.65 | 2.29 / 2.59 | | |
+| Equalised eye of the held values, transistors / model (in units of the parameter file's `lsb_mv`, 51.24 / 50.65 / 51.76 mV from `thresholds.sp`, not the 58.89 / 57.45 / 58.10 mV step in place) | 2.52 / 2.76 | 2.39 / 2.65 | 2.29 / 2.59 | | |
 | Model against transistors: height (%) | 9.5 | 11.0 | 13.1 | at most 20 at slow | `model_height_agreement` |
 | Energy, analog and clock (pJ/bit) | 6.75 | 5.77 | 8.01 | at most 12.5 at typical (stretch 8) | `energy` |
 | Slowest decision to the demux capture edge (ps) | 603 | 112 | 789 | at least 150 (missed at slow) | |
@@ -153,7 +153,7 @@ give three corners come from `python -m yelma.run_deck benches/blocks/DECK --cor
 | Residue at the CTLE outputs in TRIM, PRBS7 at the pads | 2.7 uV | | `frontend_trim.sp` |
 | Track bandwidth over +-200 mV, from the pins / from the 250 ohm CTLE output | 8.09 / 1.73 GHz | 3 GHz from the source (missed, open) | `th_bandwidth.sp` |
 | Bias reference at typical, slow, fast; slow at 0 C, fast at 100 C and 1.14 V | 0.5154, 0.5164, 0.5143 V; 0.5197, 0.5137 V | one reference within 2 % | `bias.sp` |
-| Ladder LSB, (t6 - t0) / 6 of the mismatch-free thresholds, typical / slow / fast | 51.24 / 50.65 / 51.76 mV | 47.5 to 52.5 mV (locked `ladder_lsb`, met by the `blocks` bench) | `thresholds.sp` |
+| Ladder LSB, (t6 - t0) / 6 of the mismatch-free thresholds, typical / slow / fast | 51.24 / 50.65 / 51.76 mV | 47.5 to 52.5 mV (locked `ladder_lsb`): met on this deck only; not met in place (58.89 / 57.45 / 58.10 mV, `signoff/pending`, `ladder_lsb_in_place`) | `thresholds.sp` |
 | Worst threshold against (j - 3) LSB, typical / slow / fast | -1.81 / -0.90 / -3.37 mV | within 5 mV | `thresholds.sp` |
 | Ladder tap step, TAP3 against the replica, typical / slow / fast | 25.32 / 25.32 / 25.35 mV; 0.26 / 0.24 / 0.33 mV | | `adc_ladder.sp` |
 | Comparator trim step (mean), typical / slow / fast | 2.66 / 2.00 / 3.53 mV | at most 3 mV (missed at fast, open) | `adc_trim.sp` |
@@ -226,7 +226,7 @@ from the model with the logic):
 |---|---|---|---|---|---|
 | `ladder_lsb_mv` | 51.24 | 50.65 | 51.76 | 47.5 to 52.5 | `ladder_lsb` |
 | Threshold gain against the ladder taps | 1.012 | 1.000 | 1.021 | within 2 % (missed at fast) | |
-| LSB of flash 0 in place behind th_quad (mV) | 58.89 | 57.45 | 58.10 | | |
+| LSB of flash 0 in place behind th_quad (mV) | 58.89 | 57.45 | 58.10 | 47.5 to 52.5 (not met) | |
 | Comparator trim in place, codes -32 and 31 (mV), mean step (mV) | -109.3, +91.6, 3.19 | -79.0, +77.4, 2.48 | -133.5, +117.7, 3.99 | +-60, at most 3 (step missed at typical and fast) | |
 | Main cursor of the held value (mV), CTLE peaking with the real load (dB) | 95.5, 6.84 | 101.1, 7.36 | 85.0, 6.59 | | |
 | `noise_mv`, hold and comparator noise (mV rms) | 1.04 | 1.20 | 0.99 | none, budget 2 | `model_random_noise` |
