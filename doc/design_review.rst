@@ -151,8 +151,8 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - CI overran its budget.
      - minor
      - Parallel slow-corner jobs, short fault benches, a 180 CPU minute budget.
-     - The README records the time of the last whole ``.ci/run`` runs: 15 min 35 s and
-       12 min 27 s (41 and 33 CPU minutes), with the three lane corners as parallel jobs. The fault benches are not built
+     - The README records the time of the last whole ``.ci/run``: 19 min 52 s and 110 CPU
+       minutes, with the three lane corners as parallel jobs. The fault benches are not built
        yet.
    * - R15
      - The comparator trim was judged at typical only.
@@ -291,9 +291,8 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - serious
      - The ``clock`` bench runs both interpolators, the clock buffer and th_quad's drivers
        with 20 mismatch samples at typical.
-     - ``benches/clock.py``: 14.2 to 116.7 ps of worst spacing error with the present buffer
-       in the last CI run
-       (stretch goal 10 ps). A differential converter gave 6.7 to 29.6 ps but delayed the
+     - ``benches/clock.py``: 16.4 to 111.3 ps of worst spacing error with the present buffer
+       in the last CI run (stretch goal 10 ps). A differential converter gave 6.7 to 29.6 ps but delayed the
        slice clocks by about 190 ps, so it waits for the phase loop to choose the code in the
        lane (``signoff/pending``, row ``clock``).
    * - L8
@@ -364,7 +363,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - Largest step 20 ps at reltol 2e-3, checked against the held values, the lane on the
        committed parameter files that the ``blocks`` bench checks, and a CPU ledger by bench
        in the README.
-     - The README's ledger from the last whole CI run: 155 CPU minutes and 24 min 19 s.
+     - The README's ledger from the last whole CI run: 110 CPU minutes and 19 min 52 s.
    * - P5
      - A precharge through the legs could not settle 100 nF within the power-up goal.
      - moderate

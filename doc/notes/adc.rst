@@ -606,7 +606,7 @@ Sign-off runs. The 20 samples were not run again at slow and fast. Samples 3, 11
 of 20 (14.66 mV), and the compensated buffer is not a gain at every corner.
 
 ``benches/blocks.py --corner typical --no-model`` on the present flash gave
-``ladder_lsb_in_place_mv`` = 59.25 mV (54.35 mV in the last CI run, with the oscillating
+``ladder_lsb_in_place_mv`` = 59.25 mV (54.35 mV in the CI run of that time, with the oscillating
 buffer), ``ladder_lsb_mv`` = 51.24 mV, a threshold gain of 1.012 and a trim in place of
 -109.4 and +76.3 mV with a mean step of 2.95 mV (-100.9, +76.2 and 2.81 mV before). The LSB
 in place follows the held common mode against TAP3, which the slower buffer leaves near its

@@ -194,7 +194,7 @@ run folder's ``held.txt``.
 
 On the extracted th_quad a longer largest step is cheaper but moves the held values too much.
 At typical, ``benches/lane.py --corner typical --extracted --max-step 30`` took 596 CPU seconds
-for the transistor lane against 898 with 20 ps in the last CI run, and 40 ps took 664 (mean
+for the transistor lane against 898 with 20 ps in the CI run of that time, and 40 ps took 664 (mean
 step 30 ps, so the step control then sets the points). Against the 20 ps run the 168 held
 values moved by up to 3.0 and 2.7 mV (1.3 and 1.1 mV rms), the sampling instants by up to 10
 and 12 ps, and the model's height error went from 9.5 to 11.7 and 11.0 %. No decision changed.

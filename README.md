@@ -129,7 +129,7 @@ value by 1.1 to 1.5 mV from the comparator clock to the hold-pair reset
 same figures, in 740 CPU seconds. With the parameters taken from the committed file, the same
 command printed the figures of the typical column of the first table again, in 768 CPU
 seconds (42 for the logic on the model, 724 for the transistor lane), against 1905 in the
-last whole CI run, whose lane bench still ran the blocks bench.
+whole CI run of that time, whose lane bench still ran the blocks bench.
 
 The CPU times were taken with the three corners running side by side on one machine, as
 in a sign-off run, and they move by more than 10 % from run to run with the machine's load.
@@ -180,7 +180,7 @@ extracted in `input` and `clock`, `clock` at typical with the row's 20 mismatch 
 | Interpolator edges gained or lost across 31/32 and 127/0 | 0 | 0 | 0 | 0 | `pi` |
 | Sampling instant spacing error, worst of 20 samples (ps) | 111.3 (median 42.3) | | | stretch, at most 10 | `clock` |
 | CK0..CK3 duty error, worst of 20 samples (ps) | 290 (median 110) | | | below 20 in the plan | `clock` |
-| CPU seconds (a corner, or a sample for `clock`) | 377, 50.0 to 62.9 | 357 | 372 | budget 180 for `pi`, 30 for `clock` | `pi`, `clock` |
+| CPU seconds (a corner, or a sample for `clock`) | 197.0, 28.2 to 34.2 | 180.6 | 186.7 | budget 180 for `pi`, 30 for `clock` (both missed) | `pi`, `clock` |
 
 The spacing and duty errors come from the single-ended inputs of the clock buffer. A
 differential converter with a duty loop per phase, held open by an activity detector until the
@@ -192,8 +192,9 @@ Differential converter with duty loops, held back).
 
 The `comparator` bench (`benches/comparator.py`) now holds flash 0 behind th_quad, clocked by
 th_quad's own CKC0, with the trim codes from rx_trim's own search in SHORT. A sample costs 515
-to 772 CPU seconds behind the extracted th_quad, so the 60 samples of the locked rows would take
-about 650 CPU minutes, and the bench is not in `signoff/yelma.toml`. On the few samples run
+to 772 CPU seconds behind the extracted th_quad, and typical seed 1 took 276.5 CPU seconds with
+the same figures on the machine of the last whole CI run, so the 60 samples of the locked rows
+would take about 280 to 650 CPU minutes, and the bench is not in `signoff/yelma.toml`. On the few samples run
 (`benches/comparator.py --corner C --seed N --extracted`, and `signoff sim` with the bench
 listed at typical) no sample meets the offset row:
 
@@ -210,7 +211,7 @@ the comparators as they work behind the slice in operation. With the earlier ben
 place of the slice, the 20 samples at typical gave 15.99 mV after trim (design note on the
 flash, Comparator bench).
 
-The `pi` bench takes 6 to 10 CPU minutes a corner against its budget of 3, and with
+The `pi` bench takes 3.0 to 3.3 CPU minutes a corner against its budget of 3, and with
 mismatch the sampling instants miss the 10 ps stretch goal by far. The design note on the
 interpolator gives the reasons.
 
@@ -302,12 +303,14 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The last whole `.ci/run`, on a clean clone of 3d94568 with an empty HOME and an otherwise idle
-8-core machine, exited 0 in 48 min 47 s and 266 CPU minutes (user and system time of `.ci/run`
-and its children, by /usr/bin/time, 545 % of a core on average). That is within the 300 CPU
-minutes but over the 45 minutes that CI may take. The same content took 41 min 46 s and 229 CPU
-minutes the run before (87a6cd1), and every bench took 15 to 25 % more CPU time this time, with
-the same figures. It ended SIGNOFF PASS for `signoff/th_quad.toml` and SIGNOFF OPEN with 16 of
+The last whole `.ci/run`, on a clean clone of bdbcf0a with an empty HOME and an otherwise idle
+8-core machine, exited 0 in 19 min 52 s and 110 CPU minutes (user and system time of `.ci/run`
+and its children, by /usr/bin/time, 555 % of a core on average), within the 45 minutes and 300
+CPU minutes that CI may take. The run before on 3d94568 took 48 min 47 s and 266 CPU minutes.
+Since then only the blocks bench changed (its decks in two chains side by side); the lane, `pi`
+and `clock` benches are the same and printed the same figures in 57 to 65 % less CPU time, so
+most of the difference is the machine's, not the project's. It ended SIGNOFF PASS for
+`signoff/th_quad.toml` and SIGNOFF OPEN with 16 of
 the 25 binding rows met for `signoff/yelma.toml`. Every bench there that holds th_quad ran its
 extraction. Sign-off still labels those rows "on the schematic", because the other blocks are
 not drawn, and its notes list every block but th_quad as simulated from its SPICE netlist.
@@ -316,16 +319,15 @@ the committed parameter files equal to its measurement. Its CPU time by bench:
 
 | Bench | Typical | Slow | Fast | Samples | Total (CPU min) |
 |---|---|---|---|---|---|
-| `lane` (logic on the model, transistor lane, sweep) | 1115 s (49, 1064) | 3915 s (49, 1037, 2823) | 1349 s (50, 1297) | | 106.3 |
-| `blocks` | 1501 s | 1360 s | 1995 s | | 81.0 |
-| `pi` | 547 s | 515 s | 517 s | | 26.3 |
-| `clock` | 66.0 to 82.5 s a sample | | | 20 at typical | 24.3 |
-| `th_quad.toml` (DRC, LVS, extraction, `skew` and its fault at three corners), `logic`, `input`, pytest (122 s wall) and the set-up | | | | | 28.2 |
+| `lane` (logic on the model, transistor lane, sweep) | 463 s (26, 436) | 1681 s (26, 433, 1220) | 555 s (26, 528) | | 45.0 |
+| `blocks` | 624 s | 575 s | 849 s | | 34.1 |
+| `pi` | 197 s | 181 s | 187 s | | 9.4 |
+| `clock` | 28.2 to 34.2 s a sample | | | 20 at typical | 10.3 |
+| `th_quad.toml` (DRC, LVS, extraction, `skew` and its fault at three corners), `logic`, `input`, pytest (46 s wall) and the set-up | | | | | 11.5 |
 
-The fast blocks bench set the wall time: it ran its decks one after another for about 40
-minutes, and th_quad's sign-off ran alone for the first 11. Since that run the blocks bench
-runs its decks in two chains side by side (design note on the blocks bench, CPU time), which
-no whole CI run has timed yet, and its time-out is 60 minutes.
+The blocks bench runs its decks in two chains side by side (design note on the blocks bench,
+CPU time), and its time-out is 60 minutes. `signoff run signoff/yelma.toml` spent 913 s of wall
+time in its benches.
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
