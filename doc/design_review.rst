@@ -151,7 +151,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - CI overran its budget.
      - minor
      - Parallel slow-corner jobs, short fault benches, a 180 CPU minute budget.
-     - The README records the time of the last whole ``.ci/run``: 19 min 52 s and 110 CPU
+     - The README records the time of the whole ``.ci/run`` on bdbcf0a: 19 min 52 s and 110 CPU
        minutes, with the three lane corners as parallel jobs. The fault benches are not built
        yet.
    * - R15
@@ -292,7 +292,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - The ``clock`` bench runs both interpolators, the clock buffer and th_quad's drivers
        with 20 mismatch samples at typical.
      - ``benches/clock.py``: 16.4 to 111.3 ps of worst spacing error with the present buffer
-       in the last CI run (stretch goal 10 ps). A differential converter gave 6.7 to 29.6 ps but delayed the
+       in the CI runs on bdbcf0a and 56aa50b (stretch goal 10 ps). A differential converter gave 6.7 to 29.6 ps but delayed the
        slice clocks by about 190 ps, so it waits for the phase loop to choose the code in the
        lane (``signoff/pending``, row ``clock``).
    * - L8
@@ -363,7 +363,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - Largest step 20 ps at reltol 2e-3, checked against the held values, the lane on the
        committed parameter files that the ``blocks`` bench checks, and a CPU ledger by bench
        in the README.
-     - The README's ledger from the last whole CI run: 110 CPU minutes and 19 min 52 s.
+     - The README's ledger from the whole CI run on bdbcf0a: 110 CPU minutes and 19 min 52 s.
    * - P5
      - A precharge through the legs could not settle 100 nF within the power-up goal.
      - moderate
@@ -428,7 +428,7 @@ and each names the deck that made it. The lane figures come from ``make lane``
      - moderate
      - The limit is 45 minutes and 300 CPU minutes on 8 cores, and faults aim at short
        benches.
-     - The README's CPU ledger from the last whole CI run.
+     - The README's CPU ledger from the whole CI run on bdbcf0a.
    * - C7
      - The README reads as a development log.
      - minor

@@ -49,7 +49,7 @@ has run the lane on this commit's measured parameters.
 Lane runs: `benches/lane.py --corner C --extracted` at the three corners side by side on this
 commit (the bench that `signoff/yelma.toml` runs as `lane`), PRBS7 seed 0x7f, 208 symbols,
 largest step 20 ps at reltol 2e-3, on the compensated ladder with the logic's tap choice and
-th_quad from its extraction. The lane bench of the last whole CI run below printed the same
+th_quad from its extraction. The lane bench of the whole CI runs below printed the same
 figures, apart from its CPU seconds (the ledger there).
 
 | Figure | Typical | Slow | Fast | Limit | Row |
@@ -168,7 +168,7 @@ give three corners come from `python -m yelma.run_deck benches/blocks/DECK --cor
 | Clock phase spacings | 390.5 to 390.7 ps | | `clk_buffer.sp` |
 | CTLE output offset sigma, 50 mismatch seeds | 1.27 mV | at most 3 mV | `frontend_dc.sp` |
 
-Sign-off benches, from the last whole CI run below (`signoff run signoff/yelma.toml`), th_quad
+Sign-off benches, from the whole CI run on bdbcf0a below (`signoff run signoff/yelma.toml`), th_quad
 extracted in `input` and `clock`, `clock` at typical with the row's 20 mismatch samples:
 
 | Figure | Typical | Slow | Fast | Limit | Bench |
@@ -193,7 +193,7 @@ Differential converter with duty loops, held back).
 The `comparator` bench (`benches/comparator.py`) now holds flash 0 behind th_quad, clocked by
 th_quad's own CKC0, with the trim codes from rx_trim's own search in SHORT. A sample costs 515
 to 772 CPU seconds behind the extracted th_quad, and typical seed 1 took 276.5 CPU seconds with
-the same figures on the machine of the last whole CI run, so the 60 samples of the locked rows
+the same figures on the machine of the CI runs below, so the 60 samples of the locked rows
 would take about 280 to 650 CPU minutes, and the bench is not in `signoff/yelma.toml`. On the few samples run
 (`benches/comparator.py --corner C --seed N --extracted`, and `signoff sim` with the bench
 listed at typical) no sample meets the offset row:
@@ -303,7 +303,7 @@ Two commands do all the set-up on a fresh machine. Each creates the Python envir
 | `make lane` | runs the transistor lane at the typical corner and prints its figures (`CORNER=slow` for another corner) |
 | `make test` | what CI runs: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The last whole `.ci/run`, on a clean clone of bdbcf0a with an empty HOME and an otherwise idle
+The whole `.ci/run` on a clean clone of bdbcf0a, with an empty HOME and an otherwise idle
 8-core machine, exited 0 in 19 min 52 s and 110 CPU minutes (user and system time of `.ci/run`
 and its children, by /usr/bin/time, 555 % of a core on average), within the 45 minutes and 300
 CPU minutes that CI may take. The run before on 3d94568 took 48 min 47 s and 266 CPU minutes.
@@ -327,7 +327,11 @@ the committed parameter files equal to its measurement. Its CPU time by bench:
 
 The blocks bench runs its decks in two chains side by side (design note on the blocks bench,
 CPU time), and its time-out is 60 minutes. `signoff run signoff/yelma.toml` spent 913 s of wall
-time in its benches.
+time in its benches. A second whole `.ci/run` in the same way on 56aa50b, which changed
+documents only, exited 0 in 22 min 10 s and 126 CPU minutes with the same figures and the same
+verdicts; there each bench took 8 to 44 % more CPU time (lane 514, 1911 and 656 s, blocks 690,
+627 and 992 s, `pi` 213, 203 and 236 s at typical, slow and fast, `clock` 34.8 to 49.4 s a
+sample).
 
 `make blocks` runs the block decks at one corner, and `make plots` redraws the channel loss and
 the hold-node eye of the last lane run. `.ci/run` installs what CI needs and calls `make test`.
